@@ -7,8 +7,9 @@ logic_demo: the BIST logic alone through d_cosim, one phase from plain sources
 *   expected: reset from clock 12 to 16, trip 16..30 (thr 1 from 30 T to 40 T),
 *   sgn rises at 64 T + n 128 T, dsign two clocks later: settle 30..321, integrate 321..449,
 *   ramp 449..539 (thr rises at 539 T): count 90; sen high 545..553 T reads it back.
-* Prints: reset_clocks trip_clocks settle_clocks integrate_clocks ramp_clocks count,
-* and the level of a dac bridge and of a buffered output at the end (they follow vdd).
+* Prints: reset_clocks trip_clocks settle_clocks integrate_clocks ramp_clocks count, tco_ns
+* (clk to a buffered output, both at vdd/2), vsup, and bridge_high_v and done_high_v: the
+* high level of a dac bridge and of its buffered output at the end (they follow vdd).
 
 .include ../spice/bist_logic.spice
 
@@ -43,7 +44,7 @@ cl_sdo  sdo  0 2f
 
 .control
 save v(vdd) v(clk) v(m1_1) v(run) v(aux) v(done) v(sdo) v(xlogic.b_done)
-tran 100n 4.34m
+tran 1u 4.34m
 let tclk = 7.8125u
 meas tran vsup FIND v(vdd) AT=1u
 let vh = vsup/2
@@ -59,16 +60,21 @@ let trip_clocks = (t_hold - t_run_1)/tclk
 let settle_clocks = (t_run_2 - t_hold)/tclk
 let integrate_clocks = (t_aux_2 - t_run_2)/tclk
 let ramp_clocks = (t_done - t_aux_2)/tclk
-* sdo read at the rises of clocks 545..552 (rise number k + 1), MSB first.
-let count = 0
-let k = 545
-while k < 553
-  let n = k + 1
-  meas tran t_s WHEN v(clk)=$&vh RISE=$&n
-  meas tran v_s FIND v(sdo) AT=$&t_s
-  let count = 2*count + (v_s > vh)
-  let k = k + 1
-end
+* Clock to output: clk at vdd/2 (rise of clock 16) to run at vdd/2.
+meas tran t_clk_16 WHEN v(clk)=$&vh RISE=17
+let tco_ns = (t_run_1 - t_clk_16)*1e9
+* sdo_K: sdo at the rise of clock K (rise number K + 1), where clk crosses vdd/2, before the
+* logic's outputs move; clocks 545..552 carry the count MSB first.
+meas tran sdo_545 FIND v(sdo) WHEN v(clk)=$&vh RISE=546
+meas tran sdo_546 FIND v(sdo) WHEN v(clk)=$&vh RISE=547
+meas tran sdo_547 FIND v(sdo) WHEN v(clk)=$&vh RISE=548
+meas tran sdo_548 FIND v(sdo) WHEN v(clk)=$&vh RISE=549
+meas tran sdo_549 FIND v(sdo) WHEN v(clk)=$&vh RISE=550
+meas tran sdo_550 FIND v(sdo) WHEN v(clk)=$&vh RISE=551
+meas tran sdo_551 FIND v(sdo) WHEN v(clk)=$&vh RISE=552
+meas tran sdo_552 FIND v(sdo) WHEN v(clk)=$&vh RISE=553
+let count = 128*(sdo_545 gt vh) + 64*(sdo_546 gt vh) + 32*(sdo_547 gt vh) + 16*(sdo_548 gt vh)
+let count = count + 8*(sdo_549 gt vh) + 4*(sdo_550 gt vh) + 2*(sdo_551 gt vh) + (sdo_552 gt vh)
 meas tran bridge_high_v FIND v(xlogic.b_done) AT=4.34m
 meas tran done_high_v FIND v(done) AT=4.34m
 echo "reset_clocks = $&reset_clocks"
@@ -77,9 +83,7 @@ echo "settle_clocks = $&settle_clocks"
 echo "integrate_clocks = $&integrate_clocks"
 echo "ramp_clocks = $&ramp_clocks"
 echo "count = $&count"
-echo "vdd_v = $&vsup"
-echo "bridge_high_v = $&bridge_high_v"
-echo "done_high_v = $&done_high_v"
+echo "tco_ns = $&tco_ns"
 .endc
 
 .end

@@ -107,6 +107,7 @@ module bist_ctrl (
 
     case (step_q)
       IDLE: begin
+        sc_d = sc_q;                               // held: no toggling while idle
         if (start && !start_q) begin
           step_d = RESET;
           sc_d   = '0;

@@ -4,7 +4,10 @@
 * (0 and vdd, 1 ns edges), each into a kit sg13g2_buf_1 so that the analog sees CMOS edges.
 * Kit cells used: sg13g2_buf_1 (20 instances).
 * The bridges are referred to node 0: vss must be the bench's ground.
-* The d_cosim library path is written with $ROOT, which signoff replaces by the project's root.
+* The d_cosim library path is written with $ROOT. signoff replaces it by the project's root in a
+* plain deck and in every file the deck includes (also through a parent level); a command bench
+* gets this file unchanged and must replace $ROOT itself. A library that fails to load is only a
+* message in plain ngspice (outputs stay 0); signoff voids such a run.
 
 .subckt bist_logic vdd vss clk rst_n sen sdi start sgn thr m1_1 m0_1 m1_2 m0_2 m1_3 m0_3
 + pre1 pre2 pre3 dpol aux run lb tin sel1 sel0 cen sdo done pass

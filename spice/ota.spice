@@ -1,24 +1,22 @@
 * ota: weak-inversion PMOS-input folded-cascode OTA, single-ended output.
-* Input common mode at vcm (0.35 V), output at vag (VDD/2), linear over vag +-250 mV at 1.08 V.
-* Currents (set by the bias block): tail 0.4 uA, each NMOS sink 0.4 uA, each output branch 0.2 uA;
-* supply 0.8 uA. vbp: tail gate; vbn: sink gates; vcp, vcn: cascode gates.
-* Output branch: wide-swing PMOS cascode mirror on top (diode side d1), NMOS cascodes below.
+* Inputs near vcm (0.35 V), output at vag (VDD/2), linear over vag +-250 mV at 1.08 V.
+* Currents from the bias block's units (NMOS w=1.5u l=12u and PMOS w=1u l=4u per finger = 0.1 uA):
+* nominal tail 0.5 uA, each NMOS sink 0.4 uA (0.48 and 0.37 at tt), each output branch ~0.13 uA; supply 0.73 uA at tt (0.68-0.79).
+* The kit's NMOS has an Early voltage of only ~1.5-2 V in weak inversion at any length (PMOS is
+* 10x better), so the NMOS side sets the gain: the branch current is kept small against the input
+* current (gm_in / I_sink as large as the budget allows) and the NMOS cascode is 3 um long.
+* vbp: tail gate; vbn: sink gates; vcp, vcn: cascode gates (sink Vds 0.15-0.18 V, mirror Vsd ~0.18 V).
+* Input offset: 1.7 mV sigma at tt over 30 mismatch samples of the kit's mismatch models (one run, op).
 .subckt ota vdd vss inp inn out vbp vbn vcp vcn
-* tail: 4 units of the bias block's PMOS unit (w=1u l=4u, 0.1 uA), strong inversion for low noise
-xmtail cs vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=1 ; 0.4 uA; l=4u for output resistance, matches the bias diode
-* input pair: weak inversion (gm/Id ~ 27), 16 um2 each: ~0.8 mV offset sigma from the pair; bulk tied to source
-xmp1 f1 inp cs cs sg13_lv_pmos w=8u l=2u ng=2 ; non-inverting input, folds into the mirror side
-xmp2 f2 inn cs cs sg13_lv_pmos w=8u l=2u ng=2 ; inverting input, folds into the output side
-* NMOS sinks: 4 units of the bias NMOS unit (w=0.75u l=6u, 0.1 uA); low gm/Id keeps their offset and noise small
-xmn1 f1 vbn vss vss sg13_lv_nmos w=3u l=6u ng=1 ; 0.4 uA sink, Vds ~ 0.15 V set by vcn
-xmn2 f2 vbn vss vss sg13_lv_nmos w=3u l=6u ng=1 ; 0.4 uA sink, matched to mn1
-* NMOS cascodes: weak inversion, wide for a high folding-node pole, l=1u for gm*ro
-xmn3 d1 vcn f1 vss sg13_lv_nmos w=4u l=1u ng=1 ; 0.2 uA, mirror side
-xmn4 out vcn f2 vss sg13_lv_nmos w=4u l=1u ng=1 ; 0.2 uA, output side
-* PMOS mirror: 2 units (w=1u l=4u per 0.1 uA), gates on the diode side d1
-xmp3 e1 d1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ; 0.2 uA, mirror input
-xmp4 e2 d1 vdd vdd sg13_lv_pmos w=2u l=4u ng=1 ; 0.2 uA, mirror output
-* PMOS cascodes: weak inversion, Vsd of mp3/mp4 ~ 0.15 V set by vcp
-xmp5 d1 vcp e1 vdd sg13_lv_pmos w=4u l=1u ng=1 ; 0.2 uA, diode side
-xmp6 out vcp e2 vdd sg13_lv_pmos w=4u l=1u ng=1 ; 0.2 uA, output side
+xmtail cs vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=5 ; 0.5 uA: 5 PMOS units
+xmp1 f1 inp cs cs sg13_lv_pmos w=8u l=2u ng=2 ; non-inverting input into the mirror side; gm/Id ~ 27, 16 um2: 0.8 mV offset sigma for the pair
+xmp2 f2 inn cs cs sg13_lv_pmos w=8u l=2u ng=2 ; inverting input into the output side; bulk at source lowers Vsg for tail headroom at 1.08 V
+xmn1 f1 vbn vss vss sg13_lv_nmos w=6u l=12u ng=4 ; 0.4 uA sink, 4 NMOS units; gm/Id ~ 20 and 72 um2 keep its offset share ~0.8 mV
+xmn2 f2 vbn vss vss sg13_lv_nmos w=6u l=12u ng=4 ; 0.4 uA sink, matched to xmn1
+xmn3 d1 vcn f1 vss sg13_lv_nmos w=12u l=3u ng=2 ; ~0.13 uA cascode, mirror side; l=3u for gm*ro ~ 40
+xmn4 out vcn f2 vss sg13_lv_nmos w=12u l=3u ng=2 ; ~0.13 uA cascode, output side; weak inversion for the most gm on the folding node
+xmp3 e1 d1 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ; mirror input: small gate area keeps the mirror pole-zero pair far above the crossover; 0.8 mV offset share
+xmp4 e2 d1 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ; mirror output
+xmp5 d1 vcp e1 vdd sg13_lv_pmos w=4u l=1u ng=1 ; PMOS cascode, diode side
+xmp6 out vcp e2 vdd sg13_lv_pmos w=4u l=1u ng=1 ; PMOS cascode, output side: gm*ro ~ 500, the PMOS side is not the gain limit
 .ends ota

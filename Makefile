@@ -1,0 +1,44 @@
+SHELL := /bin/bash
+# fumefilter: build, the main job, and the tests (README names each target).
+PY      ?= python3
+SIGNOFF ?= signoff
+CFG     := signoff/fumefilter.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all logic demo unit test signoff clean
+
+all: logic
+
+# The BIST logic as a Verilator library for ngspice's d_cosim (built from source every time).
+logic:
+	bash scripts/build_logic.sh
+
+# The main job: the filter at typical (gain at 1 kHz) and one test phase's count, with a PNG of
+# the phase's waveforms in build/demo/.
+demo: logic
+	$(SIGNOFF) sim $(CFG) gain --corner tt
+	$(SIGNOFF) sim $(CFG) phase1 --corner tt
+	$(PY) scripts/plot_phase.py build/signoff/fumefilter.sim.phase1/spec/phase1/tt/phase.txt build/demo/phase1_tt.png
+
+# Short tests of the project's own measurement and design code.
+unit:
+	$(PY) -m pytest -q tests
+
+# Everything CI checks: unit tests, then signoff run, whole, on each configuration; the pending
+# list is printed; SIGNOFF FAIL or ERROR fails.
+test: logic unit signoff
+
+signoff:
+	$(SIGNOFF) help > /dev/null
+	@for cfg in $(CONFIGS); do \
+	  echo "== signoff run $$cfg"; \
+	  $(SIGNOFF) run $$cfg | tee build/signoff-$$(basename $$cfg .toml).log; \
+	  rc=$${PIPESTATUS[0]}; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$cfg .toml).log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$cfg: $$last"; exit 1;; esac; \
+	  [ $$rc -eq 0 ] || exit $$rc; \
+	done
+	@echo "== signoff/pending (open items)"; cat signoff/pending
+
+clean:
+	rm -rf build

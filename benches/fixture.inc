@@ -1,0 +1,18 @@
+* fixture.inc: the surroundings of the whole IP in every whole-IP bench (architecture, Bench sources).
+* The including deck sets .param tclk0 (first clock rise), and drives in_src, rst_src, sen_src,
+* sdi_src and start_src. Supply from {vdd}; iref 200 nA into the pin; clk through a kit buffer;
+* the input through a 10 kohm kit resistor, its source referenced to the IP's vag pin by the deck;
+* out loaded by the next stage's sampler (kit-transistor TG and 1 pF cap_cmim, closed in clk low).
+vdd vdd 0 {vdd}
+iref vdd iref_pin dc 200n
+vclk clk_src 0 pulse(0 {vdd} {tclk0} 5n 5n 3.90125u 7.8125u)
+xclkbuf clk clk_src vdd 0 sg13g2_buf_1
+xrstbuf rst_n rst_src vdd 0 sg13g2_buf_1
+xsenbuf sen sen_src vdd 0 sg13g2_buf_1
+xsdibuf sdi sdi_src vdd 0 sg13g2_buf_1
+xstabuf start start_src vdd 0 sg13g2_buf_1
+xrin in_pin in_src 0 rppd w=0.5u l=19u b=0
+xdut vdd 0 iref_pin clk in_pin out vag rst_n sdi sen sdo start done pass fumefilter
+xldi clkb clk vdd 0 sg13g2_inv_1
+xldt out load clkb clk vdd 0 tgate
+xldc load 0 cap_cmim w=25.77u l=25.77u

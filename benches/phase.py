@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""phase1..3: the whole IP with its logic (d_cosim) running one test phase (architecture, phaseN).
+
+Usage: phase.py N. The tester's side is plain sources through kit buffers: reset released, the
+8-bit configuration shifted in on sdi while sen is high, a start pulse, and later sen high for
+eight clocks to shift the count out on sdo (MSB first; sdo shows the MSB before the first shift).
+Prints count, count_dev_pct (against the typical count stored with the controller's band,
+rtl/bist_bands.svh), done_clock, the peaks that show the analyzer and the device under test stay
+linear (a_peak_mv: A.v1 from vag from the release of reset to done; t_v1_peak_mv, t_v2_peak_mv:
+T's outputs over the same time), the state at the release of reset (g_release_mv: G.v1 - vag
+against vpre_mv = vpre - vag; a_release_mv: A.v1 - vag), and cpu_s_per_clock.
+"""
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+from ngrun import TCLK  # noqa: E402
+
+TCLK0 = 4e-6
+# phase: (G, T, A) biquads; configuration MSB first: phase index, BQ3, BQ2, BQ1 modes
+PHASES = {1: (1, 2, 3), 2: (2, 3, 1), 3: (3, 1, 2)}
+MODE = {"G": 0b01, "T": 0b00, "A": 0b10}
+SHIFT_AT = 4          # first clock rise that shifts a configuration bit in
+START_AT = 13         # clock rise that sees start rise
+READ_AT = 600         # first clock rise of the read-out window (sen high for 8 clocks)
+
+
+def config(phase):
+    g, t, a = PHASES[phase]
+    modes = {g: MODE["G"], t: MODE["T"], a: MODE["A"]}
+    return (phase << 6) | (modes[3] << 4) | (modes[2] << 2) | modes[1]
+
+
+def typical(phase):
+    """The typical count stored with the controller's band."""
+    path = os.path.join(ngrun.ROOT, "rtl", "bist_bands.svh")
+    with open(path) as handle:
+        text = handle.read()
+    found = re.search(rf"\bTYP_P{phase}\s*=\s*8'd(\d+)", text)
+    if not found:
+        raise ngrun.RunError(f"{path} holds no TYP_P{phase}")
+    return int(found.group(1))
+
+
+def pwl(name, node, edges):
+    """A PWL source stepping between 0 and vdd at the given (time, level) edges, 2 ns each."""
+    def level_text(level):
+        return "{vdd}" if level else "0"
+    points, level = ["0 0"], 0
+    for t, new in edges:
+        if new != level:
+            points += [f"{t:.9g} {level_text(level)}", f"{t + 2e-9:.9g} {level_text(new)}"]
+            level = new
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def rise(n):
+    return TCLK0 + n * TCLK
+
+
+def stimulus(phase):
+    bits = [(config(phase) >> (7 - k)) & 1 for k in range(8)]
+    sen = [(rise(SHIFT_AT) - TCLK / 2, 1), (rise(SHIFT_AT + 7) + TCLK / 2, 0),
+           (rise(READ_AT) - TCLK / 2, 1), (rise(READ_AT + 7) + TCLK / 2, 0)]
+    sdi = [(rise(SHIFT_AT + k) - TCLK / 2, b) for k, b in enumerate(bits)] + [(rise(SHIFT_AT + 7) + TCLK / 2, 0)]
+    return ["vin in_src vag dc 0",
+            pwl("vrst", "rst_src", [(rise(2) + 20e-9, 1)]),
+            pwl("vsen", "sen_src", sen), pwl("vsdi", "sdi_src", sdi),
+            pwl("vsta", "start_src", [(rise(START_AT) - TCLK / 2, 1), (rise(START_AT + 1) + TCLK / 2, 0)])]
+
+
+def node_v1(k):
+    return f"xdut.v1_{k}"
+
+
+def node_v2(k):
+    return "out" if k == 3 else f"xdut.v2_{k}"
+
+
+def main(argv):
+    phase = int(argv[0])
+    if phase not in PHASES:
+        raise ngrun.RunError(f"no phase {phase}")
+    g, t, a = PHASES[phase]
+    nodes = ["clk", "sdo", "done", "vag", "xdut.vpre", f"xdut.m1_{g}",
+             node_v1(g), node_v1(t), node_v2(t), node_v1(a)]
+    stop = rise(READ_AT + 8)
+    saves = " ".join(f"v({n})" for n in nodes)
+    lines = ngrun.preamble(f"phase{phase}: G = BQ{g}, T = BQ{t}, A = BQ{a}", TCLK0) + stimulus(phase)
+    lines += [f".save {saves}", ".control", f"tran 20n {stop:.9g} 0 100n", f"wrdata phase.txt {saves}", ".endc"]
+    _, cpu = ngrun.run(f"phase{phase}", lines, ["phase.txt"])
+    times, cols = measure.read_table(os.path.join(ngrun.env("SIGNOFF_DIR"), "phase.txt"), len(nodes))
+    col = dict(zip(nodes, cols))
+    vdd = float(ngrun.env("SIGNOFF_VDD"))
+
+    # the count, shifted out on sdo
+    sdo = measure.sample_at(times, col["sdo"], [rise(READ_AT + j) - TCLK / 4 for j in range(8)])
+    count = measure.bits_to_count(measure.logic_levels(sdo, vdd))
+    done_up = measure.crossings(times, col["done"], vdd / 2)
+    if not done_up or done_up[0] > rise(READ_AT) - TCLK:
+        raise ngrun.RunError("done did not rise before the read-out window")
+    t_done = done_up[0]
+    # the release of reset: G's m1 falls (11 -> 01)
+    falls = [x for x in measure.crossings(times, col[f"xdut.m1_{g}"], vdd / 2, rising=False)
+             if x > rise(START_AT)]
+    if not falls:
+        raise ngrun.RunError("the generator never left reset")
+    t_rel = falls[0]
+    t_mid = t_rel + TCLK / 4          # middle of the first phi1 after the release
+    vag_at = measure.sample_at(times, col["vag"], [t_mid])[0]
+    g_rel = measure.sample_at(times, col[node_v1(g)], [t_mid])[0] - vag_at
+    a_rel = measure.sample_at(times, col[node_v1(a)], [t_mid])[0] - vag_at
+    vpre = measure.sample_at(times, col["xdut.vpre"], [t_mid])[0] - vag_at
+
+    def peak(name):
+        window = [v - c for x, v, c in zip(times, col[name], col["vag"]) if t_rel <= x <= t_done]
+        return measure.excursion(window, 0.0)
+
+    print(f"count = {count}")
+    print(f"count_dev_pct = {measure.deviation_pct(count, typical(phase)):.2f}")
+    print(f"done_clock = {(t_done - TCLK0) / TCLK:.1f}")
+    print(f"a_peak_mv = {peak(node_v1(a)) * 1e3:.2f}")
+    print(f"t_v1_peak_mv = {peak(node_v1(t)) * 1e3:.2f}")
+    print(f"t_v2_peak_mv = {peak(node_v2(t)) * 1e3:.2f}")
+    print(f"g_peak_mv = {peak(node_v1(g)) * 1e3:.2f}")
+    print(f"g_release_mv = {g_rel * 1e3:.2f}")
+    print(f"vpre_mv = {vpre * 1e3:.2f}")
+    print(f"a_release_mv = {a_rel * 1e3:.2f}")
+    print(f"cpu_s_per_clock = {cpu / (READ_AT + 8):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (measure.MeasureError, ngrun.RunError, OSError, ValueError, IndexError) as err:
+        print(f"phase: {err}", file=sys.stderr)
+        sys.exit(1)

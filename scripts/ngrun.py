@@ -1,0 +1,89 @@
+"""Writing and running the decks of fumefilter's command benches (gain, phase1..3).
+
+A command bench runs in $SIGNOFF_DIR with $SIGNOFF_HEADER (models, corner, vdd) and $SIGNOFF_NETLIST
+(the listed cells) from signoff; it includes both, then the parent levels from spice/ and the bench
+fixture. Any ngspice error, or a figure the deck should have written and did not, raises RunError:
+the bench then exits non-zero, as a command bench must when a simulation fails.
+"""
+import os
+import resource
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TCLK = 7.8125e-6
+PARENTS = ["spice/fumefilter.spice", "spice/biquad_lq.spice", "spice/biquad_hq.spice",
+           "spice/bist_logic.spice"]
+
+
+class RunError(Exception):
+    """A simulation failed or left out what it should have written."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"${name} is not set: run this bench through signoff")
+    return value
+
+
+def resolved(path):
+    """A parent netlist as ngspice can read it from the run folder: $ROOT (which signoff replaces
+    in the decks it runs itself) becomes the project's root, in a copy in $SIGNOFF_DIR."""
+    with open(os.path.join(ROOT, path)) as handle:
+        text = handle.read()
+    if "$ROOT" not in text:
+        return os.path.join(ROOT, path)
+    copy = os.path.join(env("SIGNOFF_DIR"), os.path.basename(path))
+    with open(copy, "w") as handle:
+        handle.write(text.replace("$ROOT", ROOT))
+    return copy
+
+
+def preamble(title, tclk0):
+    """Title, corner header, cells, parent levels and the IP's fixture."""
+    lines = [f"* {title}", f'.include "{env("SIGNOFF_HEADER")}"', f'.include "{env("SIGNOFF_NETLIST")}"',
+             f".param tclk0 = {tclk0}"]
+    for path in PARENTS:
+        lines.append(f'.include "{resolved(path)}"')
+    lines.append(f'.include "{os.path.join(ROOT, "benches", "fixture.inc")}"')
+    return lines
+
+
+def run(name, lines, outputs=()):
+    """Write NAME.sp into $SIGNOFF_DIR, run ngspice on it (one thread: signoff's start-up file),
+    check its log, and return (log text, CPU seconds). `outputs` are files the deck must write."""
+    folder = env("SIGNOFF_DIR")
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n.end\n")
+    for out in outputs:
+        path = os.path.join(folder, out)
+        if os.path.exists(path):
+            os.remove(path)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    bad = [line for line in log.splitlines()
+           if any(word in line.lower() for word in ("error", "timestep too small", "aborted",
+                                                      "simulation interrupted"))]
+    if proc.returncode != 0 or bad:
+        raise RunError(f"{name}: ngspice failed (exit {proc.returncode}): {'; '.join(bad[:3])}")
+    for out in outputs:
+        if not os.path.exists(os.path.join(folder, out)):
+            raise RunError(f"{name}: the deck did not write {out}")
+    return log, cpu
+
+
+def value(log, name):
+    """A 'name = number' line of a log; missing is an error."""
+    for line in log.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            try:
+                return float(words[2])
+            except ValueError:
+                break
+    raise RunError(f"no value of {name} in the log")

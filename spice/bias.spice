@@ -1,0 +1,117 @@
+* bias: references and biases of fumefilter, fed by 200 nA flowing into iref (no self-biased loop).
+* Units: NMOS current unit w=1.5u l=12u per finger = 0.1 uA; PMOS current unit w=1u l=4u per
+* finger = 0.1 uA. Ratios are made with fingers of one width (the kit's narrow-width effect makes
+* a w=6u device carry 2.5x a w=3u one), never with w alone.
+* Supply, iref included: 2.1 uA at tt (1.9 slow_cold, 2.3 fast_hot): iref 0.2, mirror branches ~0.45,
+* string 0.18, replicas 0.02, two buffers ~1.3.
+*
+* Resistor string (rhigh, unit r = 250 kOhm): vdd -9r- vpre_t -3r- vag_t -3r- vneg_t -2r- vcm_t -7r- vss.
+* The limiter replica draws I0 from vpre_t and returns it into vneg_t, symmetrically about vag_t, so
+* vag_t stays at vdd/2 and Vlim = vpre - vag = 3r*(I_string - I0) = 0.125*vdd - 7.5 mV.
+* vcm_t = 7/24 vdd (0.35 V at 1.2 V). A ratio of one resistor type sets every level: rhigh moves
+* -25/+25 % over its corners and -2300 ppm/K, which would move a resistor-times-current Vlim from 100
+* to 200 mV; the ratio does not move.
+
+.subckt bias vdd vss iref vbp vbn vcp vcn vcm vag vpre vlimp vlimn
+* ---- current mirror from iref ----
+xmref iref iref vss vss sg13_lv_nmos w=3u l=12u ng=2 ; takes the 200 nA; 2 NMOS units, long for matching
+xmnp nc1 iref vss vss sg13_lv_nmos w=1.5u l=12u ng=1 ; 0.1 uA into the PMOS diode
+xmnpc vbp vcn nc1 vss sg13_lv_nmos w=4u l=1u ng=1 ; cascode: holds xmnp's Vds near the diode's (VA is only ~2 V)
+xmbp vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ; PMOS unit diode, 0.1 uA: vbp (OTA tail 5 units)
+xmpn pc1 vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ; 0.1 uA into the NMOS diode
+xmpnc vbn vcp pc1 vdd sg13_lv_pmos w=4u l=1u ng=1 ; cascode: holds xmpn's Vsd near the diode's
+xmbn vbn vbn vss vss sg13_lv_nmos w=1.5u l=12u ng=1 ; NMOS unit diode, 0.1 uA: vbn (OTA sinks 4 units); keeps the iref pin off the OTA gates
+* cascode gates: diodes far denser than the cascodes, so that the OTA's NMOS sinks keep Vds 0.15-0.18 V
+* and its PMOS mirror Vsd ~0.18 V over corners: saturated, and the output swing of vag +-250 mV left
+xmpcn vcn vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ; ~50 nA into the vcn diode
+xmcn vcn vcn vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ; vcn diode: Vgs(cascode) + ~0.16 V
+xmncp vcp vbn vss vss sg13_lv_nmos w=1.5u l=24u ng=1 ; ~50 nA out of the vcp diode
+xmcp vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=15u ng=1 ; vcp diode: Vsg(cascode) + ~0.18 V
+* bias-line decoupling: the six OTAs' tail and sink gates see their drains through Cgd
+xcbp vbp vdd cap_cmim w=25.8u l=25.8u ; 1 pF
+xcbn vbn vss cap_cmim w=25.8u l=25.8u ; 1 pF
+xccp vcp vdd cap_cmim w=25.8u l=25.8u ; 1 pF
+xccn vcn vss cap_cmim w=25.8u l=25.8u ; 1 pF
+
+* ---- resistor string, 24 units of 250 kOhm (rhigh w=0.5u l=77u), ~0.18 uA at 1.2 V ----
+xr1 vdd s1 vss rhigh w=0.5u l=77u ; top 9 units
+xr2 s1 s2 vss rhigh w=0.5u l=77u
+xr3 s2 s3 vss rhigh w=0.5u l=77u
+xr4 s3 s4 vss rhigh w=0.5u l=77u
+xr5 s4 s5 vss rhigh w=0.5u l=77u
+xr6 s5 s6 vss rhigh w=0.5u l=77u
+xr7 s6 s7 vss rhigh w=0.5u l=77u
+xr8 s7 s8 vss rhigh w=0.5u l=77u
+xr9 s8 vpre vss rhigh w=0.5u l=77u
+xr10 vpre s10 vss rhigh w=0.5u l=77u ; Vlim: 3 units
+xr11 s10 s11 vss rhigh w=0.5u l=77u
+xr12 s11 vag_t vss rhigh w=0.5u l=77u
+xr13 vag_t s13 vss rhigh w=0.5u l=77u ; -Vlim: 3 units
+xr14 s13 s14 vss rhigh w=0.5u l=77u
+xr15 s14 vneg vss rhigh w=0.5u l=77u
+xr16 vneg s16 vss rhigh w=0.5u l=77u ; vneg to vcm_t: 2 units
+xr17 s16 vcm_t vss rhigh w=0.5u l=77u
+xr18 vcm_t s18 vss rhigh w=0.5u l=77u ; bottom 7 units
+xr19 s18 s19 vss rhigh w=0.5u l=77u
+xr20 s19 s20 vss rhigh w=0.5u l=77u
+xr21 s20 s21 vss rhigh w=0.5u l=77u
+xr22 s21 s22 vss rhigh w=0.5u l=77u
+xr23 s22 s23 vss rhigh w=0.5u l=77u
+xr24 s23 vss vss rhigh w=0.5u l=77u
+* tap filters: 1.5 MOhm taps; 2 pF bounds their kT/C noise to 45 uV rms (corner 53 kHz)
+xcft1 vag_t vss cap_cmim w=36.5u l=36.5u ; 2 pF
+xcft2 vcm_t vss cap_cmim w=36.5u l=36.5u ; 2 pF
+* vpre: the string tap itself (1.4 MOhm) held by 5 pF. Precharging 0.3 pF by <= 0.35 V dips it by
+* <= 20 mV, recovered with tau = 7 us, to 0.25 mV within the 4 reset clocks (31 us)
+xcpre vpre vss cap_cmim w=57.7u l=57.7u ; 5 pF
+
+* ---- limiter replica: clamps are w=0.3u l=2u; each replica carries I0 ~ 10 nA ----
+xmrp vlimp vlimp vpre vdd sg13_lv_pmos w=0.3u l=2u ng=1 ; PMOS clamp replica: source at vpre, carries I0
+xmi0n vlimp vbn vss vss sg13_lv_nmos w=0.3u l=48u ng=1 ; I0 sink, ~8 nA from the NMOS unit
+xmrn vlimn vlimn vneg vss sg13_lv_nmos w=0.3u l=2u ng=1 ; NMOS clamp replica: source at vag - Vlim, carries I0
+xmi0p vlimn vbp vdd vdd sg13_lv_pmos w=0.3u l=16u ng=1 ; I0 source, ~8 nA from the PMOS unit
+xclp vlimp vss cap_cmim w=25.8u l=25.8u ; 1 pF: holds vlimp while the limiter gates switch onto it
+xcln vlimn vss cap_cmim w=25.8u l=25.8u ; 1 pF: same for vlimn
+
+* ---- reference buffers ----
+xbag vdd vss vag_t vag vag vbp vbn bias_vagbuf
+xbcm vdd vss vcm_t vcm vcm vbp vbn bias_vcmbuf
+.ends bias
+
+* bias_vagbuf: unity-gain buffer for vag (input near vdd/2), decoupling inside.
+* fb is the inverting input (tied to out in use; a stability bench breaks the loop there).
+* Two stages with the 16 pF load as dominant pole: a low-gain first stage (gain ~4, set by a diode
+* at its output) and a PMOS common-source output. Loop crossover = A1*gm_out/C ~ 280 kHz, so a kick
+* decays with tau ~ 0.6 us (7 tau in half a clock); the first-stage pole stays a decade above it
+* (phase margin ~84 deg).
+.subckt bias_vagbuf vdd vss in out fb vbp vbn
+xmt tl vbn vss vss sg13_lv_nmos w=6u l=12u ng=4 ; tail 0.4 uA, 4 NMOS units
+xm1 g in tl vss sg13_lv_nmos w=8u l=2u ng=4 ; reference input, weak inversion, 16 um2: ~1.4 mV offset sigma
+xm2 m fb tl vss sg13_lv_nmos w=8u l=2u ng=4 ; feedback input, on the mirror's diode side (negative loop)
+xm3 m m vdd vdd sg13_lv_pmos w=4u l=2u ng=4 ; mirror diode, 0.2 uA, 4 fingers of 0.05 uA
+xm4 g m vdd vdd sg13_lv_pmos w=3u l=2u ng=3 ; mirror output, 3 fingers: 0.15 uA, leaves 0.05 uA to the diode md
+xmd g g vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ; 0.05 uA diode: sets the first stage's gain ~4 and its pole
+xmo out g vdd vdd sg13_lv_pmos w=6u l=2u ng=6 ; output, 6x md: 0.3 uA; pulls up without limit
+xmq out vbn vss vss sg13_lv_nmos w=4.5u l=12u ng=3 ; output sink 0.3 uA, 3 NMOS units: the pull-down limit
+xc1 out vss cap_cmim w=51.7u l=51.7u ; 4 x 4.0 pF = 16 pF decoupling: 20x the 0.8 pF switched onto vag
+xc2 out vss cap_cmim w=51.7u l=51.7u
+xc3 out vss cap_cmim w=51.7u l=51.7u
+xc4 out vss cap_cmim w=51.7u l=51.7u
+.ends bias_vagbuf
+
+* bias_vcmbuf: unity-gain buffer for vcm (input near 0.35 V): the complement of bias_vagbuf, PMOS
+* input pair, NMOS mirror and NMOS common-source output. fb as above.
+.subckt bias_vcmbuf vdd vss in out fb vbp vbn
+xmt tl vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=4 ; tail 0.4 uA, 4 PMOS units
+xm1 g in tl tl sg13_lv_pmos w=8u l=2u ng=4 ; reference input, weak inversion, bulk at source: ~0.8 mV offset sigma
+xm2 m fb tl tl sg13_lv_pmos w=8u l=2u ng=4 ; feedback input, on the mirror's diode side
+xm3 m m vss vss sg13_lv_nmos w=4u l=2u ng=4 ; mirror diode, 0.2 uA, 4 fingers of 0.05 uA
+xm4 g m vss vss sg13_lv_nmos w=3u l=2u ng=3 ; mirror output, 3 fingers: 0.15 uA
+xmd g g vss vss sg13_lv_nmos w=1u l=2u ng=1 ; 0.05 uA diode: first-stage gain ~4
+xmo out g vss vss sg13_lv_nmos w=6u l=2u ng=6 ; output, 6x md: 0.3 uA; pulls down without limit
+xmq out vbp vdd vdd sg13_lv_pmos w=3u l=4u ng=3 ; output source 0.3 uA, 3 PMOS units: the pull-up limit
+xc1 out vss cap_cmim w=51.7u l=51.7u ; 16 pF decoupling as for vag
+xc2 out vss cap_cmim w=51.7u l=51.7u
+xc3 out vss cap_cmim w=51.7u l=51.7u
+xc4 out vss cap_cmim w=51.7u l=51.7u
+.ends bias_vcmbuf
