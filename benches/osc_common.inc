@@ -17,11 +17,10 @@ vzero zero 0 dc 0
 xbm1 m1 m1_src vdd 0 sg13g2_buf_1
 xbm0 m0 m0_src vdd 0 sg13g2_buf_1
 xbpre pre pre_src vdd 0 sg13g2_buf_1
-xdec vdd 0 p1 p1b p2 p2b p1e p1eb p2e p2eb m1 m0 pre zero zero zero
-+ n_ug1 t_cn1 t_cn1b t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb
-+ t_fv2 t_fv2b t_fvg t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_xr
-+ t_xrb t_bk t_bkb t_bkp t_bkpb n_ug2 t_cn2 t_cn2b t_rv2 t_rv2b n_r2v n_r2s t_iv1 t_iv1b t_ivg t_ivgb
-+ phasedec
+xdec vdd 0 p1 p1b p2 p2b p1e p1eb p2e p2eb m1 m0 pre zero zero zero n_ug1 t_cn1 t_cn1b t_rv1 t_rv1b
++ t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg t_fvgb t_qv1
++ t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b t_rv2 t_rv2b
++ n_r2v n_r2s phasedec
 * loads as in the IP: v1 feeds the mux and the analyzer's aux input, v2 the next biquad
 xw1 v1 0 cparasitic c=10f
 xw2 v2 0 cparasitic c=10f

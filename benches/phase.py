@@ -26,7 +26,7 @@ PHASES = {1: (1, 2, 3), 2: (2, 3, 1), 3: (3, 1, 2)}
 MODE = {"G": 0b01, "T": 0b00, "A": 0b10}
 SHIFT_AT = 4          # first clock rise that shifts a configuration bit in
 START_AT = 13         # clock rise that sees start rise
-READ_AT = 600         # first clock rise of the read-out window (sen high for 8 clocks)
+READ_AT = 440         # first clock rise of the read-out window (sen high for 8 clocks)
 
 
 def config(phase):

@@ -3,7 +3,9 @@ phasedec: the control-net table and the never-together pairs, with clkgen
 * rise through kit buffers, as the logic drives them (p2 is then still high). Every mode in turn,
 * with the R->F and R->A transitions, the analyzer's dpol/aux/run combinations, A<->F, O<->R and
 * a pre change during reset. Each t_ pair is loaded by two default tgates and 5 fF of wiring
-* (cparasitic), each n_ net by two NMOS switch gates and the same wiring.
+* (cparasitic), each n_ net by two NMOS switches and the same wiring. The load switches sit
+* between two sources 20 mV apart (a switch with both ends on one node, or a MIM cap floating
+* behind an off switch, stalled ngspice's time step here).
 *
 * Figures:
 *   table_errors    outputs (both polarities) that differ from docs/design.md's table, sampled
@@ -49,6 +51,7 @@ phasedec: the control-net table and the never-together pairs, with clkgen
 vdd vdd 0 {vdd}
 vddd vddd 0 {vdd}
 vmid mid 0 {vdd/2}
+vmid2 mid2 0 {vdd/2-0.02}
 vclk clks 0 pulse(0 {vdd} 1u 2n 2n {tck/2-2n} {tck})
 xbclk clk clks vdd 0 sg13g2_buf_1
 xck vddd 0 clk p1 p1b p2 p2b p1e p1eb p2e p2eb cmpclk pa pab clkgen
@@ -67,103 +70,103 @@ xbrun run runs vdd 0 sg13g2_buf_1
 xdec vddd 0 p1 p1b p2 p2b p1e p1eb p2e p2eb m1 m0 pre dpol aux run
 + n_ug1 t_cn1 t_cn1b t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_xr t_xrb t_bk t_bkb t_bkp t_bkpb n_ug2 t_cn2 t_cn2b t_rv2 t_rv2b n_r2v n_r2s t_iv1 t_iv1b t_ivg t_ivgb phasedec
 * loads: two tgates per t_ pair, two NMOS gates per n_ net, 5 fF wiring on every output
-xlcn1a mid mid t_cn1 t_cn1b vdd 0 tgate
-xlcn1b mid mid t_cn1 t_cn1b vdd 0 tgate
+xlcn1a mid mid2 t_cn1 t_cn1b vdd 0 tgate
+xlcn1b mid mid2 t_cn1 t_cn1b vdd 0 tgate
 xwcn1a t_cn1 0 cparasitic c=5f
 xwcn1b t_cn1b 0 cparasitic c=5f
-xlrv1a mid mid t_rv1 t_rv1b vdd 0 tgate
-xlrv1b mid mid t_rv1 t_rv1b vdd 0 tgate
+xlrv1a mid mid2 t_rv1 t_rv1b vdd 0 tgate
+xlrv1b mid mid2 t_rv1 t_rv1b vdd 0 tgate
 xwrv1a t_rv1 0 cparasitic c=5f
 xwrv1b t_rv1b 0 cparasitic c=5f
-xlrp1a mid mid t_rp1 t_rp1b vdd 0 tgate
-xlrp1b mid mid t_rp1 t_rp1b vdd 0 tgate
+xlrp1a mid mid2 t_rp1 t_rp1b vdd 0 tgate
+xlrp1b mid mid2 t_rp1 t_rp1b vdd 0 tgate
 xwrp1a t_rp1 0 cparasitic c=5f
 xwrp1b t_rp1b 0 cparasitic c=5f
-xllina mid mid t_lin t_linb vdd 0 tgate
-xllinb mid mid t_lin t_linb vdd 0 tgate
+xllina mid mid2 t_lin t_linb vdd 0 tgate
+xllinb mid mid2 t_lin t_linb vdd 0 tgate
 xwlina t_lin 0 cparasitic c=5f
 xwlinb t_linb 0 cparasitic c=5f
-xllaxa mid mid t_lax t_laxb vdd 0 tgate
-xllaxb mid mid t_lax t_laxb vdd 0 tgate
+xllaxa mid mid2 t_lax t_laxb vdd 0 tgate
+xllaxb mid mid2 t_lax t_laxb vdd 0 tgate
 xwlaxa t_lax 0 cparasitic c=5f
 xwlaxb t_laxb 0 cparasitic c=5f
-xllvga mid mid t_lvg t_lvgb vdd 0 tgate
-xllvgb mid mid t_lvg t_lvgb vdd 0 tgate
+xllvga mid mid2 t_lvg t_lvgb vdd 0 tgate
+xllvgb mid mid2 t_lvg t_lvgb vdd 0 tgate
 xwlvga t_lvg 0 cparasitic c=5f
 xwlvgb t_lvgb 0 cparasitic c=5f
-xlfv2a mid mid t_fv2 t_fv2b vdd 0 tgate
-xlfv2b mid mid t_fv2 t_fv2b vdd 0 tgate
+xlfv2a mid mid2 t_fv2 t_fv2b vdd 0 tgate
+xlfv2b mid mid2 t_fv2 t_fv2b vdd 0 tgate
 xwfv2a t_fv2 0 cparasitic c=5f
 xwfv2b t_fv2b 0 cparasitic c=5f
-xlfvga mid mid t_fvg t_fvgb vdd 0 tgate
-xlfvgb mid mid t_fvg t_fvgb vdd 0 tgate
+xlfvga mid mid2 t_fvg t_fvgb vdd 0 tgate
+xlfvgb mid mid2 t_fvg t_fvgb vdd 0 tgate
 xwfvga t_fvg 0 cparasitic c=5f
 xwfvgb t_fvgb 0 cparasitic c=5f
-xlqv1a mid mid t_qv1 t_qv1b vdd 0 tgate
-xlqv1b mid mid t_qv1 t_qv1b vdd 0 tgate
+xlqv1a mid mid2 t_qv1 t_qv1b vdd 0 tgate
+xlqv1b mid mid2 t_qv1 t_qv1b vdd 0 tgate
 xwqv1a t_qv1 0 cparasitic c=5f
 xwqv1b t_qv1b 0 cparasitic c=5f
-xlqvga mid mid t_qvg t_qvgb vdd 0 tgate
-xlqvgb mid mid t_qvg t_qvgb vdd 0 tgate
+xlqvga mid mid2 t_qvg t_qvgb vdd 0 tgate
+xlqvgb mid mid2 t_qvg t_qvgb vdd 0 tgate
 xwqvga t_qvg 0 cparasitic c=5f
 xwqvgb t_qvgb 0 cparasitic c=5f
-xlnv1a mid mid t_nv1 t_nv1b vdd 0 tgate
-xlnv1b mid mid t_nv1 t_nv1b vdd 0 tgate
+xlnv1a mid mid2 t_nv1 t_nv1b vdd 0 tgate
+xlnv1b mid mid2 t_nv1 t_nv1b vdd 0 tgate
 xwnv1a t_nv1 0 cparasitic c=5f
 xwnv1b t_nv1b 0 cparasitic c=5f
-xlnvga mid mid t_nvg t_nvgb vdd 0 tgate
-xlnvgb mid mid t_nvg t_nvgb vdd 0 tgate
+xlnvga mid mid2 t_nvg t_nvgb vdd 0 tgate
+xlnvgb mid mid2 t_nvg t_nvgb vdd 0 tgate
 xwnvga t_nvg 0 cparasitic c=5f
 xwnvgb t_nvgb 0 cparasitic c=5f
-xllima mid mid t_lim t_limb vdd 0 tgate
-xllimb mid mid t_lim t_limb vdd 0 tgate
+xllima mid mid2 t_lim t_limb vdd 0 tgate
+xllimb mid mid2 t_lim t_limb vdd 0 tgate
 xwlima t_lim 0 cparasitic c=5f
 xwlimb t_limb 0 cparasitic c=5f
-xlxra mid mid t_xr t_xrb vdd 0 tgate
-xlxrb mid mid t_xr t_xrb vdd 0 tgate
+xlxra mid mid2 t_xr t_xrb vdd 0 tgate
+xlxrb mid mid2 t_xr t_xrb vdd 0 tgate
 xwxra t_xr 0 cparasitic c=5f
 xwxrb t_xrb 0 cparasitic c=5f
-xlbka mid mid t_bk t_bkb vdd 0 tgate
-xlbkb mid mid t_bk t_bkb vdd 0 tgate
+xlbka mid mid2 t_bk t_bkb vdd 0 tgate
+xlbkb mid mid2 t_bk t_bkb vdd 0 tgate
 xwbka t_bk 0 cparasitic c=5f
 xwbkb t_bkb 0 cparasitic c=5f
-xlbkpa mid mid t_bkp t_bkpb vdd 0 tgate
-xlbkpb mid mid t_bkp t_bkpb vdd 0 tgate
+xlbkpa mid mid2 t_bkp t_bkpb vdd 0 tgate
+xlbkpb mid mid2 t_bkp t_bkpb vdd 0 tgate
 xwbkpa t_bkp 0 cparasitic c=5f
 xwbkpb t_bkpb 0 cparasitic c=5f
-xlcn2a mid mid t_cn2 t_cn2b vdd 0 tgate
-xlcn2b mid mid t_cn2 t_cn2b vdd 0 tgate
+xlcn2a mid mid2 t_cn2 t_cn2b vdd 0 tgate
+xlcn2b mid mid2 t_cn2 t_cn2b vdd 0 tgate
 xwcn2a t_cn2 0 cparasitic c=5f
 xwcn2b t_cn2b 0 cparasitic c=5f
-xlrv2a mid mid t_rv2 t_rv2b vdd 0 tgate
-xlrv2b mid mid t_rv2 t_rv2b vdd 0 tgate
+xlrv2a mid mid2 t_rv2 t_rv2b vdd 0 tgate
+xlrv2b mid mid2 t_rv2 t_rv2b vdd 0 tgate
 xwrv2a t_rv2 0 cparasitic c=5f
 xwrv2b t_rv2b 0 cparasitic c=5f
-xliv1a mid mid t_iv1 t_iv1b vdd 0 tgate
-xliv1b mid mid t_iv1 t_iv1b vdd 0 tgate
+xliv1a mid mid2 t_iv1 t_iv1b vdd 0 tgate
+xliv1b mid mid2 t_iv1 t_iv1b vdd 0 tgate
 xwiv1a t_iv1 0 cparasitic c=5f
 xwiv1b t_iv1b 0 cparasitic c=5f
-xlivga mid mid t_ivg t_ivgb vdd 0 tgate
-xlivgb mid mid t_ivg t_ivgb vdd 0 tgate
+xlivga mid mid2 t_ivg t_ivgb vdd 0 tgate
+xlivgb mid mid2 t_ivg t_ivgb vdd 0 tgate
 xwivga t_ivg 0 cparasitic c=5f
 xwivgb t_ivgb 0 cparasitic c=5f
-xlug1a mid n_ug1 mid 0 sg13_lv_nmos w=0.3u l=0.13u
-xlug1b mid n_ug1 mid 0 sg13_lv_nmos w=0.3u l=0.13u
+xlug1a mid n_ug1 mid2 0 sg13_lv_nmos w=0.3u l=0.13u
+xlug1b mid n_ug1 mid2 0 sg13_lv_nmos w=0.3u l=0.13u
 xwug1 n_ug1 0 cparasitic c=5f
-xlr1va mid n_r1v mid 0 sg13_lv_nmos w=0.3u l=0.13u
-xlr1vb mid n_r1v mid 0 sg13_lv_nmos w=0.3u l=0.13u
+xlr1va mid n_r1v mid2 0 sg13_lv_nmos w=0.3u l=0.13u
+xlr1vb mid n_r1v mid2 0 sg13_lv_nmos w=0.3u l=0.13u
 xwr1v n_r1v 0 cparasitic c=5f
-xlr1sa mid n_r1s mid 0 sg13_lv_nmos w=0.3u l=0.13u
-xlr1sb mid n_r1s mid 0 sg13_lv_nmos w=0.3u l=0.13u
+xlr1sa mid n_r1s mid2 0 sg13_lv_nmos w=0.3u l=0.13u
+xlr1sb mid n_r1s mid2 0 sg13_lv_nmos w=0.3u l=0.13u
 xwr1s n_r1s 0 cparasitic c=5f
-xlug2a mid n_ug2 mid 0 sg13_lv_nmos w=0.3u l=0.13u
-xlug2b mid n_ug2 mid 0 sg13_lv_nmos w=0.3u l=0.13u
+xlug2a mid n_ug2 mid2 0 sg13_lv_nmos w=0.3u l=0.13u
+xlug2b mid n_ug2 mid2 0 sg13_lv_nmos w=0.3u l=0.13u
 xwug2 n_ug2 0 cparasitic c=5f
-xlr2va mid n_r2v mid 0 sg13_lv_nmos w=0.3u l=0.13u
-xlr2vb mid n_r2v mid 0 sg13_lv_nmos w=0.3u l=0.13u
+xlr2va mid n_r2v mid2 0 sg13_lv_nmos w=0.3u l=0.13u
+xlr2vb mid n_r2v mid2 0 sg13_lv_nmos w=0.3u l=0.13u
 xwr2v n_r2v 0 cparasitic c=5f
-xlr2sa mid n_r2s mid 0 sg13_lv_nmos w=0.3u l=0.13u
-xlr2sb mid n_r2s mid 0 sg13_lv_nmos w=0.3u l=0.13u
+xlr2sa mid n_r2s mid2 0 sg13_lv_nmos w=0.3u l=0.13u
+xlr2sb mid n_r2s mid2 0 sg13_lv_nmos w=0.3u l=0.13u
 xwr2s n_r2s 0 cparasitic c=5f
 * wiring on the phases (three decoders, the mux and the comparator share them in the IP)
 xwp1 p1 0 cparasitic c=20f
@@ -179,7 +182,7 @@ xwpa pa 0 cparasitic c=20f
 xwpab pab 0 cparasitic c=20f
 .control
 set noaskquit
-tran 15.625n 188.5000u 0 1n
+tran 15.625n 188.5000u
 let hv = v(vdd)[0]/2
 let tst = 1u + 7.8125u
 * ---- overlaps: a switch is more than half on when its NMOS gate is above VDD/2 or its PMOS gate below
@@ -218,14 +221,17 @@ let ov = integ(((v(t_cn2) gt hv) or (v(t_cn2b) lt hv)) and ((v(t_rv2) gt hv) or 
 let pair_overlap_plate_ns = max(pair_overlap_plate_ns, ov[length(ov)-1]*1e9)
 let ov = integ(((v(t_bk) gt hv) or (v(t_bkb) lt hv)) and ((v(t_bkp) gt hv) or (v(t_bkpb) lt hv)) and late)
 let pair_overlap_plate_ns = max(pair_overlap_plate_ns, ov[length(ov)-1]*1e9)
+print pair_overlap_ns pair_overlap_plate_ns
+set hvs = "$&hv"
 * ---- table: sample mid-p1 and mid-p2 of clocks 1..N-1 on a 15.625 ns grid (tck/500)
+linearize v(t_cn1) v(t_cn1b) v(t_rv1) v(t_rv1b) v(t_rp1) v(t_rp1b) v(t_lin) v(t_linb) v(t_lax) v(t_laxb) v(t_lvg) v(t_lvgb) v(t_fv2) v(t_fv2b) v(t_fvg) v(t_fvgb) v(t_qv1) v(t_qv1b) v(t_qvg) v(t_qvgb) v(t_nv1) v(t_nv1b) v(t_nvg) v(t_nvgb) v(t_lim) v(t_limb) v(t_xr) v(t_xrb) v(t_bk) v(t_bkb) v(t_bkp) v(t_bkpb) v(t_cn2) v(t_cn2b) v(t_rv2) v(t_rv2b) v(t_iv1) v(t_iv1b) v(t_ivg) v(t_ivgb) v(n_ug1) v(n_r1v) v(n_r1s) v(n_ug2) v(n_r2v) v(n_r2s)
 compose s_m1 values 0 0 0 0 1 1 0 0 1 1 1 1 1 1 1 1 0 1 0 1 1 0 0 0
 compose s_m0 values 0 0 1 1 1 1 0 0 1 1 0 0 0 0 0 0 0 0 1 1 1 1 0 0
 compose s_pre values 0 0 0 0 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0
 compose s_dpol values 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 1 0 0 0 0 0 0
 compose s_aux values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 0 0 0 0
 compose s_run values 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 0 1 0 0 0 0 0 0
-linearize v(t_cn1) v(t_cn1b) v(t_rv1) v(t_rv1b) v(t_rp1) v(t_rp1b) v(t_lin) v(t_linb) v(t_lax) v(t_laxb) v(t_lvg) v(t_lvgb) v(t_fv2) v(t_fv2b) v(t_fvg) v(t_fvgb) v(t_qv1) v(t_qv1b) v(t_qvg) v(t_qvgb) v(t_nv1) v(t_nv1b) v(t_nvg) v(t_nvgb) v(t_lim) v(t_limb) v(t_xr) v(t_xrb) v(t_bk) v(t_bkb) v(t_bkp) v(t_bkpb) v(t_cn2) v(t_cn2b) v(t_rv2) v(t_rv2b) v(t_iv1) v(t_iv1b) v(t_ivg) v(t_ivgb) v(n_ug1) v(n_r1v) v(n_r1s) v(n_ug2) v(n_r2v) v(n_r2s)
+let hv = $hvs
 let table_errors = 0
 let k = 1
 while k < 24
@@ -303,6 +309,6 @@ while k < 24
   end
   let k = k + 1
 end
-print table_errors pair_overlap_ns pair_overlap_plate_ns
+print table_errors
 .endc
 .end

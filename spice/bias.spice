@@ -65,10 +65,12 @@ xcft2 vcm_t vss cap_cmim w=36.5u l=36.5u ; 2 pF
 * <= 20 mV, recovered with tau = 7 us, to 0.25 mV within the 4 reset clocks (31 us)
 xcpre vpre vss cap_cmim w=57.7u l=57.7u ; 5 pF
 
-* ---- limiter replica: clamps are w=0.3u l=2u; each replica carries I0 ~ 10 nA ----
-xmrp vlimp vlimp vpre vdd sg13_lv_pmos w=0.3u l=2u ng=1 ; PMOS clamp replica: source at vpre, carries I0
+* ---- limiter replica: 32 clamp-sized devices in parallel carry I0 ~ 8 nA, so one clamp (w=0.3u l=2u)
+* carries I0/32 ~ 0.25 nA where v1 stands Vlim from vag: about the mean current with which the
+* negative resistor (Cn * fclk ~ 0.3-0.5 nS) feeds the oscillation at 150 mV. ----
+xmrp vlimp vlimp vpre vdd sg13_lv_pmos w=0.3u l=2u ng=1 m=32 ; PMOS clamp replica, 32 clamps: source at vpre, carries I0
 xmi0n vlimp vbn vss vss sg13_lv_nmos w=0.3u l=48u ng=1 ; I0 sink, ~8 nA from the NMOS unit
-xmrn vlimn vlimn vneg vss sg13_lv_nmos w=0.3u l=2u ng=1 ; NMOS clamp replica: source at vag - Vlim, carries I0
+xmrn vlimn vlimn vneg vss sg13_lv_nmos w=0.3u l=2u ng=1 m=32 ; NMOS clamp replica, 32 clamps: source at vag - Vlim, carries I0
 xmi0p vlimn vbp vdd vdd sg13_lv_pmos w=0.3u l=16u ng=1 ; I0 source, ~8 nA from the PMOS unit
 xclp vlimp vss cap_cmim w=25.8u l=25.8u ; 1 pF: holds vlimp while the limiter gates switch onto it
 xcln vlimn vss cap_cmim w=25.8u l=25.8u ; 1 pF: same for vlimn

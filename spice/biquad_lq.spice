@@ -8,9 +8,8 @@
 * Switches: tgate (transmission gates) on nodes that swing about vag; single NMOS on nodes at vcm.
 .subckt biquad_lq vdd vss in aux v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 t_cn1 t_cn1b
 + t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg
-+ t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_xr t_xrb t_bk t_bkb
-+ t_bkp t_bkpb n_ug2 t_cn2 t_cn2b t_rv2 t_rv2b n_r2v n_r2s t_iv1 t_iv1b t_ivg t_ivgb
-+ ca=220.74f cb=1120.45f cq=21.96f cn=2.17f cbk=1545.18f cu=25f cx=50f
++ t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b
++ t_rv2 t_rv2b n_r2v n_r2s ca=220.74f cb=1120.45f cq=21.96f cn=2.17f cbk=1545.18f cu=25f cx=50f
 * ---- integrator 1 ----
 xo1 vdd vss vcm s1 v1 vbp vbn vcp vcn ota ; OTA1, non-inverting input at vcm
 xca s1 a1 cap_cmim w={(sqrt(0.0256+6e15*ca)-0.16)/3e6} l={(sqrt(0.0256+6e15*ca)-0.16)/3e6} ; CA = cu/a: sets a = C12/CA (capdesign.py)
@@ -34,7 +33,7 @@ xcn r1 l_n cap_cmim w=1.2u l={(1e15*cn-0.096)/1.88e6} ; Cn = CA*w0T/5: negative 
 xnv1 l_n v1 t_nv1 t_nv1b vdd vss tgate ; Cn samples v1 in phi2 (phases swapped: positive feedback)
 xnvg l_n vag t_nvg t_nvgb vdd vss tgate ; Cn to vag in phi1 or when parked
 xcx s1 x cap_cmim w={(sqrt(0.0256+6e15*cx)-0.16)/3e6} l={(sqrt(0.0256+6e15*cx)-0.16)/3e6} ; Cx couples the limiter's charge into s1; 2 units: x moves little per clamp pulse
-xxr x vag t_xr t_xrb vdd vss tgate ; x held at vag outside oscillator mode (reset sets the limiter's centre)
+xxr x vag t_limb t_lim vdd vss tgate ; x held at vag outside oscillator mode (reset sets the limiter's centre)
 xlim v1 x gp gn vdd vss limiter ; amplitude limiter, active in oscillator mode
 xglp gp vlimp t_lim t_limb vdd vss tgate ; PMOS clamp gate to the replica bias in oscillator mode
 xglpo gp t_lim vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; else PMOS clamp gate to vdd: clamp off
@@ -42,18 +41,18 @@ xgln gn vlimn t_lim t_limb vdd vss tgate ; NMOS clamp gate to the replica bias i
 xglno gn t_limb vss vss sg13_lv_nmos w=0.3u l=0.13u ; else NMOS clamp gate to vss: clamp off
 xcbk sb ab cap_cmim w={(sqrt(0.0256+6e15*cbk)-0.16)/3e6} l={(sqrt(0.0256+6e15*cbk)-0.16)/3e6} ; analyzer bank: keeps A.v1 within vag +-200 mV over one period
 xbks sb t_bk s1 vss sg13_lv_nmos w=0.3u l=0.13u ; bank to s1 in analyzer mode
-xbkp sb t_bkp vcm vss sg13_lv_nmos w=0.3u l=0.13u ; bank parked at vcm otherwise (same charge as CA in reset)
+xbkp sb t_bkb vcm vss sg13_lv_nmos w=0.3u l=0.13u ; bank parked at vcm otherwise (same charge as CA in reset)
 xbka ab a1 t_bk t_bkb vdd vss tgate ; bank bottom plate to a1 in analyzer mode
-xbkv ab vag t_bkp t_bkpb vdd vss tgate ; bank bottom plate parked at vag
+xbkv ab vag t_bkb t_bk vdd vss tgate ; bank bottom plate parked at vag
 * ---- integrator 2 ----
 xo2 vdd vss vcm s2 v2 vbp vbn vcp vcn ota ; OTA2
 xcb s2 a2 cap_cmim w={(sqrt(0.0256+6e15*cb)-0.16)/3e6} l={(sqrt(0.0256+6e15*cb)-0.16)/3e6} ; CB = cu/b: sets b = C21/CB and so |v1/v2| at f0
-xug2 v2 n_ug2 s2 vss sg13_lv_nmos w=0.3u l=0.13u ; unity gain in reset and while the biquad analyzes
+xug2 v2 t_rv2 s2 vss sg13_lv_nmos w=0.3u l=0.13u ; unity gain in reset and while the biquad analyzes
 xcn2 a2 v2 t_cn2 t_cn2b vdd vss tgate ; CB to output
 xrv2 a2 vag t_rv2 t_rv2b vdd vss tgate ; reset: CB charged between s2 (vcm) and vag
 xr2v r2 n_r2v vcm vss sg13_lv_nmos w=0.3u l=0.13u ; right plate of C21 to vcm (early phase)
 xr2s r2 n_r2s s2 vss sg13_lv_nmos w=0.3u l=0.13u ; right plate of C21 to s2 (early phase)
 xc21 r2 l_21 cap_cmim w={(sqrt(0.0256+6e15*cu)-0.16)/3e6} l={(sqrt(0.0256+6e15*cu)-0.16)/3e6} ; C21: unit cap
-xiv1 l_21 v1 t_iv1 t_iv1b vdd vss tgate ; C21 samples v1 in phi1 (non-inverting, transfers in phi2)
-xivg l_21 vag t_ivg t_ivgb vdd vss tgate ; C21 to vag in phi2
+xiv1 l_21 v1 t_fv2 t_fv2b vdd vss tgate ; C21 samples v1 in phi1 (non-inverting, transfers in phi2)
+xivg l_21 vag t_fvg t_fvgb vdd vss tgate ; C21 to vag in phi2
 .ends biquad_lq

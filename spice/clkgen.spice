@@ -51,8 +51,12 @@ xp2ep p2e p2eb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
 xa1p a1 e1 vdd vdd sg13_lv_pmos w=0.15u l=8.5u ng=1 ; weak pull-up: its current into ca1 sets the 20-40 ns early delay
 xa1n a1 e1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast discharge: the late phase rises with the early one
 xca1 a1 vss cap_cmim w=3.65u l=3.65u ; 20 fF timing cap
-xb1p b1 a1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved: limits the crowbar current while a1 ramps
-xb1n b1 a1 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
+xb1p b1s a1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved: limits the crowbar current while a1 ramps
+xb1n b1s a1 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
+xb1hn b1h b1s vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; sharpener: gain on the slow edge, long to bound its crowbar current
+xb1hp b1h b1s vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; sharpener
+xb1rn b1 b1h vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; restores the polarity with a fast edge for the drivers
+xb1rp b1 b1h vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; restores the polarity
 xp1bn p1b b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
 xp1bp p1b b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
 xp1n p1 p1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
@@ -61,24 +65,40 @@ xp1p p1 p1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
 xa2p a2 e2 vdd vdd sg13_lv_pmos w=0.15u l=8.5u ng=1 ; weak pull-up, as phase 1
 xa2n a2 e2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast discharge
 xca2 a2 vss cap_cmim w=3.65u l=3.65u ; 20 fF timing cap
-xb2p b2 a2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved
-xb2n b2 a2 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
+xb2p b2s a2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved
+xb2n b2s a2 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
+xb2hn b2h b2s vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; sharpener: gain on the slow edge, long to bound its crowbar current
+xb2hp b2h b2s vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; sharpener
+xb2rn b2 b2h vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; restores the polarity with a fast edge for the drivers
+xb2rp b2 b2h vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; restores the polarity
 xp2bn p2b b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
 xp2bp p2b b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
 xp2n p2 p2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
 xp2p p2 p2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
 * --- gap delay, phase 1: g1 = p1 with its fall delayed; holds e2 low through the gap
-xag1p ag1 p1 vdd vdd sg13_lv_pmos w=0.15u l=24u ng=1 ; weak pull-up: its current into cg1 sets the gap
+xag1pa ag1 p1 sg1a vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; weak pull-up, three in series (24 um): their current into cg1 sets the gap
+xag1pb sg1a p1 sg1b vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; (a single 24 um device stalled ngspice's time step)
+xag1pc sg1b p1 vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; weak pull-up, third of three
 xag1n ag1 p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast discharge
 xcg1 ag1 vss cap_cmim w=5.8u l=5.8u ; 50 fF timing cap
-xg1p g1 ag1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved
-xg1n g1 ag1 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
+xg1p g1s ag1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved
+xg1n g1s ag1 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
+xg1hn g1h g1s vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; sharpener, as the early delay's
+xg1hp g1h g1s vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; sharpener
+xg1rn g1 g1h vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; restores the polarity: a fast edge into the NOR
+xg1rp g1 g1h vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; restores the polarity
 * --- gap delay, phase 2
-xag2p ag2 p2 vdd vdd sg13_lv_pmos w=0.15u l=24u ng=1 ; weak pull-up, as phase 1
+xag2pa ag2 p2 sg2a vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; weak pull-up, as phase 1
+xag2pb sg2a p2 sg2b vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; weak pull-up
+xag2pc sg2b p2 vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; weak pull-up
 xag2n ag2 p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast discharge
 xcg2 ag2 vss cap_cmim w=5.8u l=5.8u ; 50 fF timing cap
-xg2p g2 ag2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved
-xg2n g2 ag2 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
+xg2p g2s ag2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved
+xg2n g2s ag2 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
+xg2hn g2h g2s vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; sharpener, as the early delay's
+xg2hp g2h g2s vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; sharpener
+xg2rn g2 g2h vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; restores the polarity: a fast edge into the NOR
+xg2rp g2 g2h vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; restores the polarity
 * --- comparator clock: NOR of the raw phases, two inverters to the output
 xcnn1 cn e1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
 xcnn2 cn e2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
