@@ -22,7 +22,7 @@
 * cannot open on the wrong decision. The SR latch's NOR gates rise slowly (long series PMOS), which
 * gives pa and pab a few ns of dead time.
 *
-* Devices: 64 MOS and 4 cap_cmim. Gates are minimum width (0.15 um) except the output drivers,
+* Devices: 82 MOS, 4 cap_cmim and 5 cparasitic wire loads. Gates are minimum width (0.15 um) except the output drivers,
 * which see 3 phase decoders, the mux and the comparator plus wiring (about 30-50 fF).
 .subckt clkgen vdd vss clk p1 p1b p2 p2b p1e p1eb p2e p2eb cmpclk pa pab
 * --- clk inverter
@@ -76,9 +76,7 @@ xp2bp p2b b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
 xp2n p2 p2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
 xp2p p2 p2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
 * --- gap delay, phase 1: g1 = p1 with its fall delayed; holds e2 low through the gap
-xag1pa ag1 p1 sg1a vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; weak pull-up, three in series (24 um): their current into cg1 sets the gap
-xag1pb sg1a p1 sg1b vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; (a single 24 um device stalled ngspice's time step)
-xag1pc sg1b p1 vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; weak pull-up, third of three
+xag1p ag1 p1 vdd vdd sg13_lv_pmos w=0.15u l=24u ng=1 ; weak pull-up: its current into cg1 sets the gap; one device (a series stack's inner nodes were kicked 0.7 V above vdd by its gate)
 xag1n ag1 p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast discharge
 xcg1 ag1 vss cap_cmim w=5.8u l=5.8u ; 50 fF timing cap
 xg1p g1s ag1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved
@@ -88,9 +86,7 @@ xg1hp g1h g1s vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; sharpener
 xg1rn g1 g1h vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; restores the polarity: a fast edge into the NOR
 xg1rp g1 g1h vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; restores the polarity
 * --- gap delay, phase 2
-xag2pa ag2 p2 sg2a vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; weak pull-up, as phase 1
-xag2pb sg2a p2 sg2b vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; weak pull-up
-xag2pc sg2b p2 vdd vdd sg13_lv_pmos w=0.15u l=8u ng=1 ; weak pull-up
+xag2p ag2 p2 vdd vdd sg13_lv_pmos w=0.15u l=24u ng=1 ; weak pull-up, as phase 1
 xag2n ag2 p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast discharge
 xcg2 ag2 vss cap_cmim w=5.8u l=5.8u ; 50 fF timing cap
 xg2p g2s ag2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved
@@ -125,4 +121,11 @@ xpbxn pbx sab vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; buffer
 xpbxp pbx sab vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; buffer
 xpbn pab pbx vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
 xpbp pab pbx vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
+* --- wiring estimates on the series-stack nodes (kit wire load). Alone such a node holds well
+* under 1 fF, is kicked past the rails by its gates and stalled ngspice's time step.
+xwe1x e1x vss cparasitic c=1f ; wiring estimate on a stack node
+xwe2x e2x vss cparasitic c=1f ; wiring estimate on a stack node
+xwcnx cnx vss cparasitic c=1f ; wiring estimate on a stack node
+xwsax sax vss cparasitic c=1f ; wiring estimate on a stack node
+xwsbx sbx vss cparasitic c=1f ; wiring estimate on a stack node
 .ends clkgen

@@ -2,10 +2,16 @@
 *
 * The StrongARM evaluates while ck = cmpclk & cen is high and is reset (all four inner nodes at
 * vdd, tail off) otherwise: no static current. The NAND SR latch holds the decision while the
-* StrongARM resets; q = 1 means inp > inn. Two kit latches (sg13g2_dlhq_1) capture q:
+* StrongARM resets; q = 1 means inp > inn. Kit latches (sg13g2_dlhq_1) capture q:
 *   thr: transparent while cmpclk & pa  (A's window, after p1e falls): 1 when A.v1 is above vag
-*   sgn: transparent while cmpclk & pab (G's window, after p2e falls): 1 when G.v1 is above vag
-* clkgen lowers cmpclk before pa/pab move, so neither capture gate opens on the other's decision.
+*   sgn: a latch transparent while cmpclk & pab (G's window, after p2e falls) takes G's decision,
+*        and a second latch, transparent while pa, passes it on when G's window has closed
+*        (p1 rise) and holds it from p2 rise to the next p1 rise: 1 when G.v1 is above vag.
+* The logic reads thr and sgn when p2 falls (lclk), 20-40 ns after clk rise. The sign latch is
+* then open again and the StrongARM may still be resolving the new G sample, so sgn comes from
+* the second latch, which is closed there and holds the decision of the clock before (the
+* one-clock sign latency that design.md gives); thr's latch is closed there too.
+* clkgen lowers cmpclk before pa/pab move, so no capture gate opens on the other's decision.
 * The outputs are the kit latches' buffered outputs: full logic levels for the logic's bridges.
 *
 * Offset: the specification allows sigma <= 2 mV. The kit's Pelgrom coefficient for sg13_lv_nmos
@@ -14,7 +20,7 @@
 * discharge, are sized to add well under 1 mV. inp and inn sit at vag (0.54 V at slow_cold):
 * the input pair runs near weak inversion there, which is slow but gives gain; the decision
 * settles within the gap (about 200 ns at slow_cold), see benches/comp_offset.sp.
-* Devices: 35 MOS plus 2 kit latches (sg13g2_dlhq_1, 20 MOS each).
+* Devices: 37 MOS, 5 cparasitic wire loads and 3 kit latches (sg13g2_dlhq_1, 20 MOS each).
 .subckt comparator vdd vss inp inn cmpclk cen pa pab sgn thr
 * ---- clock gating: ck = cmpclk & cen
 xckn1 ckb cmpclk ckx vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND series pair at 2x
@@ -58,6 +64,13 @@ xgsp2 gsb pab vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; NAND parallel
 xgsin gsgn gsb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; inverter, minimum
 xgsip gsgn gsb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; inverter
 * ---- capture latches (kit)
-xlthr thr q gthr vdd vss sg13g2_dlhq_1
-xlsgn sgn q gsgn vdd vss sg13g2_dlhq_1
+xlthr thr q gthr vdd vss sg13g2_dlhq_1 ; A's decision, held from p2 rise to the next p1e fall
+xlsg1 sg1 q gsgn vdd vss sg13g2_dlhq_1 ; G's decision, taken in G's window
+xlsgn sgn sg1 pa vdd vss sg13g2_dlhq_1 ; passed on after G's window, held while the logic reads it
+* ---- wiring estimates on the series-stack nodes (kit wire load; alone well under 1 fF)
+xwckx ckx vss cparasitic c=1f ; wiring estimate on a stack node
+xwsx1 sx1 vss cparasitic c=1f ; wiring estimate on a stack node
+xwsx2 sx2 vss cparasitic c=1f ; wiring estimate on a stack node
+xwgtx gtx vss cparasitic c=1f ; wiring estimate on a stack node
+xwgsx gsx vss cparasitic c=1f ; wiring estimate on a stack node
 .ends comparator

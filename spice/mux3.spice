@@ -9,7 +9,7 @@
 * The switches are 4x the default tgate: cmp_in carries the StrongARM's input (about 0.3 pF) and
 * its kickback, and must settle within the early part of each window; at slow_cold and vag the
 * default size is about 250 kOhm, 4x about 45 kOhm (benches/tgate_ron.sp).
-* Devices: 40 MOS of its own plus 3 tgates (6 MOS).
+* Devices: 46 MOS of its own, 3 tgates (6 MOS) and 12 cparasitic wire loads.
 .subckt mux3_inv y a vdd vss
 xn y a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
 xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; 2x NMOS
@@ -20,6 +20,7 @@ xn1 y a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
 xn2 y b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
 xp1 n1 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; series pair at 2x
 xp2 y b n1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; series pair
+xwn1 n1 vss cparasitic c=1f ; wiring estimate on a stack node (alone well under 1 fF)
 .ends mux3_nor2
 
 * y = !(a & b | c & d)
@@ -32,6 +33,9 @@ xp1 n3 a vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; (a || b) in series with (c |
 xp2 n3 b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; (a || b)
 xp3 y c n3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; (c || d)
 xp4 y d n3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; (c || d)
+xwn1 n1 vss cparasitic c=1f ; wiring estimate on a stack node (alone well under 1 fF)
+xwn2 n2 vss cparasitic c=1f ; wiring estimate on a stack node (alone well under 1 fF)
+xwn3 n3 vss cparasitic c=1f ; wiring estimate on a stack node (alone well under 1 fF)
 .ends mux3_aoi22
 
 .subckt mux3 vdd vss v11 v12 v13 sel1 sel0 pa pab cmp_in

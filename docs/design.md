@@ -36,7 +36,7 @@ cmpclk‾‾\__________/‾‾‾‾\__________/‾‾‾‾‾‾‾‾\______
 ```
 
 Gap (p1 fall to p2 rise, p2 fall to p1 rise): at least 60 ns at fast_hot and at least the logic's
-clock-to-switch delay + 20 ns; the logic changes its outputs at clk rise, inside the gap before p1.
+clock-to-switch delay + 20 ns; the logic changes its outputs at lclk rise, inside the gap before p1.
 
 ## Biquad (biquad_lq for BQ1 and BQ2, biquad_hq for BQ3)
 
@@ -90,25 +90,21 @@ NMOS-only switches on nodes near vcm (one polarity).
 | t_lin | F & p2, or A & run & !aux & (dpol ? p2 : p1) | l_in–in |
 | t_lax | A & run & aux & (dpol ? p2 : p1) | l_in–aux |
 | t_lvg | F & p1, or O, or R, or A & !run, or A & run & (dpol ? p1 : p2) | l_in–vag |
-| t_fv2 | (F or O) & p1 | l_fb–v2 |
-| t_fvg | !(F or O), or p2 | l_fb–vag |
+| t_fv2 | (F or O) & p1 | l_fb–v2, and l_21–v1 (C21) |
+| t_fvg | !(F or O), or p2 | l_fb–vag, and l_21–vag |
 | t_qv1 | F & p1 | l_q–v1 |
 | t_qvg | !F, or p2 | l_q–vag |
 | t_nv1 | O & p2 | l_n–v1 |
 | t_nvg | !O, or p1 | l_n–vag |
-| t_lim | O | limiter gates to vlimp / vlimn (else to vdd / vss: clamps off) |
-| t_xr | !O | x–vag |
-| t_bk | A | sb–s1 (NMOS side n_bk), ab–a1 |
-| t_bkp | !A | sb–vcm, ab–vag |
-| n_ug2 | RR, or A | OTA2 unity gain, v2–s2 |
+| t_lim | O | limiter gates to vlimp / vlimn (else to vdd / vss: clamps off); its complement closes x–vag |
+| t_bk | A | sb–s1 (NMOS), ab–a1; its complement parks sb at vcm and ab at vag |
 | t_cn2 | NR & (F or O) | a2–v2 |
-| t_rv2 | RR, or A | a2–vag |
+| t_rv2 | RR, or A | a2–vag, and (NMOS) OTA2's unity gain v2–s2 |
 | n_r2v | (F or O) & p1e, or R, or A | r2–vcm |
 | n_r2s | (F or O) & p2e | r2–s2 |
-| t_iv1 | (F or O) & p1 | l_21–v1 |
-| t_ivg | !(F or O), or p2 | l_21–vag |
 
-Pairs on one plate (lin/lax/lvg, fv2/fvg, qv1/qvg, nv1/nvg, iv1/ivg, r1v/r1s, r2v/r2s, cn/ug) are
+Nets with equal conditions share one driver (the table names each once). Pairs on one plate
+(lin/lax/lvg, fv2/fvg, qv1/qvg, nv1/nvg, r1v/r1s, r2v/r2s, cn/ug) are
 never on together: one side is gated by p1 and the other by p2, and the mode bits change only in the
 gap where both are low.
 
@@ -121,12 +117,12 @@ G = BQ2, A = BQ1; phase 3: G = BQ3, A = BQ2). The StrongARM compares cmp_in with
 is high; an SR latch holds the decision; the threshold latch (kit sg13g2_dlhq_1) is transparent
 while cmpclk is high in A's window (after p1e falls), the sign latch while cmpclk is high in G's
 window (after p2e falls). thr = 1 when A.v1 is above vag; sgn = 1 when G.v1 is above vag. The logic
-reads both at clk rise: thr from the clock just ended, sgn one clock late. cen = 0 holds the
+reads both at lclk rise, in the gap after p2: thr from this clock's phi1, sgn from its phi2. cen = 0 holds the
 comparator in reset (filter mode).
 
 ## Logic interface (rtl/bist_ctrl.sv, via d_cosim)
 
-Inputs: clk, rst_n, sen, sdi, start, sgn, thr. Outputs (change at clk rise): m1_1 m0_1 m1_2 m0_2
+Inputs: clk, rst_n, sen, sdi, start, sgn, thr. Outputs (change at lclk rise, in the gap before p1): m1_1 m0_1 m1_2 m0_2
 m1_3 m0_3, pre1 pre2 pre3, dpol, aux, run, lb (loop-back BQ3.v2 → BQ1 input), tin (test mode:
 filter input disconnected), sel1 sel0, cen, sdo, done, pass.
 
@@ -134,10 +130,20 @@ Configuration, shifted in on sdi while sen is high, MSB first: [7:6] phase index
 [3:2] BQ2 mode, [1:0] BQ1 mode. While idle the biquads are in filter mode with tin = lb = 0.
 A start runs one test phase: reset (4 clocks, all modes R, pre on G) → trip (A ramps away from the
 threshold with dpol inverted until thr reads 0 twice and 4 clocks more, then toward it until thr
-reads 1; then holds, run = 0) → settle (S whole G periods, S = 2) → integrate (run = 1, aux = 0,
+reads 1; then holds, run = 0) → settle (S whole G periods, S = 1) → integrate (run = 1, aux = 0,
 dpol = debounced sign, one G period from a rising sign change to the next) → ramp (aux = 1,
 counter +1 each clock until thr reads 1, saturating at 255). A sign change counts after two equal
 decisions; every G period in settle and integrate must be 128 ± 13 clocks, and each step has a clock
 bound; a violation stores the reserved count 0. The count is then shifted out on sdo (MSB first)
 while sen is high; done rises. The band compare and pass come with the full sequencer; until then
-pass stays low.
+pass stays low. S = 1 in this first cut (run length, R11).
+
+The logic's clock is lclk = clk & !p2 (a kit NOR of clk's complement and p2 in the top level): it
+rises when p2 has fallen, so its outputs change inside the gap before p1, and the sign latch, loaded
+after p2e falls, is read in the same gap.
+
+Rule for the full sequencer (not built yet): one start runs all three phases in the order 1, 2, 3;
+pass is high only if all three counts lie in their bands; sdo then returns the three counts, phase 1
+first, each MSB first. A part whose fault shows in phase 1 alone (BQ2's damping capacitor 50% high:
+BQ2 is generator and analyzer in phases 2 and 3, with its damping off) must read pass low; the
+logic's bench holds that case.

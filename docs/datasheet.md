@@ -1,0 +1,65 @@
+# fumefilter: datasheet (first cut, schematic)
+
+Every figure is schematic (no block is drawn yet) and names its run. Whole-circuit figures (gain,
+supply current, oscillator, counts) are not measured yet: signoff/pending says why. Corners: tt
+(1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C).
+
+## Filter (design values)
+
+| item | value | source |
+|---|---|---|
+| response | sixth-order Butterworth low-pass, three biquads (Q 0.52, 0.71, 1.93), all f0 = 1.00 kHz | scripts/capdesign.py (poles placed at exp(sT)) |
+| gain at 1 kHz relative to DC, ideal charge equations | -3.005 dB | `python3 scripts/scmodel.py` |
+| largest internal swing at 150 mV input, 300 Hz-2 kHz, ideal | 171 mV (BQ1's v1 near 1 kHz) | ideal charge equations (scmodel.step), not transistors |
+| unit capacitor | 25 fF cap_cmim | docs/design.md |
+| biquad coefficients on transistors (BQ3, tt) | within 0.6% of the ideal ones | scratch fit, notes/biquad-start-state.md |
+
+## OTA (spice/ota.spice)
+
+Weak-inversion PMOS-input folded cascode, 11 devices. benches/ota_ac.sp (signoff sim at each corner,
+while designing the block):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| supply current, uA | 0.728 | 0.676 | 0.787 |
+| DC gain at vag, dB | 64.4 | 64.5 | 63.8 |
+| DC gain at vag - 250 mV, dB | 61.8 | 62.3 | 61.1 |
+| unity-gain frequency (0.3 pF), MHz | 3.00 | 3.11 | 2.79 |
+| settling error 3.5 us after a step, 2.8 pF feedback, % | 0.016 | 0.005 | 0.033 |
+
+At ff, 1.08 V, 70 C (a crossing) the gain at vag - 250 mV is 57.6 dB (notes/ota-swing-fast-hot-low-supply.md).
+
+## Stability (benches/stability.sp, signoff run)
+
+Loop broken at the amplifier's input; each OTA with CA 0.22 pF and 2.5 pF (analyzer bank) and in
+unity gain, each reference buffer with its decoupling. The biquads' own networks (CA 0.19-0.42 pF,
+CB 0.61-1.31 pF) lie between the two integrator cases; they are not each simulated.
+
+| phase margin, deg | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| integrator, CA 0.22 pF | 78.7 | 78.1 | 79.4 |
+| analyzer, CA 2.5 pF | 75.1 | 74.3 | 76.0 |
+| unity gain | 74.4 | 73.6 | 75.3 |
+| vag buffer | 84.1 | 84.9 | 83.3 |
+| vcm buffer | 86.8 | 87.6 | 87.0 |
+| least (row ota_pm, >= 60) | 74.4 | 73.6 | 75.3 |
+
+## References (benches/bias_ref.sp, signoff sim at each corner, while designing the block)
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| vag, mV (VDD/2 ± 15) | 599.7 | 540.25 | 659.8 |
+| vcm, mV (350 ± 50) | 352.3 | 319.3 | 384.7 |
+| vpre - vag, mV | 145.9 | 130.8 | 161.3 |
+| bias block current with iref, uA (budget 3.0) | 2.11 | 1.94 | 2.34 |
+| worst kick residue after half a clock, mV (0.1) | 0.050 | 0.044 | 0.069 |
+
+## Logic (rtl/bist_ctrl.sv through d_cosim)
+
+benches/logic_demo.sp (signoff sim at each corner): configuration 0b01_10_00_01 shifted in, steps
+reset 4, trip 14, settle 291 (with S = 2 at the time), integrate 128, ramp 90 clocks; count 90 read
+back on sdo at all three corners. 0.22 CPU s per simulated clock.
+
+## CI
+
+`.ci/run` wall time on 8 cores: recorded at the end of its last full run below.
