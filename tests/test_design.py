@@ -1,0 +1,42 @@
+"""Known answers of the capacitor design and the ideal charge equations (scripts/capdesign.py,
+scripts/scmodel.py): a Butterworth cascade is -3.01 dB at its cutoff and unity at DC."""
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import capdesign  # noqa: E402
+import measure  # noqa: E402
+import scmodel  # noqa: E402
+
+
+def test_butterworth_q_values():
+    assert capdesign.QS["bq1"] == pytest.approx(0.5176, abs=1e-4)
+    assert capdesign.QS["bq2"] == pytest.approx(0.7071, abs=1e-4)
+    assert capdesign.QS["bq3"] == pytest.approx(1.9319, abs=1e-4)
+
+
+def test_gain_at_cutoff_is_minus_3_db():
+    out = scmodel.response(0.15, 1e3, 0.0, 256)
+    assert 20 * math.log10(measure.tone(out, 128) / 0.15) == pytest.approx(-3.01, abs=0.05)
+
+
+def test_dc_gain_is_one():
+    coefs = scmodel.coefficients()
+    state = [(0.0, 0.0)] * 3
+    for _ in range(20000):
+        state = scmodel.step(state, 0.1, coefs)
+    assert state[2][1] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_rho_sets_v1_over_v2_at_f0():
+    for name in ("bq1", "bq2", "bq3"):
+        k = capdesign.coefficients(capdesign.QS[name], capdesign.RHO[name])
+        w0t = 2 * math.pi * capdesign.FC / capdesign.FCLK
+        assert w0t / k["b"] == pytest.approx(capdesign.RHO[name], rel=1e-9)
+
+
+def test_cap_sides_positive_and_area_law():
+    assert capdesign.side_um(25e-15) == pytest.approx(4.08, abs=0.01)
