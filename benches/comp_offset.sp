@@ -49,8 +49,9 @@ set noaskquit
 tran 15.625n 360u uic
 let hv = v(vdd)[length(time)-1]/2
 meas tran tflip when v(thr)=$&hv rise=1 td=28u
-meas tran vflip find v(ramp,vag) at=tflip
-let offset_mv = (vflip - 0.5*20m/40)*1e3
+meas tran vrflip find v(ramp) at=tflip
+meas tran vaflip find v(vag) at=tflip
+let offset_mv = (vrflip - vaflip - 0.5*20m/40)*1e3
 * the cmpclk rise that started that decision: the last one before tflip
 let tmark = tflip - 400n
 meas tran tcr when v(cmpclk)=$&hv rise=1 td=$&tmark

@@ -5,8 +5,8 @@ logic_demo: the BIST logic alone through d_cosim, one phase from plain sources
 * Timing (clock k rises at (k + 1/2) T; the sources change at the clock falls k T):
 *   rst_n rises at 1 T; sen high 2..10 T with sdi MSB first; start high 12..13 T
 *   expected: reset from clock 12 to 16, trip 16..30 (thr 1 from 30 T to 40 T),
-*   sgn rises at 64 T + n 128 T, dsign two clocks later: settle 30..321, integrate 321..449,
-*   ramp 449..539 (thr rises at 539 T): count 90; sen high 545..553 T reads it back.
+*   sgn rises at 64 T + n 128 T, dsign two clocks later: settle 30..193 (S = 1), integrate 193..321,
+*   ramp 321..411 (thr rises at 411 T): count 90; sen high 545..553 T reads it back.
 * Prints: reset_clocks trip_clocks settle_clocks integrate_clocks ramp_clocks count, tco_ns
 * (clk to a buffered output, both at vdd/2), vsup, and bridge_high_v and done_high_v: the
 * high level of a dac bridge and of its buffered output at the end (they follow vdd).
@@ -30,7 +30,7 @@ vsdi  sdi   0 PWL(0 0 {3*T} 0 {3*T+2n} {vdd} {5*T} {vdd} {5*T+2n} 0
 vstart start 0 PWL(0 0 {12*T} 0 {12*T+2n} {vdd} {13*T} {vdd} {13*T+2n} 0)
 vsgn  sgn   0 PULSE(0 {vdd} {64*T} 2n 2n {64*T-2n} {128*T})
 vthr  thr   0 PWL(0 0 {30*T} 0 {30*T+2n} {vdd} {40*T} {vdd} {40*T+2n} 0
-+                 {539*T} 0 {539*T+2n} {vdd})
++                 {411*T} 0 {411*T+2n} {vdd})
 
 xlogic vdd 0 clk rst_n sen sdi start sgn thr m1_1 m0_1 m1_2 m0_2 m1_3 m0_3
 + pre1 pre2 pre3 dpol aux run lb tin sel1 sel0 cen sdo done pass bist_logic

@@ -86,6 +86,7 @@ module bist_ctrl (
   logic per_ok;     // the period ending at this rise lies within PER_MIN..PER_MAX
   logic per_long;   // the running period has passed PER_MAX without a rise
   logic [8:0] sc_inc;
+  logic fail;       // a period or a step bound was violated at this clock
 
   always_comb begin
     // Debounced sign: two equal readings that differ from it.
@@ -104,6 +105,7 @@ module bist_ctrl (
     cfg_d   = cfg_q;
     done_d  = done;
     sr_d    = sen ? {sr_q[6:0], sdi} : sr_q;
+    fail    = 1'b0;
 
     case (step_q)
       IDLE: begin
@@ -131,10 +133,7 @@ module bist_ctrl (
           step_d = TRIP_TOWARD;
           sc_d   = '0;
         end else if (sc_inc == 9'(TRIP_AWAY_MAX)) begin
-          step_d = IDLE;
-          cnt_d  = CNT_FAIL;
-          done_d = 1'b1;
-          sr_d   = CNT_FAIL;
+          fail = 1'b1;
         end
       end
 
@@ -145,10 +144,7 @@ module bist_ctrl (
           armed_d = 1'b0;
           np_d    = '0;
         end else if (sc_inc == 9'(TRIP_TOWARD_MAX)) begin
-          step_d = IDLE;
-          cnt_d  = CNT_FAIL;
-          done_d = 1'b1;
-          sr_d   = CNT_FAIL;
+          fail = 1'b1;
         end
       end
 
@@ -158,16 +154,10 @@ module bist_ctrl (
             armed_d = 1'b1;
             sc_d    = '0;
           end else if (sc_inc == 9'(SETTLE_WAIT_MAX)) begin
-            step_d = IDLE;
-            cnt_d  = CNT_FAIL;
-            done_d = 1'b1;
-            sr_d   = CNT_FAIL;
+            fail = 1'b1;
           end
         end else if ((rise && !per_ok) || (!rise && per_long)) begin
-          step_d = IDLE;
-          cnt_d  = CNT_FAIL;
-          done_d = 1'b1;
-          sr_d   = CNT_FAIL;
+          fail = 1'b1;
         end else if (rise) begin
           sc_d = '0;
           np_d = np_q + 2'd1;
@@ -177,10 +167,7 @@ module bist_ctrl (
 
       INTEGRATE: begin
         if ((rise && !per_ok) || (!rise && per_long)) begin
-          step_d = IDLE;
-          cnt_d  = CNT_FAIL;
-          done_d = 1'b1;
-          sr_d   = CNT_FAIL;
+          fail = 1'b1;
         end else if (rise) begin
           step_d = RAMP;
           sc_d   = '0;
@@ -202,6 +189,13 @@ module bist_ctrl (
         step_d = IDLE;
       end
     endcase
+    // A violation ends the phase with the reserved count, read back like any count.
+    if (fail) begin
+      step_d = IDLE;
+      cnt_d  = CNT_FAIL;
+      done_d = 1'b1;
+      sr_d   = CNT_FAIL;
+    end
 
     // Outputs that the next step drives.
     mode1_d = 2'b00;
