@@ -2,7 +2,8 @@
 * The including deck sets .param tclk0 (first clock rise), and drives in_src, rst_src, sen_src,
 * sdi_src and start_src. Supply from {vdd}; iref 200 nA into the pin; clk through a kit buffer;
 * the input through a 10 kohm kit resistor, its source referenced to the IP's vag pin by the deck;
-* out loaded by the next stage's sampler (kit-transistor TG and 1 pF cap_cmim, closed in clk low).
+* out loaded by the next stage's sampler (kit-transistor TG and 1 pF cap_cmim, closed in clk low);
+* the iref pin has 1 pF of pin and pad capacitance.
 vdd vdd 0 {vdd}
 iref vdd iref_pin dc 200n
 vclk clk_src 0 pulse(0 {vdd} {tclk0} 5n 5n 3.90125u 7.8125u)
@@ -16,3 +17,4 @@ xdut vdd 0 iref_pin clk in_pin out vag rst_n sdi sen sdo start done pass fumefil
 xldi clkb clk vdd 0 sg13g2_inv_1
 xldt out load clkb clk vdd 0 tgate
 xldc load 0 cap_cmim w=25.77u l=25.77u
+xcir iref_pin 0 cap_cmim w=25.8u l=25.8u ; the pin and pad capacitance that the bench's current source sees (1 pF)

@@ -66,7 +66,10 @@ def phi1_samples(times, values, clocks, first=0):
 def main():
     vdd = float(ngrun.env("SIGNOFF_VDD"))
     # 1. the references at this corner, from a short idle run
+    # every integrator preset at rest about nominal levels: an SC integrator has no DC path, and
+    # without presets ngspice finds no operating point (notes/whole-ip-operating-point.md)
     lines = ngrun.preamble("gain: references", TCLK0) + stimulus("idle")
+    lines += presets(scmodel.dc_state(0.0), vdd / 2, 0.35 * vdd / 1.2)
     lines += [".save v(vag) v(xdut.vcm)", ".control", f"tran 20n {TCLK0 + 3 * TCLK} 0 100n",
               f"meas tran vag_v avg v(vag) from={TCLK0 + TCLK} to={TCLK0 + 3 * TCLK}",
               f"meas tran vcm_v avg v(xdut.vcm) from={TCLK0 + TCLK} to={TCLK0 + 3 * TCLK}",

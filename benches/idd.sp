@@ -11,6 +11,13 @@ vrst rst_src 0 pwl(0 0 {tclk0 + 2 * 7.8125u + 20n} 0 {tclk0 + 2 * 7.8125u + 22n}
 vsen sen_src 0 dc 0
 vsdi sdi_src 0 dc 0
 vsta start_src 0 dc 0
+* integrators preset at rest: an SC integrator has no DC path (notes/whole-ip-operating-point.md)
+.ic v(xdut.v1_1)={vdd/2} v(xdut.xbq1.a1)={vdd/2} v(xdut.xbq1.s1)={7*vdd/24}
+.ic v(xdut.v2_1)={vdd/2} v(xdut.xbq1.a2)={vdd/2} v(xdut.xbq1.s2)={7*vdd/24}
+.ic v(xdut.v1_2)={vdd/2} v(xdut.xbq2.a1)={vdd/2} v(xdut.xbq2.s1)={7*vdd/24}
+.ic v(xdut.v2_2)={vdd/2} v(xdut.xbq2.a2)={vdd/2} v(xdut.xbq2.s2)={7*vdd/24}
+.ic v(xdut.v1_3)={vdd/2} v(xdut.xbq3.xbq.a1)={vdd/2} v(xdut.xbq3.xbq.s1)={7*vdd/24}
+.ic v(out)={vdd/2} v(xdut.xbq3.xbq.a2)={vdd/2} v(xdut.xbq3.xbq.s2)={7*vdd/24}
 .save i(vdd) v(out) v(vag)
 .control
 tran 20n 300u 0 100n

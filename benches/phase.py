@@ -73,6 +73,17 @@ def stimulus(phase):
             pwl("vsta", "start_src", [(rise(START_AT) - TCLK / 2, 1), (rise(START_AT + 1) + TCLK / 2, 0)])]
 
 
+def rest_presets(vdd):
+    """.ic lines: every integrator at rest, outputs and capacitor plates at VDD/2, summing nodes at
+    the nominal vcm (7/24 VDD)."""
+    lines = []
+    for k, inner in ((1, "xdut.xbq1"), (2, "xdut.xbq2"), (3, "xdut.xbq3.xbq")):
+        mid, cm = vdd / 2, 7 * vdd / 24
+        lines.append(f".ic v({node_v1(k)})={mid:.4f} v({inner}.a1)={mid:.4f} v({inner}.s1)={cm:.4f}")
+        lines.append(f".ic v({node_v2(k)})={mid:.4f} v({inner}.a2)={mid:.4f} v({inner}.s2)={cm:.4f}")
+    return lines
+
+
 def node_v1(k):
     return f"xdut.v1_{k}"
 
@@ -90,12 +101,15 @@ def main(argv):
              node_v1(g), node_v1(t), node_v2(t), node_v1(a)]
     stop = rise(READ_AT + 8)
     saves = " ".join(f"v({n})" for n in nodes)
+    vdd = float(ngrun.env("SIGNOFF_VDD"))
     lines = ngrun.preamble(f"phase{phase}: G = BQ{g}, T = BQ{t}, A = BQ{a}", TCLK0) + stimulus(phase)
+    # integrators preset at rest about nominal levels: an SC integrator has no DC path, and without
+    # presets ngspice finds no operating point (notes/whole-ip-operating-point.md)
+    lines += rest_presets(vdd)
     lines += [f".save {saves}", ".control", f"tran 20n {stop:.9g} 0 100n", f"wrdata phase.txt {saves}", ".endc"]
     _, cpu = ngrun.run(f"phase{phase}", lines, ["phase.txt"])
     times, cols = measure.read_table(os.path.join(ngrun.env("SIGNOFF_DIR"), "phase.txt"), len(nodes))
     col = dict(zip(nodes, cols))
-    vdd = float(ngrun.env("SIGNOFF_VDD"))
 
     # the count, shifted out on sdo
     sdo = measure.sample_at(times, col["sdo"], [rise(READ_AT + j) - TCLK / 4 for j in range(8)])

@@ -56,9 +56,11 @@ CB 0.61-1.31 pF) lie between the two integrator cases; they are not each simulat
 
 ## Logic (rtl/bist_ctrl.sv through d_cosim)
 
-benches/logic_demo.sp (signoff sim at each corner): configuration 0b01_10_00_01 shifted in, steps
-reset 4, trip 14, settle 291 (with S = 2 at the time), integrate 128, ramp 90 clocks; count 90 read
-back on sdo at all three corners. 0.22 CPU s per simulated clock.
+benches/logic_demo.sp (`signoff sim` at tt with a scratch configuration listing the kit buffer, after
+the last change to the logic): configuration 0b01_10_00_01 shifted in; steps reset 4, trip 14, settle
+163 (S = 1), integrate 128, ramp 90 clocks; count 90 read back on sdo; clock-to-output 2.6 ns. An
+earlier run with S = 2 read the same count at all three corners. About 0.22 CPU s per simulated
+clock.
 
 ## CI
 

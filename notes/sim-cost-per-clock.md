@@ -18,3 +18,8 @@ and the nine corner runs of the phase rows far more than CI's 120 minutes (R11).
 Fix, not done yet: fewer distinct edges per clock (decoded nets that change together share one
 gate level; phase-gated nets driven straight from the clock generator's buffers) and fewer devices
 per decoder; then measure again. Until then the whole-IP benches are not met (signoff/pending).
+
+Later, the whole IP itself (three biquads and decoders, clkgen, comparator, mux, logic, fixture) at
+tt, started from preset integrators: its first 40 us (5 clocks) took 345 CPU s (scratch run of the
+gain bench's deck). Part of that is the start; even so the whole-IP benches cannot end within CI's
+bounds yet, and their rows stand in signoff/pending.

@@ -1,18 +1,23 @@
 # Whole IP: no operating point in ngspice
 
-Seen: gain, idd and phase benches at tt stop in their first ngspice run: gmin stepping and source
-stepping fail, then 'Transient op failed, timestep too small'; with uic the initial time point fails
-('trouble with node iref_pin').
+Seen: gain, idd and phase benches stopped in their first ngspice run at tt and slow_cold: gmin and
+source stepping failed, then 'Transient op failed, timestep too small' (with uic: 'trouble with node
+iref_pin' at the initial time point). At fast_hot the same decks started.
 
-Tried (scratch copies of the gain bench's reference run): removing the logic (its outputs tied to
-0 V) - still fails; removing also the comparator, the mux, the biquads and the decoders - still fails
-(trouble at the fixture's clock buffer); rshunt = 1e10 (passes the operating point, then stops at
-8 us); gmin 1e-10 with more iterations; nodesets on vag, vcm, vbp, vbn; 1 pF on iref_pin. The bias
-block alone reaches its operating point in the same setting (vag 599.6 mV, vcm 352.2 mV), and so
-does one biquad with bias, clock generator and decoder (the osc decks).
+Bisection (scratch decks built from the osc deck, which starts): adding the fixture's input path and
+output load, the logic through d_cosim, the comparator and mux, or the top level's gates each left
+the operating point intact; adding two more biquads with their decoders moved vag to 398 mV in the
+operating point.
 
-Cause: not found yet. What differs between the osc decks, which start, and the whole IP: the
-fixture's input path and output load, the top level's input selection gates, the logic clock gate
-(lclk), and more than one decoder.
+Cause: a switched-capacitor integrator has no DC path: with its capacitors open, each OTA is open
+loop in the operating point and its output sits wherever the solver lands. One biquad happened to
+converge; six open-loop OTAs whose outputs reach vag through the switches did not.
 
-Fix: open. The next step is to grow the osc deck block by block into the whole IP until it fails.
+Fix: every whole-IP run presets each integrator at rest (.ic: v1, v2 and the capacitors' output plates
+at VDD/2, the summing nodes at vcm), which gives every OTA its DC feedback in the operating point
+(benches/gain.py, benches/phase.py, benches/idd.sp). With it the gain bench's first run at tt reaches
+vag 599.6 mV and vcm 352.2 mV.
+
+Also seen on the way: with the supply ramped from 0 V the vag buffer slews its 16 pF at about
+0.2 mV/us (its output PMOS gets ~2.4 uA at most), so the references take about 3 ms to come up at
+power-on. Not a row of the specification; to be weighed with the buffer's budget.
