@@ -8,9 +8,10 @@ the third a dual-slope signature analyzer whose 8-bit count the production teste
 technique follows "Reuse of Existing Resources for Analog BIST of a Switch Capacitor Filter" (Cota,
 Carro, Renovell, Lubaszewski, Azais, Bertrand).
 
-**State: first cut, not signed off.** Every block exists on transistors; the whole circuit does not
-yet reach an operating point in ngspice, so no whole-circuit figure is measured yet. What is met and
-what is open is listed below and, row by row, in `signoff/pending`.
+**State: first cut, not signed off.** Every block exists on transistors and the whole circuit starts
+in ngspice (integrators preset), but it simulates too slowly for its benches to end within CI's
+bounds, so no whole-circuit figure is measured yet. What is met and what is open is listed below and,
+row by row, in `signoff/pending`.
 
 ## Block diagram
 
@@ -42,8 +43,8 @@ is not built yet.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| gain at 1 kHz, relative to DC | not measured | -3.0 ± 0.6 dB | gain bench: the whole IP reaches no operating point (notes/whole-ip-operating-point.md) |
-| filter-mode supply current | not measured | ≤ 12 uA | idd bench: as above |
+| gain at 1 kHz, relative to DC | not measured | -3.0 ± 0.6 dB | gain bench: does not end within its 10-minute bound (notes/sim-cost-per-clock.md) |
+| filter-mode supply current | not measured | ≤ 12 uA | idd bench: as gain |
 | oscillator peak, drift | not measured | 100-200 mV, < 3 % | osc benches: the oscillator does not sustain yet (notes/osc-limiter-strength.md) |
 | phase counts at tt | not measured | 32-224 | phase benches: as gain |
 | least phase margin, every OTA feedback and both reference buffers | see docs/datasheet.md | ≥ 60° | stability bench, `signoff run`, three corners |
@@ -59,7 +60,8 @@ judges, and only a last line **SIGNOFF PASS** is signed off (SIGNOFF OPEN means 
 the pending list).
 
 - `make demo` — the main job: the filter at typical (gain at 1 kHz) and one test phase's count, with
-  a PNG of the phase's waveforms in build/demo/. It does not run through yet (whole-IP operating point).
+  a PNG of the phase's waveforms in build/demo/. It does not end in reasonable time yet (about an hour
+  of CPU or more for the gain run alone at the whole IP's present speed).
 - `make test` — everything CI checks, and what `.ci/run` calls: the logic built from source, the unit
   tests of the measurement code, then `signoff run`, whole, on each configuration in `signoff/`, and
   the pending list printed. SIGNOFF FAIL or ERROR fails it.
