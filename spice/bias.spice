@@ -35,29 +35,29 @@ xccn vcn vss cap_cmim w=25.8u l=25.8u ; 1 pF
 
 * ---- resistor string, 24 units of 250 kOhm (rhigh w=0.5u l=77u), ~0.18 uA at 1.2 V ----
 xr1 vdd s1 vss rhigh w=0.5u l=77u ; top 9 units
-xr2 s1 s2 vss rhigh w=0.5u l=77u
-xr3 s2 s3 vss rhigh w=0.5u l=77u
-xr4 s3 s4 vss rhigh w=0.5u l=77u
-xr5 s4 s5 vss rhigh w=0.5u l=77u
-xr6 s5 s6 vss rhigh w=0.5u l=77u
-xr7 s6 s7 vss rhigh w=0.5u l=77u
-xr8 s7 s8 vss rhigh w=0.5u l=77u
-xr9 s8 vpre vss rhigh w=0.5u l=77u
+xr2 s1 s2 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr3 s2 s3 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr4 s3 s4 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr5 s4 s5 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr6 s5 s6 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr7 s6 s7 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr8 s7 s8 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr9 s8 vpre vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
 xr10 vpre s10 vss rhigh w=0.5u l=77u ; Vlim: 3 units
-xr11 s10 s11 vss rhigh w=0.5u l=77u
-xr12 s11 vag_t vss rhigh w=0.5u l=77u
+xr11 s10 s11 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr12 s11 vag_t vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
 xr13 vag_t s13 vss rhigh w=0.5u l=77u ; -Vlim: 3 units
-xr14 s13 s14 vss rhigh w=0.5u l=77u
-xr15 s14 vneg vss rhigh w=0.5u l=77u
+xr14 s13 s14 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr15 s14 vneg vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
 xr16 vneg s16 vss rhigh w=0.5u l=77u ; vneg to vcm_t: 2 units
-xr17 s16 vcm_t vss rhigh w=0.5u l=77u
+xr17 s16 vcm_t vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
 xr18 vcm_t s18 vss rhigh w=0.5u l=77u ; bottom 7 units
-xr19 s18 s19 vss rhigh w=0.5u l=77u
-xr20 s19 s20 vss rhigh w=0.5u l=77u
-xr21 s20 s21 vss rhigh w=0.5u l=77u
-xr22 s21 s22 vss rhigh w=0.5u l=77u
-xr23 s22 s23 vss rhigh w=0.5u l=77u
-xr24 s23 vss vss rhigh w=0.5u l=77u
+xr19 s18 s19 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr20 s19 s20 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr21 s20 s21 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr22 s21 s22 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr23 s22 s23 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr24 s23 vss vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
 * tap filters: 1.5 MOhm taps; 2 pF bounds their kT/C noise to 45 uV rms (corner 53 kHz)
 xcft1 vag_t vss cap_cmim w=36.5u l=36.5u ; 2 pF
 xcft2 vcm_t vss cap_cmim w=36.5u l=36.5u ; 2 pF
@@ -76,8 +76,8 @@ xclp vlimp vss cap_cmim w=25.8u l=25.8u ; 1 pF: holds vlimp while the limiter ga
 xcln vlimn vss cap_cmim w=25.8u l=25.8u ; 1 pF: same for vlimn
 
 * ---- reference buffers ----
-xbag vdd vss vag_t vag vag vbp vbn bias_vagbuf
-xbcm vdd vss vcm_t vcm vcm vbp vbn bias_vcmbuf
+xbag vdd vss vag_t vag vag vbp vbn bias_vagbuf ; vag buffer in unity gain (fb tied to out)
+xbcm vdd vss vcm_t vcm vcm vbp vbn bias_vcmbuf ; vcm buffer in unity gain (fb tied to out)
 .ends bias
 
 * bias_vagbuf: unity-gain buffer for vag (input near vdd/2), decoupling inside.
@@ -96,9 +96,9 @@ xmd g g vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ; 0.05 uA diode: sets the first stag
 xmo out g vdd vdd sg13_lv_pmos w=6u l=2u ng=6 ; output, 6x md: 0.3 uA; pulls up without limit
 xmq out vbn vss vss sg13_lv_nmos w=4.5u l=12u ng=3 ; output sink 0.3 uA, 3 NMOS units: the pull-down limit
 xc1 out vss cap_cmim w=51.7u l=51.7u ; 4 x 4.0 pF = 16 pF decoupling: 20x the 0.8 pF switched onto vag
-xc2 out vss cap_cmim w=51.7u l=51.7u
-xc3 out vss cap_cmim w=51.7u l=51.7u
-xc4 out vss cap_cmim w=51.7u l=51.7u
+xc2 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
+xc3 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
+xc4 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
 .ends bias_vagbuf
 
 * bias_vcmbuf: unity-gain buffer for vcm (input near 0.35 V): the complement of bias_vagbuf, PMOS
@@ -113,7 +113,7 @@ xmd g g vss vss sg13_lv_nmos w=1u l=2u ng=1 ; 0.05 uA diode: first-stage gain ~4
 xmo out g vss vss sg13_lv_nmos w=6u l=2u ng=6 ; output, 6x md: 0.3 uA; pulls down without limit
 xmq out vbp vdd vdd sg13_lv_pmos w=3u l=4u ng=3 ; output source 0.3 uA, 3 PMOS units: the pull-up limit
 xc1 out vss cap_cmim w=51.7u l=51.7u ; 16 pF decoupling as for vag
-xc2 out vss cap_cmim w=51.7u l=51.7u
-xc3 out vss cap_cmim w=51.7u l=51.7u
-xc4 out vss cap_cmim w=51.7u l=51.7u
+xc2 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
+xc3 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
+xc4 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
 .ends bias_vcmbuf

@@ -30,25 +30,25 @@ aob [d_m1_1 d_m0_1 d_m1_2 d_m0_2 d_m1_3 d_m0_3 d_pre1 d_pre2 d_pre3 d_dpol d_aux
 .model bist_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
 
 * Kit buffers: real CMOS edges and drive on every output.
-xb_m1_1 m1_1 b_m1_1 vdd vss sg13g2_buf_1
-xb_m0_1 m0_1 b_m0_1 vdd vss sg13g2_buf_1
-xb_m1_2 m1_2 b_m1_2 vdd vss sg13g2_buf_1
-xb_m0_2 m0_2 b_m0_2 vdd vss sg13g2_buf_1
-xb_m1_3 m1_3 b_m1_3 vdd vss sg13g2_buf_1
-xb_m0_3 m0_3 b_m0_3 vdd vss sg13g2_buf_1
-xb_pre1 pre1 b_pre1 vdd vss sg13g2_buf_1
-xb_pre2 pre2 b_pre2 vdd vss sg13g2_buf_1
-xb_pre3 pre3 b_pre3 vdd vss sg13g2_buf_1
-xb_dpol dpol b_dpol vdd vss sg13g2_buf_1
-xb_aux  aux  b_aux  vdd vss sg13g2_buf_1
-xb_run  run  b_run  vdd vss sg13g2_buf_1
-xb_lb   lb   b_lb   vdd vss sg13g2_buf_1
-xb_tin  tin  b_tin  vdd vss sg13g2_buf_1
-xb_sel1 sel1 b_sel1 vdd vss sg13g2_buf_1
-xb_sel0 sel0 b_sel0 vdd vss sg13g2_buf_1
-xb_cen  cen  b_cen  vdd vss sg13g2_buf_1
-xb_sdo  sdo  b_sdo  vdd vss sg13g2_buf_1
-xb_done done b_done vdd vss sg13g2_buf_1
-xb_pass pass b_pass vdd vss sg13g2_buf_1
+xb_m1_1 m1_1 b_m1_1 vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_m0_1 m0_1 b_m0_1 vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_m1_2 m1_2 b_m1_2 vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_m0_2 m0_2 b_m0_2 vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_m1_3 m1_3 b_m1_3 vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_m0_3 m0_3 b_m0_3 vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_pre1 pre1 b_pre1 vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_pre2 pre2 b_pre2 vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_pre3 pre3 b_pre3 vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_dpol dpol b_dpol vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_aux  aux  b_aux  vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_run  run  b_run  vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_lb   lb   b_lb   vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_tin  tin  b_tin  vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_sel1 sel1 b_sel1 vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_sel0 sel0 b_sel0 vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_cen  cen  b_cen  vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_sdo  sdo  b_sdo  vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_done done b_done vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
+xb_pass pass b_pass vdd vss sg13g2_buf_1 ; kit buffer: CMOS edges and drive into the analog
 
 .ends bist_logic
