@@ -64,4 +64,7 @@ clock.
 
 ## CI
 
-`.ci/run` wall time on 8 cores: recorded at the end of its last full run below.
+`.ci/run` on a clean clone of this session's last code commit, 8 cores: 1220 s wall (20 minutes),
+ending SIGNOFF OPEN with one of 28 spec items passed (ota_pm); every other item stands in
+signoff/pending. The 13 whole-IP bench runs each stop at their 10-minute bound, so on 2 cores the
+run is estimated at about 70 minutes (13 x 10 minutes over 2 cores, plus the rest), not measured.
