@@ -16,8 +16,8 @@ vsta start_src 0 dc 0
 .ic v(xdut.v2_1)={vdd/2} v(xdut.xbq1.a2)={vdd/2} v(xdut.xbq1.s2)={7*vdd/24}
 .ic v(xdut.v1_2)={vdd/2} v(xdut.xbq2.a1)={vdd/2} v(xdut.xbq2.s1)={7*vdd/24}
 .ic v(xdut.v2_2)={vdd/2} v(xdut.xbq2.a2)={vdd/2} v(xdut.xbq2.s2)={7*vdd/24}
-.ic v(xdut.v1_3)={vdd/2} v(xdut.xbq3.xbq.a1)={vdd/2} v(xdut.xbq3.xbq.s1)={7*vdd/24}
-.ic v(out)={vdd/2} v(xdut.xbq3.xbq.a2)={vdd/2} v(xdut.xbq3.xbq.s2)={7*vdd/24}
+.ic v(xdut.v1_3)={vdd/2} v(xdut.xbq3.a1)={vdd/2} v(xdut.xbq3.s1)={7*vdd/24}
+.ic v(out)={vdd/2} v(xdut.xbq3.a2)={vdd/2} v(xdut.xbq3.s2)={7*vdd/24}
 .save i(vdd) v(out) v(vag)
 .control
 tran 20n 300u 0 100n

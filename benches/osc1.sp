@@ -1,14 +1,30 @@
-* osc1: BQ1 (Q = 0.52) alone in oscillator mode, from reset with the generator precharge (architecture, osc1..3).
-* Prints (benches/osc_post.py) peak_mv: the half-peak of v1 about vag, farthest from 150 mV, over every
-* period from 0.5 ms after reset; drift_pct: largest change of a half-peak between consecutive periods;
-* freq_hz; release_mv: v1 - vag at the first clock after reset against vpre_mv = vpre - vag.
+* osc1: BQ1 (Q = 0.52) alone in oscillator mode, from reset with the generator precharge
+* (architecture, Oscillator and osc1..3). Cn and Cx are the oscillator-mode values of
+* scripts/oscdesign.py (one Cn in all three biquads, so that one limiter replica serves all three).
+* benches/osc_post.py prints peak_mv (the half-peak of v1 about vag, farthest from 150 mV, over every
+* period from 0.5 ms after reset), drift_pct (largest change of a half-peak between consecutive
+* periods), freq_hz, release_mv (v1 - vag in the first phi1 after reset) against vpre_mv, the clamp
+* charge of the last whole period's halves (q_clamp_fc, from node x across Cx) against the negative
+* resistor's feed (q_feed_fc = Cn fclk times the integral of v1 - vag over a half), and cpu_s_per_clock.
 .param tclk0 = 2u
+.param cn_osc = 2.3f cx_osc = 460f
+.csparam cn_osc = {cn_osc}
+.csparam cx_osc = {cx_osc}
 .include ../spice/biquad_lq.spice
 .include ../spice/biquad_hq.spice
 .include ../spice/limiter.spice
+.include ../spice/swdrv.spice
 xbq vdd 0 vag vag v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 t_cn1 t_cn1b t_rv1 t_rv1b
 + t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg t_fvgb t_qv1
 + t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b t_rv2 t_rv2b
-+ n_r2v n_r2s biquad_lq ca=220.74f cb=1120.45f cq=21.96f cn=2.17f cbk=1545.18f cu=25f cx=50f
++ n_r2v n_r2s biquad_lq ca=220.74f cb=1120.45f cq=21.96f cn={cn_osc} cbk=1545.18f cu=25f cx={cx_osc}
 .include osc_common.inc
+* the limiter's node x and Cx's other plate (s1 in oscillator mode): the clamp charge is Cx times
+* the change of v(x) - v(sx)
+.save v(xbq.x) v(xbq.sx)
+.control
+wrdata osc_lim.txt v(xbq.x) v(xbq.sx)
+echo "$&cn_osc $&cx_osc" > osc_caps.txt
+rusage trantime > osc_cpu.txt
+.endc
 .end

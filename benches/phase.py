@@ -77,7 +77,7 @@ def rest_presets(vdd):
     """.ic lines: every integrator at rest, outputs and capacitor plates at VDD/2, summing nodes at
     the nominal vcm (7/24 VDD)."""
     lines = []
-    for k, inner in ((1, "xdut.xbq1"), (2, "xdut.xbq2"), (3, "xdut.xbq3.xbq")):
+    for k, inner in ((1, "xdut.xbq1"), (2, "xdut.xbq2"), (3, "xdut.xbq3")):
         mid, cm = vdd / 2, 7 * vdd / 24
         lines.append(f".ic v({node_v1(k)})={mid:.4f} v({inner}.a1)={mid:.4f} v({inner}.s1)={cm:.4f}")
         lines.append(f".ic v({node_v2(k)})={mid:.4f} v({inner}.a2)={mid:.4f} v({inner}.s2)={cm:.4f}")

@@ -1,12 +1,56 @@
-* biquad_hq: BQ3, the high-Q (Q = 1.93) biquad of fumefilter. Same circuit as biquad_lq, with
-* BQ3's capacitors from scripts/capdesign.py (rho = 1.2); a leaf cell of its own because it is the
-* block that is drawn and extracted.
+* biquad_hq: BQ3, the high-Q (Q = 1.93, rho = 1.2) biquad of fumefilter: the block that is drawn,
+* extracted and compared by LVS, so a netlist of its own devices. Its topology and switches are
+* biquad_lq's (doc/design.md, Biquad and Control nets); its capacitors are BQ3's from
+* scripts/capdesign.py, as parameter defaults (the oscillator benches may override cn and cx).
 .subckt biquad_hq vdd vss in aux v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 t_cn1 t_cn1b
 + t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg
 + t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b
-+ t_rv2 t_rv2b n_r2v n_r2s
-xbq vdd vss in aux v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 t_cn1 t_cn1b t_rv1 t_rv1b
-+ t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg t_fvgb t_qv1
-+ t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b t_rv2 t_rv2b
-+ n_r2v n_r2s biquad_lq ca=419.13f cb=611.15f cq=10.79f cn=4.11f cbk=838.26f cu=25f cx=50f ; BQ3 values (capdesign.py)
++ t_rv2 t_rv2b n_r2v n_r2s ca=419.13f cb=611.15f cq=10.79f cn=4.11f cbk=838.26f cu=25f cx=820f
+* ---- integrator 1 ----
+xo1 vdd vss vcm s1 v1 vbp vbn vcp vcn ota ; OTA1, non-inverting input at vcm
+xca s1 a1 cap_cmim w={(sqrt(0.0256+6e15*ca)-0.16)/3e6} l={(sqrt(0.0256+6e15*ca)-0.16)/3e6} ; CA = cu/a: sets a = C12/CA (capdesign.py)
+xug1 v1 n_ug1 s1 vss sg13_lv_nmos w=0.3u l=0.13u ; unity gain in reset and CDS phase; both ends near vcm when on
+xcn1 a1 v1 t_cn1 t_cn1b vdd vss tgate ; CA to output; off in reset and in the CDS phase
+xrv1 a1 vag t_rv1 t_rv1b vdd vss tgate ; reset: CA charged between s1 (vcm) and vag
+xrp1 a1 vpre t_rp1 t_rp1b vdd vss tgate ; reset of the generator: CA charged to vpre, v1 starts near the amplitude
+xr1v r1 n_r1v vcm vss sg13_lv_nmos w=0.3u l=0.13u ; shared right plate of the integrator-1 branches to vcm (early phase)
+xr1s r1 n_r1s s1 vss sg13_lv_nmos w=0.3u l=0.13u ; shared right plate to the summing node (early phase); always on in analyzer (CDS)
+xcin r1 l_in cap_cmim w={(sqrt(0.0256+6e15*cu)-0.16)/3e6} l={(sqrt(0.0256+6e15*cu)-0.16)/3e6} ; Cin = C12: DC gain 1; also the analyzer's sampling cap
+xlin l_in in t_lin t_linb vdd vss tgate ; input: previous biquad's v2
+xlax l_in aux t_lax t_laxb vdd vss tgate ; analyzer ramp input: next biquad's v1
+xlvg l_in vag t_lvg t_lvgb vdd vss tgate ; input plate to signal ground
+xc12 r1 l_fb cap_cmim w={(sqrt(0.0256+6e15*cu)-0.16)/3e6} l={(sqrt(0.0256+6e15*cu)-0.16)/3e6} ; C12: loop feedback from v2, unit cap
+xfv2 l_fb v2 t_fv2 t_fv2b vdd vss tgate ; C12 to v2 in phi1 (inverting)
+xfvg l_fb vag t_fvg t_fvgb vdd vss tgate ; C12 to vag in phi2 or when parked
+xcq r1 l_q cap_cmim w={(sqrt(0.0256+6e15*cq)-0.16)/3e6} l={(sqrt(0.0256+6e15*cq)-0.16)/3e6} ; CQ = d*CA: damping, sets Q
+xqv1 l_q v1 t_qv1 t_qv1b vdd vss tgate ; CQ to v1 in phi1 (filter mode only)
+xqvg l_q vag t_qvg t_qvgb vdd vss tgate ; CQ to vag
+xcn r1 l_n cap_cmim w=1.2u l={(1e15*cn-0.096)/1.88e6} ; Cn = CA*w0T/5: negative resistor, net Q of about -5 in oscillator mode
+xnv1 l_n v1 t_nv1 t_nv1b vdd vss tgate ; Cn samples v1 in phi2 (phases swapped: positive feedback)
+xnvg l_n vag t_nvg t_nvgb vdd vss tgate ; Cn to vag in phi1 or when parked
+xcx sx x cap_cmim w={(sqrt(0.0256+6e15*cx)-0.16)/3e6} l={(sqrt(0.0256+6e15*cx)-0.16)/3e6} ; Cx >= 200 Cn couples the clamp's charge into s1 while x moves well under the amplitude (R12)
+xcxs sx t_lim s1 vss sg13_lv_nmos w=0.3u l=0.13u ; Cx on s1 only in oscillator mode: it would load s1 in filter and analyzer modes (R13)
+xcxp sx t_limb vcm vss sg13_lv_nmos w=0.3u l=0.13u ; Cx's s1 plate parked at vcm otherwise, so it joins s1 with no charge step
+xxr x vag t_limb t_lim vdd vss tgate ; x held at vag outside oscillator mode (reset sets the limiter's centre)
+xlim v1 x gp gn vdd vss limiter ; amplitude limiter, active in oscillator mode
+xglp gp vlimp t_lim t_limb vdd vss tgate ; PMOS clamp gate to the replica bias in oscillator mode
+xglpo gp t_lim vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; else PMOS clamp gate to vdd: clamp off
+xgln gn vlimn t_lim t_limb vdd vss tgate ; NMOS clamp gate to the replica bias in oscillator mode
+xglno gn t_limb vss vss sg13_lv_nmos w=0.3u l=0.13u ; else NMOS clamp gate to vss: clamp off
+xcbk sb ab cap_cmim w={(sqrt(0.0256+6e15*cbk)-0.16)/3e6} l={(sqrt(0.0256+6e15*cbk)-0.16)/3e6} ; analyzer bank: keeps A.v1 within vag +-200 mV over one period
+xbks sb t_bk s1 vss sg13_lv_nmos w=0.3u l=0.13u ; bank to s1 in analyzer mode
+xbkp sb t_bkb vcm vss sg13_lv_nmos w=0.3u l=0.13u ; bank parked at vcm otherwise (same charge as CA in reset)
+xbka ab a1 t_bk t_bkb vdd vss tgate ; bank bottom plate to a1 in analyzer mode
+xbkv ab vag t_bkb t_bk vdd vss tgate ; bank bottom plate parked at vag
+* ---- integrator 2 ----
+xo2 vdd vss vcm s2 v2 vbp vbn vcp vcn ota ; OTA2
+xcb s2 a2 cap_cmim w={(sqrt(0.0256+6e15*cb)-0.16)/3e6} l={(sqrt(0.0256+6e15*cb)-0.16)/3e6} ; CB = cu/b: sets b = C21/CB and so |v1/v2| at f0
+xug2 v2 t_rv2 s2 vss sg13_lv_nmos w=0.3u l=0.13u ; unity gain in reset and while the biquad analyzes
+xcn2 a2 v2 t_cn2 t_cn2b vdd vss tgate ; CB to output
+xrv2 a2 vag t_rv2 t_rv2b vdd vss tgate ; reset: CB charged between s2 (vcm) and vag
+xr2v r2 n_r2v vcm vss sg13_lv_nmos w=0.3u l=0.13u ; right plate of C21 to vcm (early phase)
+xr2s r2 n_r2s s2 vss sg13_lv_nmos w=0.3u l=0.13u ; right plate of C21 to s2 (early phase)
+xc21 r2 l_21 cap_cmim w={(sqrt(0.0256+6e15*cu)-0.16)/3e6} l={(sqrt(0.0256+6e15*cu)-0.16)/3e6} ; C21: unit cap
+xiv1 l_21 v1 t_fv2 t_fv2b vdd vss tgate ; C21 samples v1 in phi1 (non-inverting, transfers in phi2)
+xivg l_21 vag t_fvg t_fvgb vdd vss tgate ; C21 to vag in phi2
 .ends biquad_hq

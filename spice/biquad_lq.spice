@@ -9,7 +9,7 @@
 .subckt biquad_lq vdd vss in aux v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 t_cn1 t_cn1b
 + t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg
 + t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b
-+ t_rv2 t_rv2b n_r2v n_r2s ca=220.74f cb=1120.45f cq=21.96f cn=2.17f cbk=1545.18f cu=25f cx=50f
++ t_rv2 t_rv2b n_r2v n_r2s ca=220.74f cb=1120.45f cq=21.96f cn=2.24f cbk=1545.18f cu=25f cx=450f
 * ---- integrator 1 ----
 xo1 vdd vss vcm s1 v1 vbp vbn vcp vcn ota ; OTA1, non-inverting input at vcm
 xca s1 a1 cap_cmim w={(sqrt(0.0256+6e15*ca)-0.16)/3e6} l={(sqrt(0.0256+6e15*ca)-0.16)/3e6} ; CA = cu/a: sets a = C12/CA (capdesign.py)
@@ -32,7 +32,9 @@ xqvg l_q vag t_qvg t_qvgb vdd vss tgate ; CQ to vag
 xcn r1 l_n cap_cmim w=1.2u l={(1e15*cn-0.096)/1.88e6} ; Cn = CA*w0T/5: negative resistor, net Q of about -5 in oscillator mode
 xnv1 l_n v1 t_nv1 t_nv1b vdd vss tgate ; Cn samples v1 in phi2 (phases swapped: positive feedback)
 xnvg l_n vag t_nvg t_nvgb vdd vss tgate ; Cn to vag in phi1 or when parked
-xcx s1 x cap_cmim w={(sqrt(0.0256+6e15*cx)-0.16)/3e6} l={(sqrt(0.0256+6e15*cx)-0.16)/3e6} ; Cx couples the limiter's charge into s1; 2 units: x moves little per clamp pulse
+xcx sx x cap_cmim w={(sqrt(0.0256+6e15*cx)-0.16)/3e6} l={(sqrt(0.0256+6e15*cx)-0.16)/3e6} ; Cx >= 200 Cn couples the clamp's charge into s1 while x moves well under the amplitude (R12)
+xcxs sx t_lim s1 vss sg13_lv_nmos w=0.3u l=0.13u ; Cx on s1 only in oscillator mode: it would load s1 in filter and analyzer modes (R13)
+xcxp sx t_limb vcm vss sg13_lv_nmos w=0.3u l=0.13u ; Cx's s1 plate parked at vcm otherwise, so it joins s1 with no charge step
 xxr x vag t_limb t_lim vdd vss tgate ; x held at vag outside oscillator mode (reset sets the limiter's centre)
 xlim v1 x gp gn vdd vss limiter ; amplitude limiter, active in oscillator mode
 xglp gp vlimp t_lim t_limb vdd vss tgate ; PMOS clamp gate to the replica bias in oscillator mode
