@@ -51,7 +51,7 @@ def transient(name, kind, state, vag, vcm, clocks):
     stop = TCLK0 + clocks * TCLK
     saves = " ".join(f"v({n})" for n in OTA_OUTS)
     lines = ngrun.preamble(f"gain: {name}", TCLK0) + stimulus(kind) + presets(state, vag, vcm)
-    lines += [f".save v(out) v(vag) {saves}", ".control", f"tran 20n {stop} 0 100n",
+    lines += [f".save v(out) v(vag) {saves}", ".control", f"tran 20n {stop} 0 {ngrun.TMAX}",
               f"wrdata {name}.txt v(out) v(vag) {saves}", ".endc"]
     log, cpu = ngrun.run(name, lines, [f"{name}.txt"])
     times, cols = measure.read_table(os.path.join(ngrun.env("SIGNOFF_DIR"), f"{name}.txt"), 2 + len(OTA_OUTS))
@@ -70,7 +70,7 @@ def main():
     # without presets ngspice finds no operating point (notes/whole-ip-operating-point.md)
     lines = ngrun.preamble("gain: references", TCLK0) + stimulus("idle")
     lines += presets(scmodel.dc_state(0.0), vdd / 2, 0.35 * vdd / 1.2)
-    lines += [".save v(vag) v(xdut.vcm)", ".control", f"tran 20n {TCLK0 + 3 * TCLK} 0 100n",
+    lines += [".save v(vag) v(xdut.vcm)", ".control", f"tran 20n {TCLK0 + 3 * TCLK} 0 {ngrun.TMAX}",
               f"meas tran vag_v avg v(vag) from={TCLK0 + TCLK} to={TCLK0 + 3 * TCLK}",
               f"meas tran vcm_v avg v(xdut.vcm) from={TCLK0 + TCLK} to={TCLK0 + 3 * TCLK}",
               "print vag_v vcm_v", ".endc"]

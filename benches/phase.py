@@ -2,8 +2,10 @@
 """phase1..3: the whole IP with its logic (d_cosim) running one test phase (architecture, phaseN).
 
 Usage: phase.py N. The tester's side is plain sources through kit buffers: reset released, the
-8-bit configuration shifted in on sdi while sen is high, a start pulse, and later sen high for
-eight clocks to shift the count out on sdo (MSB first; sdo shows the MSB before the first shift).
+8-bit configuration shifted in on sdi while sen is high, a start pulse, and sen high again from the
+start on, so that the count, loaded into the shift register when done rises, leaves on sdo in the
+eight clocks from there (MSB first). The run stops ten clocks after done rises (ngspice's stop
+when), or at the bound LAST clocks, which fails.
 Prints count, count_dev_pct (against the typical count stored with the controller's band,
 rtl/bist_bands.svh), done_clock, the peaks that show the analyzer and the device under test stay
 linear (a_peak_mv: A.v1 from vag from the release of reset to done; t_v1_peak_mv, t_v2_peak_mv:
@@ -26,7 +28,7 @@ PHASES = {1: (1, 2, 3), 2: (2, 3, 1), 3: (3, 1, 2)}
 MODE = {"G": 0b01, "T": 0b00, "A": 0b10}
 SHIFT_AT = 4          # first clock rise that shifts a configuration bit in
 START_AT = 13         # clock rise that sees start rise
-READ_AT = 440         # first clock rise of the read-out window (sen high for 8 clocks)
+LAST = 420            # the run's bound in clocks: done must rise before it
 
 
 def config(phase):
@@ -65,7 +67,7 @@ def rise(n):
 def stimulus(phase):
     bits = [(config(phase) >> (7 - k)) & 1 for k in range(8)]
     sen = [(rise(SHIFT_AT) - TCLK / 2, 1), (rise(SHIFT_AT + 7) + TCLK / 2, 0),
-           (rise(READ_AT) - TCLK / 2, 1), (rise(READ_AT + 7) + TCLK / 2, 0)]
+           (rise(START_AT + 1) + TCLK / 2, 1)]
     sdi = [(rise(SHIFT_AT + k) - TCLK / 2, b) for k, b in enumerate(bits)] + [(rise(SHIFT_AT + 7) + TCLK / 2, 0)]
     return ["vin in_src vag dc 0",
             pwl("vrst", "rst_src", [(rise(2) + 20e-9, 1)]),
@@ -97,29 +99,33 @@ def main(argv):
     if phase not in PHASES:
         raise ngrun.RunError(f"no phase {phase}")
     g, t, a = PHASES[phase]
-    nodes = ["clk", "sdo", "done", "vag", "xdut.vpre", f"xdut.m1_{g}",
+    nodes = ["clk", "sdo", "done", "vag", "xdut.vpre", f"xdut.c{g}_t_rp1",
              node_v1(g), node_v1(t), node_v2(t), node_v1(a)]
-    stop = rise(READ_AT + 8)
     saves = " ".join(f"v({n})" for n in nodes)
     vdd = float(ngrun.env("SIGNOFF_VDD"))
     lines = ngrun.preamble(f"phase{phase}: G = BQ{g}, T = BQ{t}, A = BQ{a}", TCLK0) + stimulus(phase)
     # integrators preset at rest about nominal levels: an SC integrator has no DC path, and without
     # presets ngspice finds no operating point (notes/whole-ip-operating-point.md)
     lines += rest_presets(vdd)
-    lines += [f".save {saves}", ".control", f"tran 20n {stop:.9g} 0 100n", f"wrdata phase.txt {saves}", ".endc"]
+    lines += [f".save {saves}", ".control", f"stop when v(done) > {vdd / 2}",
+              f"tran 20n {rise(LAST):.9g} 0 {ngrun.TMAX}",
+              f"let tend = time[length(time) - 1] + {10 * TCLK:.9g}", "delete all",
+              "stop when time > tend", "resume", f"wrdata phase.txt {saves}", ".endc"]
     _, cpu = ngrun.run(f"phase{phase}", lines, ["phase.txt"])
     times, cols = measure.read_table(os.path.join(ngrun.env("SIGNOFF_DIR"), "phase.txt"), len(nodes))
     col = dict(zip(nodes, cols))
 
-    # the count, shifted out on sdo
-    sdo = measure.sample_at(times, col["sdo"], [rise(READ_AT + j) - TCLK / 4 for j in range(8)])
-    count = measure.bits_to_count(measure.logic_levels(sdo, vdd))
     done_up = measure.crossings(times, col["done"], vdd / 2)
-    if not done_up or done_up[0] > rise(READ_AT) - TCLK:
-        raise ngrun.RunError("done did not rise before the read-out window")
+    if not done_up or done_up[0] > rise(LAST):
+        raise ngrun.RunError(f"done did not rise within {LAST} clocks")
     t_done = done_up[0]
-    # the release of reset: G's m1 falls (11 -> 01)
-    falls = [x for x in measure.crossings(times, col[f"xdut.m1_{g}"], vdd / 2, rising=False)
+    if times[-1] < t_done + 8.5 * TCLK:
+        raise ngrun.RunError("the run ended before the count was shifted out")
+    # the count, shifted out on sdo from the clock at which done rose, MSB first
+    sdo = measure.sample_at(times, col["sdo"], [t_done + (j + 0.5) * TCLK for j in range(8)])
+    count = measure.bits_to_count(measure.logic_levels(sdo, vdd))
+    # the release of reset: G's precharge switch opens
+    falls = [x for x in measure.crossings(times, col[f"xdut.c{g}_t_rp1"], vdd / 2, rising=False)
              if x > rise(START_AT)]
     if not falls:
         raise ngrun.RunError("the generator never left reset")
@@ -129,6 +135,7 @@ def main(argv):
     g_rel = measure.sample_at(times, col[node_v1(g)], [t_mid])[0] - vag_at
     a_rel = measure.sample_at(times, col[node_v1(a)], [t_mid])[0] - vag_at
     vpre = measure.sample_at(times, col["xdut.vpre"], [t_mid])[0] - vag_at
+    clocks = (times[-1] - TCLK0) / TCLK
 
     def peak(name):
         window = [v - c for x, v, c in zip(times, col[name], col["vag"]) if t_rel <= x <= t_done]
@@ -144,7 +151,8 @@ def main(argv):
     print(f"g_release_mv = {g_rel * 1e3:.2f}")
     print(f"vpre_mv = {vpre * 1e3:.2f}")
     print(f"a_release_mv = {a_rel * 1e3:.2f}")
-    print(f"cpu_s_per_clock = {cpu / (READ_AT + 8):.3f}")
+    print(f"clocks = {clocks:.1f}")
+    print(f"cpu_s_per_clock = {cpu / clocks:.3f}")
     return 0
 
 

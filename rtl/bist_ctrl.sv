@@ -52,7 +52,7 @@ module bist_ctrl (
   localparam int TRIP_AWAY_MAX   = 64;   // bound of the away ramp
   localparam int TRIP_TOWARD_MAX = 256;  // bound of the ramp back to the threshold
   localparam int SETTLE_WAIT_MAX = 256;  // bound of the wait for the first rising sign change
-  localparam int S           = 1;    // whole G periods of settling before the integration (R11: run length)
+  localparam int S           = 0;    // whole G periods of settling after the first rising sign change (run length: doc/design.md)
   localparam int PER_MIN     = 115;  // shortest accepted G period: 128 - 13 clocks (-10%)
   localparam int PER_MAX     = 141;  // longest accepted G period: 128 + 13 clocks (+10%)
   localparam int CNT_MAX     = 255;  // the counter saturates here; a phase ends with 255
@@ -153,6 +153,7 @@ module bist_ctrl (
           if (rise) begin
             armed_d = 1'b1;
             sc_d    = '0;
+            if (S == 0) step_d = INTEGRATE;
           end else if (sc_inc == 9'(SETTLE_WAIT_MAX)) begin
             fail = 1'b1;
           end

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Capacitor ratios of fumefilter's three biquads from their charge equations.
 
-Each biquad is the two-integrator loop of docs/design.md:
+Each biquad is the two-integrator loop of doc/design.md:
 
     (1 + d) v1[n] = v1[n-1] - a v2[n-1] + c u[n-1]      a = C12/CA, c = Cin/CA, d = CQ/CA
              v2[n] = v2[n-1] + b v1[n]                    b = C21/CB
@@ -20,13 +20,13 @@ import sys
 
 FC = 1.0e3          # cutoff, Hz
 FCLK = 128.0e3      # clock, Hz
-CU = 25e-15         # unit capacitor, F: kT/C and area (docs/design.md)
+CU = 25e-15         # unit capacitor, F: kT/C and area (doc/design.md)
 CMIM = 1.5e-15      # cap_cmim, F per um^2 (1.5 fF/um2)
 # Butterworth sixth order: Q_k = 1 / (2 cos(theta_k)), theta_k = 15, 45, 75 degrees.
 QS = {"bq1": 1 / (2 * math.cos(math.radians(15))),
       "bq2": 1 / (2 * math.cos(math.radians(45))),
       "bq3": 1 / (2 * math.cos(math.radians(75)))}
-RHO = {"bq1": 2.2, "bq2": 2.57, "bq3": 1.2}   # |v1/v2| at f0 (docs/design.md, Scaling)
+RHO = {"bq1": 2.2, "bq2": 2.57, "bq3": 1.2}   # |v1/v2| at f0 (doc/design.md, Scaling)
 QNEG = 5.0          # net negative Q in oscillator mode (architecture: about -5 to -10)
 BANK = {"bq1": 7.0, "bq2": 5.0, "bq3": 2.0}   # analyzer bank, in units of CA
 

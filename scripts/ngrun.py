@@ -11,6 +11,7 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TCLK = 7.8125e-6
+TMAX = "500n"     # the transient's maximum step (notes/sim-cost-per-clock.md, convergence study)
 PARENTS = ["spice/fumefilter.spice", "spice/biquad_lq.spice", "spice/biquad_hq.spice", "spice/swdrv.spice",
            "spice/bist_logic.spice"]
 
@@ -46,6 +47,8 @@ def preamble(title, tclk0):
     for path in PARENTS:
         lines.append(f'.include "{resolved(path)}"')
     lines.append(f'.include "{os.path.join(ROOT, "benches", "fixture.inc")}"')
+    # KLU: 1.4x faster on the whole IP than the default solver (transient decks only, never .noise)
+    lines.append(".option klu")
     return lines
 
 

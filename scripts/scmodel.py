@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Ideal charge equations of fumefilter in filter mode: initial states for the gain bench.
 
-The cascade BQ1 -> BQ2 -> BQ3, each biquad per clock n (phi1 then phi2, docs/design.md):
+The cascade BQ1 -> BQ2 -> BQ3, each biquad per clock n (phi1 then phi2, doc/design.md):
 
     (1 + d) v1[n] = v1[n-1] - a v2[n-1] + c u[n]      u[n]: the input held at the end of phi2 before
              v2[n] = v2[n-1] + b v1[n]                   clock n's phi1 (the previous biquad's v2[n-1])

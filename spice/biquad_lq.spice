@@ -1,5 +1,5 @@
 * biquad_lq: one stray-insensitive two-integrator SC biquad of fumefilter, with every mode switch
-* (docs/design.md, Biquad and Control nets). BQ1 and BQ2 are this circuit with their own capacitor
+* (doc/design.md, Biquad and Control nets). BQ1 and BQ2 are this circuit with their own capacitor
 * values (parameters, from scripts/capdesign.py); biquad_hq (BQ3) is the same circuit with BQ3's values.
 *   integrator 1: OTA1, output v1, summing node s1, CA from s1 to a1; transfers in phi1.
 *   integrator 2: OTA2, output v2, summing node s2, CB from s2 to a2; transfers in phi2.

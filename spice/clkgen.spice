@@ -1,131 +1,93 @@
-* clkgen: non-overlapping two-phase clock with early phases, comparator clock and A window.
+* clkgen: two non-overlapping phases, early phases and the comparator clock, from clk.
 *
-* From clk (128 kHz, 50 %, through a kit buffer):
-*   p1  = clk-high phase, p2 = clk-low phase, with a gap at both ends (p1 fall to p2 rise and
-*         p2 fall to p1 rise), >= 60 ns at fast_hot and about 100-250 ns at tt;
-*   p1e, p2e rise with p1, p2 and fall about 20-40 ns before them (bottom-plate sampling);
-*   cmpclk = NOR(p1e, p2e): high from the fall of an early phase to the rise of the other phase;
-*   pa = the A window, high from p1 rise to p2 rise (SR latch set by p1, reset by p2); pab is its
-*        complement, and pa and pab are never high together (the mux breaks before it makes).
-* Every output also comes in the polarity the switches need (p1b ... p2eb).
+* clk is 128 kHz, 50 % duty (kit buffer). Outputs:
+*   p1  = the clk-high phase, p2 = the clk-low phase; each falls a lead after its clk edge and the
+*         other phase rises a gap later;
+*   p1e, p2e rise with p1, p2 (same gate input, same instant) and fall at the clk edge, a lead
+*         before p1, p2 (bottom-plate sampling);
+*   cmpclk = NOR(p1e, p2e): high from an early phase's fall to the other phase's rise, for
+*         lead + gap (the comparator's decision window).
 *
-* Structure. A cross-coupled NOR pair makes the raw phases e1 = NOR(clkb, g2), e2 = NOR(clk, g1);
-* ek drives the early phase through two inverters. The late phase pk is ek whose falling edge is
-* delayed by an "early" delay element; gk is pk whose falling edge is delayed again by a "gap"
-* delay element, and gk holds the other raw phase off: the gap is measured from the buffered late
-* output, so the output buffers are inside it. A delay element is an inverter with a weak long
-* PMOS pull-up charging a MIM cap (slow rise, fast fall) followed by a starved long-channel
-* inverter that limits the crowbar current while its input ramps. MIM caps are used for the
-* delays because they move only +-10 % with the cap corner.
-* cmpclk is taken from the raw phases (NOR(e1, e2)), so it falls a few gates before p1/p2 rise and
-* before pa/pab move: the capture-latch gates cmpclk & pa and cmpclk & pab (in the comparator)
-* cannot open on the wrong decision. The SR latch's NOR gates rise slowly (long series PMOS), which
-* gives pa and pab a few ns of dead time.
+* Structure: two delayed copies of clk, d1 (by the lead) and d2 (by lead + gap), then one gate each:
+*   p1 = NOR(d1b, d2b) = d1 & d2,  p2 = NOR(d1, d2),  p1e = NOR(clkb, d2b) = clk & d2,
+*   p2e = NOR(clk, d2),  cmpclk = NOR(p1e, p2e).
+* p1 and p1e (p2 and p2e) rise through the same input (d2b, d2) of equal gates: together.
+* Each delay is one slow node into one regenerative stage: a kit rppd resistor charges a MIM cap
+* from a fast inverter edge, and a six-transistor Schmitt trigger turns the RC ramp into one fast
+* edge. The gap delay is driven by the lead delay's output (a chain), so the gap is a delay of its
+* own and does not depend on the lead. rppd (+-10 %, +170 ppm/K) and MIM (+-10 %) move little;
+* the Schmitt thresholds move with the process (0.56 VDD at fast_hot, 0.68 VDD at slow_cold for
+* the rising one), so slow_cold delays are about 2x fast_hot's, in the direction the slower
+* comparator and drivers need. There is no state besides the two Schmitt triggers, whose inputs sit
+* at a rail in DC: the operating point is unique.
+* p2 falls a lead after clk rises, so the logic's clock (clk & !p2) rises after clk, and its
+* outputs change in the gap before p1; p1 falls a lead after clk falls.
 *
-* Devices: 82 MOS, 4 cap_cmim and 5 cparasitic wire loads. Gates are minimum width (0.15 um) except the output drivers,
-* which see 3 phase decoders, the mux and the comparator plus wiring (about 30-50 fF).
-.subckt clkgen vdd vss clk p1 p1b p2 p2b p1e p1eb p2e p2eb cmpclk pa pab
-* --- clk inverter
-xclkbn clkb clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum: drives one NOR input
-xclkbp clkb clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; 2x for a symmetric edge
-* --- raw phase 1: e1 = NOR(clkb, g2), high while clk is high and phase 2 (with its gap) is over
-xe1n1 e1 clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum: loads are a few gates
-xe1n2 e1 g2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
-xe1p1 e1x g2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; series pair, 2x for a rise of a few hundred ps
-xe1p2 e1 clkb e1x vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; series pair
-* --- raw phase 2: e2 = NOR(clk, g1)
-xe2n1 e2 clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
-xe2n2 e2 g1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
-xe2p1 e2x g1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; series pair, 2x
-xe2p2 e2 clk e2x vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; series pair
-* --- early phases: two inverters from the raw phase
-xp1ebn p1eb e1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver, about 30-50 fF load
-xp1ebp p1eb e1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver, 2x the NMOS
-xp1en p1e p1eb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
-xp1ep p1e p1eb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
-xp2ebn p2eb e2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
-xp2ebp p2eb e2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
-xp2en p2e p2eb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
-xp2ep p2e p2eb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
-* --- early delay, phase 1: a1 rises slowly after e1 falls; b1 = e1 with its fall delayed
-xa1p a1 e1 vdd vdd sg13_lv_pmos w=0.15u l=8.5u ng=1 ; weak pull-up: its current into ca1 sets the 20-40 ns early delay
-xa1n a1 e1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast discharge: the late phase rises with the early one
-xca1 a1 vss cap_cmim w=3.65u l=3.65u ; 20 fF timing cap
-xb1p b1s a1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved: limits the crowbar current while a1 ramps
-xb1n b1s a1 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
-xb1hn b1h b1s vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; sharpener: gain on the slow edge, long to bound its crowbar current
-xb1hp b1h b1s vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; sharpener
-xb1rn b1 b1h vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; restores the polarity with a fast edge for the drivers
-xb1rp b1 b1h vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; restores the polarity
-xp1bn p1b b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
-xp1bp p1b b1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
-xp1n p1 p1b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
-xp1p p1 p1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
-* --- early delay, phase 2
-xa2p a2 e2 vdd vdd sg13_lv_pmos w=0.15u l=8.5u ng=1 ; weak pull-up, as phase 1
-xa2n a2 e2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast discharge
-xca2 a2 vss cap_cmim w=3.65u l=3.65u ; 20 fF timing cap
-xb2p b2s a2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved
-xb2n b2s a2 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
-xb2hn b2h b2s vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; sharpener: gain on the slow edge, long to bound its crowbar current
-xb2hp b2h b2s vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; sharpener
-xb2rn b2 b2h vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; restores the polarity with a fast edge for the drivers
-xb2rp b2 b2h vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; restores the polarity
-xp2bn p2b b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
-xp2bp p2b b2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
-xp2n p2 p2b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
-xp2p p2 p2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
-* --- gap delay, phase 1: g1 = p1 with its fall delayed; holds e2 low through the gap
-xag1p ag1 p1 vdd vdd sg13_lv_pmos w=0.15u l=24u ng=1 ; weak pull-up: its current into cg1 sets the gap; one device (a series stack's inner nodes were kicked 0.7 V above vdd by its gate)
-xag1n ag1 p1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast discharge
-xcg1 ag1 vss cap_cmim w=5.8u l=5.8u ; 50 fF timing cap
-xg1p g1s ag1 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved
-xg1n g1s ag1 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
-xg1hn g1h g1s vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; sharpener, as the early delay's
-xg1hp g1h g1s vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; sharpener
-xg1rn g1 g1h vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; restores the polarity: a fast edge into the NOR
-xg1rp g1 g1h vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; restores the polarity
-* --- gap delay, phase 2
-xag2p ag2 p2 vdd vdd sg13_lv_pmos w=0.15u l=24u ng=1 ; weak pull-up, as phase 1
-xag2n ag2 p2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; fast discharge
-xcg2 ag2 vss cap_cmim w=5.8u l=5.8u ; 50 fF timing cap
-xg2p g2s ag2 vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 ; starved
-xg2n g2s ag2 vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ; starved
-xg2hn g2h g2s vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ; sharpener, as the early delay's
-xg2hp g2h g2s vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; sharpener
-xg2rn g2 g2h vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; restores the polarity: a fast edge into the NOR
-xg2rp g2 g2h vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; restores the polarity
-* --- comparator clock: NOR of the raw phases, two inverters to the output
-xcnn1 cn e1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
-xcnn2 cn e2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
-xcnp1 cnx e1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; series pair
-xcnp2 cn e2 cnx vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; series pair
-xcmbn cmb cn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
-xcmbp cmb cn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; 2x
-xcmn cmpclk cmb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver: comparator clock gate (about 10 fF)
-xcmp cmpclk cmb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
-* --- A window: sa = NOR(p2, sab), sab = NOR(p1, sa); slow rises give the dead time
-xsan1 sa p2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum: fast fall
-xsan2 sa sab vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
-xsap1 sax sab vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; long series pair: slow rise, a few ns of dead time
-xsap2 sa p2 sax vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; long series pair
-xsbn1 sab p1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum: fast fall
-xsbn2 sab sa vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
-xsbp1 sbx sa vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; long series pair: slow rise
-xsbp2 sab p1 sbx vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; long series pair
-xpaxn pax sa vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; buffer: isolates the latch from the wiring
-xpaxp pax sa vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; buffer
-xpan pa pax vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver: mux and comparator, about 10-20 fF
-xpap pa pax vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
-xpbxn pbx sab vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; buffer
-xpbxp pbx sab vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; buffer
-xpbn pab pbx vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; output driver
-xpbp pab pbx vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; output driver
-* --- wiring estimates on the series-stack nodes (kit wire load). Alone such a node holds well
-* under 1 fF, is kicked past the rails by its gates and stalled ngspice's time step.
+* Sized from what the delays protect: at fast_hot the lead is about 4 ns (>= 3 ns: the logic's
+* outputs of one phase edge each pass one kit inverter; their skew is bounded by the flow to a third
+* of the lead) and the gap about 6.8 ns (>= 5 ns, with mismatch); at slow_cold lead + gap, the
+* comparator's window, is about 22 ns (>= 15 ns). The figures are printed by benches/clkgen.sp.
+* Devices: 38 MOS, 2 rppd, 2 cap_cmim, 5 cparasitic wire loads. Gates are minimum length; each
+* output gate drives one kit inverter (or NAND input) and about 10 fF of wiring.
+.subckt clkgen vdd vss clk p1 p2 p1e p2e cmpclk
+* --- clkb: drives the lead delay's resistor and p1e's gate
+xcbn clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 2x: on-resistance (a few kOhm) small against the 45 kOhm of r1
+xcbp clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; 2x the NMOS for a symmetric edge
+* --- lead delay: x1 follows clkb through r1 c1; the Schmitt trigger s1 gives d1 = clk delayed
+xr1 clkb x1 vss rppd w=0.5u l=87u ; 45 kOhm: with c1, RC 4.5 ns; lead 4.0 ns at fast_hot, 5.8 at tt
+xc1 x1 vss cap_cmim w=8.2u l=8.2u ; 100 fF timing cap: MIM moves +-10 % over corners; 100 fF keeps r1 short and the switched charge (31 nA for both caps) small
+xs1p1 s1p x1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; Schmitt input stack; sets the falling threshold with s1p3
+xs1p2 d1 x1 s1p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; Schmitt input stack
+xs1p3 vss d1 s1p vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; feedback, long: falling threshold 0.41 VDD (tt); a narrow hysteresis, so that large time steps cannot trip it early (notes/clkgen-schmitt-early-trip.md)
+xs1n1 s1n x1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; Schmitt input stack; sets the rising threshold with s1n3
+xs1n2 d1 x1 s1n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; Schmitt input stack
+xs1n3 vdd d1 s1n vss sg13_lv_nmos w=0.15u l=0.6u ng=1 ; feedback, long: rising threshold 0.61 VDD (tt)
+* --- d1b: complement of d1; drives the gap delay's resistor
+xd1bn d1b d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 2x: on-resistance small against r2
+xd1bp d1b d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; 2x the NMOS
+* --- gap delay: x2 follows d1b through r2 c2; the Schmitt trigger s2 gives d2 = clk delayed by lead + gap
+xr2 d1b x2 vss rppd w=0.5u l=152u ; 78 kOhm: with c2, RC 7.9 ns; gap 6.7 ns at fast_hot, 9.5 at tt
+xc2 x2 vss cap_cmim w=8.2u l=8.2u ; 100 fF timing cap
+xs2p1 s2p x2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; as s1
+xs2p2 d2 x2 s2p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; as s1
+xs2p3 vss d2 s2p vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; as s1
+xs2n1 s2n x2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as s1
+xs2n2 d2 x2 s2n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as s1
+xs2n3 vdd d2 s2n vss sg13_lv_nmos w=0.15u l=0.6u ng=1 ; as s1
+* --- d2b: complement of d2
+xd2bn d2b d2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum: drives two gates
+xd2bp d2b d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; 2x the NMOS
+* --- p1 = NOR(d1b, d2b)
+xp1n1 p1 d1b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum: load about 15 fF
+xp1n2 p1 d2b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
+xp1p1 p1x d1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; series pair, 4x: rise comparable to the fall
+xp1p2 p1 d2b p1x vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; series pair
+* --- p2 = NOR(d1, d2)
+xp2n1 p2 d1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as p1
+xp2n2 p2 d2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as p1
+xp2p1 p2x d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as p1
+xp2p2 p2 d2 p2x vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as p1
+* --- p1e = NOR(clkb, d2b)
+xe1n1 p1e clkb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as p1
+xe1n2 p1e d2b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as p1
+xe1p1 e1x clkb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as p1
+xe1p2 p1e d2b e1x vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as p1: rises with p1 (same input, same gate)
+* --- p2e = NOR(clk, d2)
+xe2n1 p2e clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as p1
+xe2n2 p2e d2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as p1
+xe2p1 e2x clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as p1
+xe2p2 p2e d2 e2x vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as p1: rises with p2
+* --- cmpclk = NOR(p1e, p2e)
+xcmn1 cmpclk p1e vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum: one NAND input and about 10 fF
+xcmn2 cmpclk p2e vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
+xcmp1 cmx p1e vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; series pair, 4x
+xcmp2 cmpclk p2e cmx vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; series pair
+* --- wire loads on the inner nodes of the series PMOS pairs. With both devices off such a node is
+* joined only by off devices (PSP adds no gmin) and its junctions, well under 1 fF; without these
+* loads KLU runs at fast_hot stopped at a gap edge (notes/clkgen-timestep-stall.md)
+xwp1x p1x vss cparasitic c=1f ; wiring estimate on a stack node
+xwp2x p2x vss cparasitic c=1f ; wiring estimate on a stack node
 xwe1x e1x vss cparasitic c=1f ; wiring estimate on a stack node
 xwe2x e2x vss cparasitic c=1f ; wiring estimate on a stack node
-xwcnx cnx vss cparasitic c=1f ; wiring estimate on a stack node
-xwsax sax vss cparasitic c=1f ; wiring estimate on a stack node
-xwsbx sbx vss cparasitic c=1f ; wiring estimate on a stack node
+xwcmx cmx vss cparasitic c=1f ; wiring estimate on a stack node
 .ends clkgen

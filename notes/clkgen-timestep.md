@@ -11,4 +11,6 @@ or phase, a different input-pair layout (ng, bulk): all still stopped; chgtol 1e
 Cause: not isolated; the slow ramps of the delay elements are the suspect (the ideal phases differ
 from the real ones only there).
 
-Fix: open; the clock generator's delays are to be made from edges that are sharp at every node.
+Fix: the delay elements were replaced: each RC ramp now drives only a Schmitt trigger, and every
+other node of clkgen switches sharply (spice/clkgen.spice). osc3 has not been rerun with the new
+clkgen in this change.
