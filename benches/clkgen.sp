@@ -4,8 +4,10 @@ clkgen: non-overlap gaps, early leads, comparator windows, supply current and si
 * input and 10 fF of wiring), cmpclk to one NAND input of the comparator (a kit sg13g2_nand2_1
 * input, its other input high, and 10 fF). clkgen has its own supply (vddk); the buffer and the
 * loads share vdd.
-* Start: both supplies ramp from 0 in 0.5 us (uic); clk starts at 1 us. The run settings are the
-* whole IP's: the configuration's gear and reltol, and KLU (.option klu below). Maximum step 500 ns.
+* Start: both supplies ramp from 0 in 0.5 us (uic); clk starts at 1 us. Two runs: the edges are
+* measured at reltol 1e-4 and the default chgtol (1e-14), tight enough for ns; the points a clock are
+* counted in a second run at the whole IP's settings (the configuration's gear, reltol 1e-3 and
+* chgtol 1e-13, which move these edges by about 1 ns). KLU in both; maximum step 500 ns.
 * Steady window: the four whole clocks from 1 us + 2 tck; the edges are measured in the clock that
 * starts at 1 us + 3 tck. Thresholds at VDD/2. If the transient stops before its end, or an edge
 * is not found, every figure prints 1e6.
@@ -40,6 +42,17 @@ xw5 cmpclk 0 cparasitic c=10f
 .save v(clk) v(p1) v(p2) v(p1e) v(p2e) v(cmpclk) v(vddk) i(vddk)
 .control
 set noaskquit
+* the points a clock at the whole IP's settings (kept as a control variable across the two runs)
+option reltol=1e-3 chgtol=1e-13
+tran 0.1u 52u 0 0.5u uic
+let ppc = 1e6
+if time[length(time)-1] ge 51.9e-6
+  let inw = (time ge 1e-6 + 2*7.8125e-6) * (time lt 1e-6 + 6*7.8125e-6)
+  let ppc = mean(inw)*length(inw)/4
+end
+set ppc_run = "$&ppc"
+* the edges, at tight tolerances
+option reltol=1e-4 chgtol=1e-14
 tran 0.1u 52u 0 0.5u uic
 let ok = 1
 let tend = time[length(time)-1]
@@ -102,8 +115,7 @@ if ok eq 1
   let p2f_ns = (tp2f - tclkr)*1e9
   meas tran ik avg i(vddk) from=$&tw0 to=$&tw1
   let idd_ua = -ik*1e6
-  let inw = (time ge tw0) * (time lt tw1)
-  let points_per_clock = mean(inw)*length(inw)/4
+  let points_per_clock = $ppc_run
 end
 print gap12_ns gap21_ns early1_ns early2_ns cmp_win1_ns cmp_win2_ns p2f_ns idd_ua points_per_clock
 .endc

@@ -1,11 +1,15 @@
 * idd: whole IP in filter mode with an idle input (at vag), supply current averaged over whole clock
-* periods of a transient, the reference current included (architecture, idd).
+* periods of a transient, the reference current included (architecture, idd). benches/cost_post.py
+* prints cpu_s_per_clock from the run's analysis time over its 38.1 clocks.
 .param tclk0 = 2u
 .include ../spice/fumefilter.spice
 .include ../spice/biquad_lq.spice
 .include ../spice/biquad_hq.spice
+.include ../spice/swdrv.spice
 .include ../spice/bist_logic.spice
 .include fixture.inc
+* KLU and a 1 Tohm shunt on every node, as every whole-IP bench (scripts/ngrun.py)
+.option klu rshunt=1e12
 vin in_src vag dc 0
 vrst rst_src 0 pwl(0 0 {tclk0 + 2 * 7.8125u + 20n} 0 {tclk0 + 2 * 7.8125u + 22n} {vdd})
 vsen sen_src 0 dc 0
@@ -20,10 +24,12 @@ vsta start_src 0 dc 0
 .ic v(out)={vdd/2} v(xdut.xbq3.a2)={vdd/2} v(xdut.xbq3.s2)={7*vdd/24}
 .save i(vdd) v(out) v(vag)
 .control
-tran 20n 300u 0 100n
+tran 20n 300u 0 500n
 meas tran iavg avg i(vdd) from=127u to=283.25u
 let idd_ua = -iavg * 1e6
 meas tran vag_v avg v(vag) from=127u to=283.25u
 print idd_ua vag_v
+* CPU time of the run for its cost per clock (benches/cost_post.py reads it from the log)
+rusage all
 .endc
 .end

@@ -149,3 +149,19 @@ def deviation_pct(count, typical):
     if typical <= 0:
         raise MeasureError(f"typical count {typical} is no count")
     return (count - typical) / typical * 100
+
+
+def analysis_seconds(log):
+    """The CPU seconds of an ngspice run: 'Total analysis time (seconds) = X' as `rusage all`
+    prints it; a log without the line, or with it twice, is an error (no run, or two runs)."""
+    found = [line.split("=", 1)[1] for line in log.splitlines()
+             if line.strip().startswith("Total analysis time (seconds)")]
+    if len(found) != 1:
+        raise MeasureError(f"expected one 'Total analysis time' line in the log, found {len(found)}")
+    try:
+        value = float(found[0].split()[0])
+    except (ValueError, IndexError) as err:
+        raise MeasureError(f"unreadable analysis time: {found[0]!r}") from err
+    if value < 0:
+        raise MeasureError(f"negative analysis time {value}")
+    return value

@@ -47,8 +47,10 @@ def preamble(title, tclk0):
     for path in PARENTS:
         lines.append(f'.include "{resolved(path)}"')
     lines.append(f'.include "{os.path.join(ROOT, "benches", "fixture.inc")}"')
-    # KLU: 1.4x faster on the whole IP than the default solver (transient decks only, never .noise)
-    lines.append(".option klu")
+    # KLU: 1.4x faster on the whole IP than the default solver (transient decks only, never .noise);
+    # rshunt: 1 Tohm from every node to ground, without which the whole IP stopped with 'timestep too
+    # small' (notes/whole-ip-timestep-rshunt.md)
+    lines.append(".option klu rshunt=1e12")
     return lines
 
 

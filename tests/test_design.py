@@ -40,3 +40,35 @@ def test_rho_sets_v1_over_v2_at_f0():
 
 def test_cap_sides_positive_and_area_law():
     assert capdesign.side_um(25e-15) == pytest.approx(4.08, abs=0.01)
+
+
+def spice_params(path, key):
+    """Every value given as KEY=NUMBERf in a netlist (instance parameters and defaults), in fF."""
+    import re
+    with open(os.path.join(os.path.dirname(__file__), "..", path)) as handle:
+        return [float(v) for v in re.findall(rf"\b{key}=([0-9.]+)f\b", handle.read())]
+
+
+def test_every_negative_resistor_cap_is_a_legal_mim():
+    # R14: cap_cmim needs width and length >= 1.14 um (and 1.30 um2); Cn is drawn 1.2 um wide with
+    # l = (C/fF - 0.096) / 1.88 um (area and edge of the kit model)
+    values = (spice_params("spice/fumefilter.spice", "cn") + spice_params("spice/biquad_lq.spice", "cn")
+              + spice_params("spice/biquad_hq.spice", "cn"))
+    assert len(values) >= 4
+    for cn in values:
+        length = (cn - 0.096) / 1.88
+        assert length >= 1.14 and 1.2 * length >= 1.30, f"Cn = {cn} fF is below the smallest legal MIM"
+
+
+def test_other_caps_are_legal_squares():
+    # every other cap_cmim of a biquad is a square of side (sqrt(0.0256 + 6 C/fF) - 0.16) / 3 um
+    for path in ("spice/fumefilter.spice", "spice/biquad_lq.spice", "spice/biquad_hq.spice"):
+        for key in ("ca", "cb", "cq", "cbk", "cu", "cx"):
+            for c in spice_params(path, key):
+                assert (math.sqrt(0.0256 + 6 * c) - 0.16) / 3 >= 1.14, f"{path}: {key} = {c} fF"
+
+
+def test_generated_logic_boundary_is_up_to_date():
+    import subprocess
+    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "gen_logic_io.py")
+    assert subprocess.run([sys.executable, script, "--check"]).returncode == 0

@@ -123,3 +123,20 @@ def test_sample_at():
     assert measure.sample_at([0, 1, 2], [0, 10, 0], [0.5, 1.5]) == [5, 5]
     with pytest.raises(MeasureError):
         measure.sample_at([0, 1], [0, 1], [2])
+
+
+def test_analysis_seconds_known_value():
+    log = "Total elapsed time (seconds) = 99.9\nTotal analysis time (seconds) = 12.5\n"
+    assert measure.analysis_seconds(log) == pytest.approx(12.5)
+
+
+def test_analysis_seconds_missing_or_doubled_fails():
+    with pytest.raises(MeasureError):
+        measure.analysis_seconds("Total elapsed time (seconds) = 3\n")
+    with pytest.raises(MeasureError):
+        measure.analysis_seconds("Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n")
+
+
+def test_analysis_seconds_garbled_fails():
+    with pytest.raises(MeasureError):
+        measure.analysis_seconds("Total analysis time (seconds) = fast\n")

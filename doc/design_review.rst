@@ -1,0 +1,174 @@
+fumefilter: design-review table
+===============================
+
+One row per finding of the design reviews (R1-R20: "fumefilter: design review of the
+architecture", both rounds) and per case of the review of the first cut's plan (C1, C2). Each row
+gives the failing case, its severity, the fix in the design (or the reason for none), and the test
+or run that covers it with its result now. Runs named "signoff run" are
+``signoff run signoff/fumefilter.toml`` in this repository; "signoff sim BENCH at CORNER" is one
+bench at one corner while designing; "scratch" runs were single ngspice runs made while designing,
+not benches, and are named so. Every figure here is schematic: no block is drawn yet, and no figure
+comes from the model, which is not built yet. "Not yet" says why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 8 24 20 22
+
+   * - finding
+     - failing case
+     - severity
+     - fix in the design
+     - test or run
+     - result now
+   * - R1
+     - the analyzer's first integrator overflows in one integrate period (about 1.2 V in phase 2)
+     - serious
+     - analyzer bank Cbk = 7, 5, 2 x CA (BQ1, BQ2, BQ3) joins A's first integrating cap in analyzer
+       mode (t_bk); integrate and ramp share the sampling cap, so the count does not change
+     - phase benches print a_peak_mv (A.v1 from vag, release to done)
+     - RESULT_R1
+   * - R2
+     - the DUT at resonance leaves the swing; a count near 64 sits on a ramp stall
+     - serious
+     - rho = 2.2, 2.57, 1.2 keep each biquad under test within vag +- 200 mV for a 200 mV generator
+       (ideal equations); exact count equation. The swing bound puts phases 1 and 3 near 40 and 50,
+       not on 96 or 160: open (the model's +-10 % gain sweep will show the slope)
+     - phase benches print t_v1_peak_mv, t_v2_peak_mv; the model's gain sweep
+     - RESULT_R2
+   * - R3
+     - a limiter across the feedback conducts one way; its clamp point moves 120 mV over corners
+     - serious
+     - AC-coupled limiter: PMOS and NMOS clamps from v1 to node x, x coupled into s1 by Cx and set
+       to vag outside oscillator mode; gates from a replica biased by iref and vag
+     - osc1..3 print both half-peaks (peak_mv is the one farthest from 150 mV) at every corner
+     - RESULT_R3
+   * - R4
+     - swapping the damping branch gives Q = -0.52, a relaxation cycle off f0
+     - serious
+     - damping off in oscillator mode; a separate negative resistor Cn (phases swapped)
+     - osc1..3 print freq_hz (the model's frequency: not yet)
+     - RESULT_R4
+   * - R5
+     - two comparator decisions a clock reach the logic as one
+     - serious
+     - the logic captures the SR latch's q at p2's rise (A's threshold, decided after p1e fell) and
+       at p1's rise (G's sign, decided after p2e fell), in rtl/bist_top.sv; the mux holds each
+       channel through the gap after its phase; the sign is read one clock late
+     - comp_offset with the mux toggling; unsaturated phase counts; a bist_tb case (not built)
+     - RESULT_R5
+   * - R6
+     - passive references cannot settle the switched kicks within the bias budget
+     - moderate
+     - weak-inversion unity-gain buffers for vag and vcm with about 16 pF each
+     - benches/bias_ref.sp kick residue; stability (buffer phase margins); idd
+     - RESULT_R6
+   * - R7
+     - a stopped or chattering generator hangs the controller
+     - serious
+     - two equal decisions per sign change; period window 115-141 clocks; step bounds; reserved
+       count 0 (rtl/bist_ctrl.sv)
+     - bist_tb cases with a dead and a chattering generator (not built)
+     - not yet as a bench: the logic's self-checking bench is open (signoff/pending, logic_bench)
+   * - R8
+     - reset leaves the OTAs open loop; the precharge is lost or the summing node kicked
+     - serious
+     - each OTA in unity gain in reset, caps charged between its inverting input and vag (G: vpre);
+       reset switches open on the mode change (in the gap after p2), the caps reconnect at the next
+       rise of p1 (rl in rtl/sw_decode.sv)
+     - osc and phase benches print the state at release (release_mv against vpre_mv; a_release_mv)
+     - RESULT_R8
+   * - R9
+     - a fixed precharge fails the drift rows where the amplitude moves
+     - serious
+     - vpre - vag from the limiter's replica; envelope time constant 0.5-1 ms
+     - osc drift rows at every corner
+     - RESULT_R9
+   * - R10
+     - offsets survive in the start level and a part-period ramp
+     - moderate (less certain)
+     - trip step before settle (away from, then back to the threshold); CDS in the analyzer
+     - model_mc; the model's offset sweep
+     - not yet: no model (signoff/pending, model_mc_band)
+   * - R11
+     - CI's wall time does not close by itself
+     - serious
+     - one decoder output per control net, settle chosen for cost (S = 0, doc/design.md), bounded
+       command benches, cpu_s_per_clock printed by every whole-IP bench
+     - .ci/run's wall time; cpu_s_per_clock
+     - RESULT_R11
+   * - R12
+     - the limiter's coupling cap cannot pass the charge it must return (Cx = 50 fF)
+     - serious
+     - Cx >= 200 Cn; the amplitude predicted from the limiter's I-V and the loop's losses before
+       the transistor run (scripts/oscdesign.py)
+     - osc benches print q_clamp_fc beside q_feed_fc
+     - RESULT_R12
+   * - R13
+     - a large Cx on the summing node spoils filter and analyzer modes
+     - serious
+     - Cx's s1 plate reaches s1 through an NMOS only in oscillator mode (t_lim) and is parked at vcm
+       otherwise (t_limb), in both biquad netlists
+     - phase bands at three corners; gain; settling in the OTA bench with the largest load
+     - RESULT_R13
+   * - R14
+     - the negative resistor's cap is below the smallest legal MIM
+     - moderate
+     - Cn >= 2.1 fF: BQ1, BQ2 2.24 fF (1.2 x 1.14 um), BQ3 4.11 fF
+     - a netlist check of every cap_cmim's size (tests/test_design.py); the layout's DRC (later)
+     - RESULT_R14
+   * - R15
+     - the threshold must be read while A.v1 holds the integrator's state
+     - serious
+     - A decided after p1e falls (captured at p2's rise), G after p2e falls (captured at p1's
+       rise); both read by the controller on lclk in the gap after p2
+     - phase benches' unsaturated counts; a bist_tb case (not built)
+     - RESULT_R15
+   * - R16
+     - one d_cosim output vector cannot carry the switch decode
+     - serious
+     - output vectors of at most 32 bits (four of 31-32 for the whole logic, two for one
+       biquad), generated with their node lists by scripts/gen_logic_io.py; the build fails if
+       Verilator's generated header orders or sizes them otherwise
+     - the logic's build (scripts/build_logic.sh, in CI); a phase bench that probes every switch net
+     - RESULT_R16
+   * - R17
+     - the clock generator's delay rule contradicted the cost budget
+     - serious
+     - two RC delays (kit rppd into 100 fF MIM) into Schmitt triggers, one gate per output, 38 MOS;
+       gap >= 5 ns and lead >= 3 ns at fast_hot
+     - benches/clkgen.sp prints the gaps, leads, the comparator window and points_per_clock at
+       three corners
+     - RESULT_R17
+   * - R18
+     - the cost budget did not close
+     - serious
+     - built bottom up: switch decode in the logic, sharp clock edges, fewer devices, xtrtol = 7,
+       KLU, reltol and maximum step from a convergence study
+     - cpu_s_per_clock of every whole-IP bench; notes/sim-cost-per-clock.md's table
+     - RESULT_R18
+   * - R19
+     - sampling the ramp every second clock adds no resolution
+     - moderate
+     - option dropped (the ramp samples every clock)
+     - none needed
+     - no change needed
+   * - R20
+     - the decode's skew and minimum delays are unconstrained in silicon
+     - moderate
+     - registers on lclk; every output changes at one instant in simulation; the flow's bounds
+       (a third of the early lead, minimum delays against p2e) come with the OpenROAD flow
+     - the flow's timing report (not built)
+     - not yet: the flow is open (signoff/pending, flow_*)
+   * - C1
+     - the analyzer's offset accumulates every clock
+     - serious
+     - correlated double sampling in A's first integrator: r1 stays on s1, OTA1 in unity gain in
+       phi2, CA and the bank reconnect in phi1
+     - model_mc with OTA offsets
+     - fixed in the circuit; not shown yet: no model (signoff/pending, model_mc_band)
+   * - C2
+     - one phase or three per start, and pass
+     - moderate
+     - rule for the full sequencer written in doc/design.md (Logic interface)
+     - a logic bench case with a fault seen in phase 1 alone
+     - not built: one start runs one phase (signoff/pending, sequencer)
