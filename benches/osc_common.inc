@@ -7,7 +7,8 @@
 * The bench's mode levels change in phi2 before that rise, through kit buffers; the logic registers
 * them when p2 falls, in the gap before p1.
 * Integrators preset at rest (.ic): an SC integrator has no DC path (notes/whole-ip-operating-point.md).
-.option klu
+* KLU and a 1 Tohm shunt on every node, as every whole-IP bench (notes/whole-ip-timestep-rshunt.md)
+.option klu rshunt=1e12
 vdd vdd 0 {vdd}
 iref vdd iref_pin dc 200n
 xcir iref_pin 0 cap_cmim w=25.8u l=25.8u ; the pin and pad capacitance of the bias input (1 pF)

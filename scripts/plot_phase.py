@@ -2,14 +2,14 @@
 """PNG of a phase bench's waveforms: G.v1, T's outputs and A.v1 against vag, done and sdo.
 
 Usage: plot_phase.py PHASE_TXT OUT_PNG. Reads the phase bench's wrdata file (benches/phase.py names
-its columns: clk sdo done vag vpre m1_G G.v1 T.v1 T.v2 A.v1)."""
+its columns: clk sdo done vag vpre t_rp1 of G, G.v1 T.v1 T.v2 A.v1)."""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-NAMES = ["clk", "sdo", "done", "vag", "vpre", "m1_G", "G.v1", "T.v1", "T.v2", "A.v1"]
+NAMES = ["clk", "sdo", "done", "vag", "vpre", "rp1_G", "G.v1", "T.v1", "T.v2", "A.v1"]
 
 
 def main(argv):
@@ -28,7 +28,7 @@ def main(argv):
     ax.set_ylabel("mV from vag")
     ax.legend(loc="upper right", fontsize=8)
     bx.plot(ms, col["done"], lw=0.8, label="done")
-    bx.plot(ms, col["sdo"], lw=0.8, label="sdo")
+    bx.plot(ms, col["sdo"], lw=0.8, label="sdo (the count, MSB first, from done)")
     bx.set_xlabel("ms")
     bx.legend(loc="upper left", fontsize=8)
     os.makedirs(os.path.dirname(os.path.abspath(argv[1])), exist_ok=True)

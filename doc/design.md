@@ -21,22 +21,29 @@ vag − vcm when its output is at vag.
 ## Clocking (clkgen)
 
 clk is 128 kHz, 50% duty. φ1 (p1) is the clk-high phase and φ2 (p2) the clk-low phase, each inside
-its half with a non-overlap gap at both ends. The early phases p1e and p2e rise with p1 and p2 and fall
-before them (bottom-plate sampling: switches on a summing node or on vcm open first). b suffixes are
-complements. cmpclk = NOR(p1e, p2e): the comparator evaluates from the fall of an early phase to the
-rise of the other phase, and resets while either early phase is high.
+its half with a non-overlap gap at both ends. The early phases p1e and p2e rise with p1 and p2 and
+fall at the clock edge, a lead before them (bottom-plate sampling: switches on a summing node or on
+vcm open first). cmpclk = NOR(p1e, p2e): the comparator evaluates from the fall of an early phase
+to the rise of the other phase (lead + gap), and resets while either early phase is high.
 
 ```
 clk   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________/‾‾‾‾‾
-p1    __/‾‾‾‾‾‾‾‾‾‾‾\__________________________/‾‾
-p1e   __/‾‾‾‾‾‾‾‾‾\____________________________/‾‾
-p2    __________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________
-p2e   __________________/‾‾‾‾‾‾‾‾‾‾‾‾\____________
-cmpclk‾‾\__________/‾‾‾‾\__________/‾‾‾‾‾‾‾‾\______
+p1    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾
+p1e   __/‾‾‾‾‾‾‾‾‾‾‾‾\_________________________/‾‾
+p2    ___________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______
+p2e   ___________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+cmpclk‾‾\___________/‾‾‾‾\________________/‾‾‾‾\__
 ```
 
-Gap (p1 fall to p2 rise, p2 fall to p1 rise): at least 60 ns at fast_hot and at least the logic's
-clock-to-switch delay + 20 ns; the logic changes its outputs at lclk rise, inside the gap before p1.
+Inside clkgen, d1 is clk delayed by the lead and d2 is d1 delayed by the gap, each a kit rppd
+resistor charging a 100 fF MIM cap into a Schmitt trigger; p1 = d1 & d2, p2 = !d1 & !d2,
+p1e = clk & d2, p2e = !clk & !d2, each one gate. Lead and gap (benches/clkgen.sp, tight
+tolerances): 4.0 and 6.7 ns at fast_hot, 5.9 and 9.5 ns at tt, 8.7 and 14 ns at slow_cold. The
+gap protects the drivers' skew (every switch net leaves the logic at one instant and passes one kit
+inverter) and, with the lead, the comparator's decision window.
+
+The logic's clock is lclk = clk & !p2, made inside the logic: it rises when p2 falls (clk already
+high), so the controller's registers and every output change in the gap before p1.
 
 ## Biquad (biquad_lq for BQ1 and BQ2, biquad_hq for BQ3)
 
@@ -68,16 +75,20 @@ Analyzer mode uses correlated double sampling: r1 stays on s1, OTA1 is in unity 
 taken against the OTA's own input level, so its offset does not accumulate. A.v1 is therefore valid
 in φ1 and the gap after it, where the comparator reads it.
 
-## Control nets (phasedec, one instance per biquad)
+## Control nets (the logic's switch decode, rtl/sw_decode.sv, one instance per biquad)
 
-Inputs: p1 p1b p2 p2b p1e p1eb p2e p2eb, the biquad's mode m1 m0, pre, and the analyzer controls
-dpol, aux, run (shared). Modes: F = 00 filter, O = 01 oscillator, A = 10 analyzer, R = 11 reset.
-Re is R as the logic drives it (changes at clk rise); Rl is R latched transparently while p1 is high
-(changes at p1 rise). RR = Re & Rl, NR = !Re & !Rl. Every mode change thus releases reset switches on
-the early edge (clk rise) and reconnects the capacitors on the late one (p1 rise), never both on.
+The decode is combinational in the phases p1 p2 p1e p2e (from clkgen, through the logic's input
+pins) and the biquad's mode (a register of the controller, changing on lclk). Every net below, and
+the complement of every `t_` net, is a logic output of its own and enters the analog through one
+kit inverter (sg13g2_inv_1, spice/swdrv.spice), so all switches of one phase edge move at one
+instant. The logic's boundary (wrapper, node lists, inverters) is generated from one table by
+scripts/gen_logic_io.py; the outputs leave d_cosim in vectors of at most 32 bits.
 
-`t_` nets drive transmission gates and come in both polarities (name and nameb); `n_` nets drive
-NMOS-only switches on nodes near vcm (one polarity).
+Modes: F = 00 filter, O = 01 oscillator, A = 10 analyzer, R = 11 reset. Re is R as the register
+holds it (changes at lclk, in the gap after p2); Rl is R registered at the rise of p1. RR = Re & Rl,
+NR = !Re & !Rl. A mode change thus opens the reset switches in the gap after p2 and reconnects the
+capacitors at the next rise of p1, never both on. `t_` nets drive transmission gates (name and
+nameb); `n_` nets drive NMOS-only switches on nodes near vcm.
 
 | net | on when | switch |
 |---|---|---|
@@ -103,44 +114,53 @@ NMOS-only switches on nodes near vcm (one polarity).
 | n_r2v | (F or O) & p1e, or R, or A | r2–vcm |
 | n_r2s | (F or O) & p2e | r2–s2 |
 
-Nets with equal conditions share one driver (the table names each once). Pairs on one plate
+C21's switches share C12's nets (t_fv2, t_fvg). Cx's plate on s1 follows t_lim (on s1) and
+t_limb (parked at vcm). Pairs on one plate
 (lin/lax/lvg, fv2/fvg, qv1/qvg, nv1/nvg, r1v/r1s, r2v/r2s, cn/ug) are
 never on together: one side is gated by p1 and the other by p2, and the mode bits change only in the
 gap where both are low.
 
 ## Comparator path
 
-mux3 connects v1 of the analyzer A to cmp_in from p1 rise to p2 rise, and v1 of the generator G
-from p2 rise to p1 rise (sel1 sel0 = phase index: 01 phase 1, 10 phase 2, 11 phase 3, 00 idle).
-Phase p: G = BQp, A = the biquad two after it in the ring (phase 1: G = BQ1, A = BQ3; phase 2:
-G = BQ2, A = BQ1; phase 3: G = BQ3, A = BQ2). The StrongARM compares cmp_in with vag while cmpclk
-is high; an SR latch holds the decision; the threshold latch (kit sg13g2_dlhq_1) is transparent
-while cmpclk is high in A's window (after p1e falls), the sign latch while cmpclk is high in G's
-window (after p2e falls). thr = 1 when A.v1 is above vag; sgn = 1 when G.v1 is above vag. The logic
-reads both at lclk rise, in the gap after p2: thr from this clock's phi1, sgn from its phi2. cen = 0 holds the
-comparator in reset (filter mode).
+mux3 is three transmission gates onto cmp_in; their enables come from the logic (rtl/bist_top.sv):
+v1 of the analyzer A from p1 rise to p2 rise (pa = p1 | !clk & !p2), v1 of the generator G from p2
+rise to p1 rise; idle (phase index 00) none. Phase p: G = BQp, A = the biquad two after it in the
+ring (phase 1: G = BQ1, A = BQ3; phase 2: G = BQ2, A = BQ1; phase 3: G = BQ3, A = BQ2). The
+StrongARM compares cmp_in with vag while cmpclk and cen are high; an SR latch holds the decision
+(q = 1: cmp_in above vag). The logic captures q at the rise of p2 as thr (A's decision, made after
+p1e fell, while A.v1 holds the integrator's state under CDS) and at the rise of p1 as sgn (G's
+decision, made after p2e fell). The controller reads both at lclk, in the gap after p2: thr from
+this clock's phi1, sgn from the clock before (one clock late). cen = 0 holds the comparator in
+reset (filter mode).
 
-## Logic interface (rtl/bist_ctrl.sv, via d_cosim)
+## Logic interface (rtl/bist_top.sv around rtl/bist_ctrl.sv, via d_cosim)
 
-Inputs: clk, rst_n, sen, sdi, start, sgn, thr. Outputs (change at lclk rise, in the gap before p1): m1_1 m0_1 m1_2 m0_2
-m1_3 m0_3, pre1 pre2 pre3, dpol, aux, run, lb (loop-back BQ3.v2 → BQ1 input), tin (test mode:
-filter input disconnected), sel1 sel0, cen, sdo, done, pass.
+Inputs: clk, rst_n, sen, sdi, start, q (comparator), p1 p2 p1e p2e (clkgen). Outputs, each through
+one kit inverter: the 37 switch nets of each biquad, cen, the mux enables en1..en3 with their
+complements, the input selection t_sin (filter input), t_slb (loop-back BQ3.v2 → BQ1's input in
+phases 2 and 3), t_spk (BQ1's input at vag in phase 1), each with its complement, and the pins sdo,
+done, pass. Registers change on lclk; the switch decode and the mux enables are combinational in
+the phases. Before the logic's first evaluation d_cosim's outputs are all 0: each output bridge's
+polarity makes that the filter-mode phi2 state at the operating point (scripts/gen_logic_io.py).
 
 Configuration, shifted in on sdi while sen is high, MSB first: [7:6] phase index, [5:4] BQ3 mode,
 [3:2] BQ2 mode, [1:0] BQ1 mode. While idle the biquads are in filter mode with tin = lb = 0.
 A start runs one test phase: reset (4 clocks, all modes R, pre on G) → trip (A ramps away from the
 threshold with dpol inverted until thr reads 0 twice and 4 clocks more, then toward it until thr
-reads 1; then holds, run = 0) → settle (S whole G periods, S = 1) → integrate (run = 1, aux = 0,
-dpol = debounced sign, one G period from a rising sign change to the next) → ramp (aux = 1,
-counter +1 each clock until thr reads 1, saturating at 255). A sign change counts after two equal
-decisions; every G period in settle and integrate must be 128 ± 13 clocks, and each step has a clock
-bound; a violation stores the reserved count 0. The count is then shifted out on sdo (MSB first)
-while sen is high; done rises. The band compare and pass come with the full sequencer; until then
-pass stays low. S = 1 in this first cut (run length, R11).
+reads 1; then holds, run = 0) → settle (the first rising sign change of G, then S whole G periods)
+→ integrate (run = 1, aux = 0, dpol = debounced sign, one G period from a rising sign change to the
+next) → ramp (aux = 1, counter +1 each clock until thr reads 1, saturating at 255). A sign change
+counts after two equal decisions; every G period in settle and integrate must be 128 ± 13 clocks,
+and each step has a clock bound; a violation stores the reserved count 0. When the phase ends done
+rises and the count is loaded into the shift register, which shifts it out on sdo (MSB first) while
+sen is high. The band compare and pass come with the full sequencer; until then pass stays low.
 
-The logic's clock is lclk = clk & !p2 (a kit NOR of clk's complement and p2 in the top level): it
-rises when p2 has fallen, so its outputs change inside the gap before p1, and the sign latch, loaded
-after p2e falls, is read in the same gap.
+S = 0: the integration starts at the first rising sign change after the trip, about 0.75 ms after
+the release of reset (G starts at its positive peak). The DUT (Q up to 1.93, envelope time
+constant 2Q/ω0 = 0.61 ms) has then not settled fully, but it starts from the same reset state at
+every run, so its transient is part of the count's signature; S = 0 keeps a phase run near 300
+clocks, which the simulation budget needs (notes/sim-cost-per-clock.md). The model, when built,
+chooses S as the shortest that keeps the counts' corner spread within ±5%.
 
 Rule for the full sequencer (not built yet): one start runs all three phases in the order 1, 2, 3;
 pass is high only if all three counts lie in their bands; sdo then returns the three counts, phase 1
