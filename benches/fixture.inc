@@ -6,6 +6,7 @@
 * the iref pin has 1 pF of pin and pad capacitance.
 vdd vdd 0 {vdd}
 iref vdd iref_pin dc 200n
+riref vdd iref_pin 1g ; the bench current source's output resistance (a real source, not an ideal one)
 vclk clk_src 0 pulse(0 {vdd} {tclk0} 5n 5n 3.90125u 7.8125u)
 xclkbuf clk clk_src vdd 0 sg13g2_buf_1
 xrstbuf rst_n rst_src vdd 0 sg13g2_buf_1

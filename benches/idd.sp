@@ -24,7 +24,7 @@ vsta start_src 0 dc 0
 .ic v(out)={vdd/2} v(xdut.xbq3.a2)={vdd/2} v(xdut.xbq3.s2)={7*vdd/24}
 .save i(vdd) v(out) v(vag)
 .control
-tran 20n 300u 0 500n
+tran 20n 300u 0 250n
 meas tran iavg avg i(vdd) from=127u to=283.25u
 let idd_ua = -iavg * 1e6
 meas tran vag_v avg v(vag) from=127u to=283.25u

@@ -11,6 +11,7 @@
 .option klu rshunt=1e12
 vdd vdd 0 {vdd}
 iref vdd iref_pin dc 200n
+riref vdd iref_pin 1g ; the bench current source's output resistance
 xcir iref_pin 0 cap_cmim w=25.8u l=25.8u ; the pin and pad capacitance of the bias input (1 pF)
 vclk clk_src 0 pulse(0 {vdd} {tclk0} 5n 5n 3.90125u 7.8125u)
 xclkbuf clk clk_src vdd 0 sg13g2_buf_1
@@ -36,7 +37,8 @@ aod [d_clk d_rst_n d_p1 d_p2 d_p1e d_p2e d_m1 d_m0 d_pre] [d_n_ug1 d_t_cn1 d_t_c
 + d_t_rv1b d_t_rp1 d_t_rp1b d_n_r1v d_n_r1s d_t_lin d_t_linb d_t_lax d_t_laxb d_t_lvg d_t_lvgb
 + d_t_fv2 d_t_fv2b d_t_fvg d_t_fvgb d_t_qv1 d_t_qv1b d_t_qvg d_t_qvgb d_t_nv1 d_t_nv1b d_t_nvg
 + d_t_nvgb d_t_lim d_t_limb d_t_bk d_t_bkb d_t_cn2 d_t_cn2b d_t_rv2 d_t_rv2b d_n_r2v d_n_r2s] osc_cosim
-.model osc_cosim d_cosim simulation="$ROOT/build/logic/osc_wrap.so"
+* d_cosim output delay 1 ps: with the default 1 ns, outputs missed phase edges (notes/osc-decode-missed-edges.md)
+.model osc_cosim d_cosim delay=1e-12 simulation="$ROOT/build/logic/osc_wrap.so"
 aobn [ d_n_ug1 d_t_cn1b d_t_rv1 d_t_rp1 d_n_r1s d_t_linb d_t_lax d_t_lvg d_t_fv2 d_t_fvgb
 + d_t_qv1 d_t_qvgb d_t_nv1 d_t_nvgb d_t_lim d_t_bk d_t_cn2b d_t_rv2 d_n_r2v ] [ i_n_ug1 i_t_cn1b
 + i_t_rv1 i_t_rp1 i_n_r1s i_t_linb i_t_lax i_t_lvg i_t_fv2 i_t_fvgb i_t_qv1 i_t_qvgb i_t_nv1

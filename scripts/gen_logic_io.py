@@ -194,7 +194,12 @@ def bist_logic():
     lines.append(".model bist_in adc_bridge in_low={vdd/2} in_high={vdd/2}")
     dnodes = [f"d_{n}" for n, _ in outs]
     lines += spice_list(["alogic [" + " ".join(f"d_{n}" for n in BIST_IN) + "] ["] + dnodes + ["] bist_cosim"])
-    lines.append('.model bist_cosim d_cosim simulation="$ROOT/build/logic/bist_wrap.so"')
+    # delay 1 ps: with the default 1 ns, an input that changed within the delay of another (p1e 40 ps
+    # after p1) replaced the first evaluation's output event, and outputs missed phase edges
+    # (notes/osc-decode-missed-edges.md)
+    lines.append("* d_cosim's output delay 1 ps: with the default 1 ns, outputs missed phase edges whose")
+    lines.append("* partner early phase arrived within it (notes/osc-decode-missed-edges.md)")
+    lines.append('.model bist_cosim d_cosim delay=1e-12 simulation="$ROOT/build/logic/bist_wrap.so"')
     own = [n for n, e in outs if not op_level(e)]
     comp = [n for n, e in outs if op_level(e)]
     lines += spice_list(["aobn ["] + [f"d_{n}" for n in own] + ["] ["] + [f"i_{n}" for n in own] + ["] bist_own"])

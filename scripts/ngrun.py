@@ -11,7 +11,7 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TCLK = 7.8125e-6
-TMAX = "500n"     # the transient's maximum step (notes/sim-cost-per-clock.md, convergence study)
+TMAX = "250n"     # the transient's maximum step (notes/sim-cost-per-clock.md, convergence study)
 PARENTS = ["spice/fumefilter.spice", "spice/biquad_lq.spice", "spice/biquad_hq.spice", "spice/swdrv.spice",
            "spice/bist_logic.spice"]
 
