@@ -1,12 +1,14 @@
-// bist_top: all of fumefilter's logic. The controller (bist_ctrl) runs on lclk = clk & !p2, which
-// rises in the non-overlap gap after p2, so its registers and every output change there. The
+// bist_top: all of fumefilter's logic. The controller (bist_ctrl) runs on lclk, the fall of p2
+// (clk & !p2 rising: clk is high by then), in the non-overlap gap after p2, so its registers and
+// every output change there. clk itself is not an input: its edges lie within a gate delay of the
+// early phases' falls, and the phases carry all the timing the logic needs. The
 // comparator's decisions are captured here from its SR latch: A's threshold at the rise of p2
 // (decided after p1e fell) and G's sign at the rise of p1 (decided after p2e fell, read one clock
 // late). Three switch decoders drive the biquads; the mux enables, the comparator enable and the
 // input selection (filter input, loop-back from BQ3.v2, or vag) are decoded here as well.
 
 module bist_top (
-    input  logic clk, rst_n, sen, sdi, start,
+    input  logic rst_n, sen, sdi, start,
     input  logic q,                       // comparator SR latch: 1 when cmp_in is above vag
     input  logic p1, p2, p1e, p2e,        // clock phases from clkgen
     output logic [20:0] sw1, sw2, sw3,    // switch nets of BQ1..BQ3, in sw_decode's port order
@@ -17,7 +19,7 @@ module bist_top (
 );
 
   logic lclk;
-  assign lclk = clk & ~p2;
+  assign lclk = ~p2;                      // rises when p2 falls: clk & !p2 with clk high
 
   logic thr, sgn;
   always_ff @(posedge p2 or negedge rst_n) begin
@@ -52,11 +54,14 @@ module bist_top (
       .t_fvg(sw3[10]), .t_qv1(sw3[9]), .t_qvg(sw3[8]), .t_nv1(sw3[7]), .t_nvg(sw3[6]),
       .t_lim(sw3[5]), .t_bk(sw3[4]), .t_cn2(sw3[3]), .t_rv2(sw3[2]), .n_r2v(sw3[1]), .n_r2s(sw3[0]));
 
-  // Mux: A's channel from the rise of p1 to the rise of p2 (p1, or clk low before p2 rises), G's
-  // from the rise of p2 to the rise of p1. Phase k: G = BQk, A = the biquad two after it.
+  // Mux: A's channel from the rise of p1 to the rise of p2, G's from the rise of p2 to the rise of
+  // p1: pa follows p1 while either phase is high and holds through the gaps (a latch).
+  // Phase k: G = BQk, A = the biquad two after it.
   logic pa, ph1, ph2, ph3;
+  always_latch begin
+    if (p1 | p2) pa = p1;
+  end
   always_comb begin
-    pa  = p1 | (~clk & ~p2);
     ph1 = ~sel1 & sel0;
     ph2 = sel1 & ~sel0;
     ph3 = sel1 & sel0;

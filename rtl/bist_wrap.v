@@ -3,7 +3,7 @@
 // bist_wrap: d_cosim's view of the logic (Verilator orders a top module's ports by
 // its own rules, so the top has one input vector and output vectors of at most 32 bits;
 // d_cosim's node lists follow the generated header, MSB first).
-// din, MSB first: clk rst_n sen sdi start q p1 p2 p1e p2e
+// din, MSB first: rst_n sen sdi start q p1 p2 p1e p2e
 // Each output bit is its analog net's level XOR the net's level at the operating point
 // (scripts/gen_logic_io.py); the net names, MSB first:
 //   dout0: c1_n_ug1 c1_t_cn1 c1_t_cn1b c1_t_rv1 c1_t_rv1b c1_t_rp1 c1_t_rp1b c1_n_r1v c1_n_r1s c1_t_lin c1_t_linb c1_t_lax c1_t_laxb c1_t_lvg c1_t_lvgb c1_t_fv2 c1_t_fv2b c1_t_fvg c1_t_fvgb c1_t_qv1 c1_t_qv1b c1_t_qvg c1_t_qvgb c1_t_nv1 c1_t_nv1b c1_t_nvg c1_t_nvgb c1_t_lim c1_t_limb c1_t_bk c1_t_bkb c1_t_cn2
@@ -12,14 +12,13 @@
 //   dout3: c3_t_qvgb c3_t_nv1 c3_t_nv1b c3_t_nvg c3_t_nvgb c3_t_lim c3_t_limb c3_t_bk c3_t_bkb c3_t_cn2 c3_t_cn2b c3_t_rv2 c3_t_rv2b c3_n_r2v c3_n_r2s cen en1 en1b en2 en2b en3 en3b t_sin t_sinb t_slb t_slbb t_spk t_spkb sdo done pass
 
 module bist_wrap (
-    input  wire [9:0] din,
+    input  wire [8:0] din,
     output wire [31:0] dout0,
     output wire [31:0] dout1,
     output wire [31:0] dout2,
     output wire [30:0] dout3
 );
 
-  wire clk = din[9];
   wire rst_n = din[8];
   wire sen = din[7];
   wire sdi = din[6];
@@ -32,7 +31,7 @@ module bist_wrap (
 
   wire [20:0] sw1, sw2, sw3;
   wire cen, en1, en2, en3, t_sin, t_slb, t_spk, sdo, done, pass;
-  bist_top u_top (.clk, .rst_n, .sen, .sdi, .start, .q, .p1, .p2, .p1e, .p2e,
+  bist_top u_top (.rst_n, .sen, .sdi, .start, .q, .p1, .p2, .p1e, .p2e,
       .sw1, .sw2, .sw3, .cen, .en1, .en2, .en3, .t_sin, .t_slb, .t_spk, .sdo, .done, .pass);
 
   assign dout0[31] = sw1[20];

@@ -3,19 +3,18 @@
 // osc_wrap: d_cosim's view of the logic (Verilator orders a top module's ports by
 // its own rules, so the top has one input vector and output vectors of at most 32 bits;
 // d_cosim's node lists follow the generated header, MSB first).
-// din, MSB first: clk rst_n p1 p2 p1e p2e m1 m0 pre
+// din, MSB first: rst_n p1 p2 p1e p2e m1 m0 pre
 // Each output bit is its analog net's level XOR the net's level at the operating point
 // (scripts/gen_logic_io.py); the net names, MSB first:
 //   dout0: n_ug1 t_cn1 t_cn1b t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg t_fvgb
 //   dout1: t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b t_rv2 t_rv2b n_r2v n_r2s
 
 module osc_wrap (
-    input  wire [8:0] din,
+    input  wire [7:0] din,
     output wire [18:0] dout0,
     output wire [17:0] dout1
 );
 
-  wire clk = din[8];
   wire rst_n = din[7];
   wire p1 = din[6];
   wire p2 = din[5];
@@ -26,7 +25,7 @@ module osc_wrap (
   wire pre = din[0];
 
   // The mode and pre are registered on the logic's clock, as bist_ctrl's outputs are.
-  wire lclk = clk & ~p2;
+  wire lclk = ~p2;  // the fall of p2, as in bist_top
   reg [1:0] mode;
   reg pre_q;
   always @(posedge lclk or negedge rst_n) begin

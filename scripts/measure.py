@@ -152,12 +152,13 @@ def deviation_pct(count, typical):
 
 
 def analysis_seconds(log):
-    """The CPU seconds of an ngspice run: 'Total analysis time (seconds) = X' as `rusage all`
-    prints it; a log without the line, or with it twice, is an error (no run, or two runs)."""
+    """The CPU seconds of an ngspice transient: 'Transient analysis time = X' as `rusage all`
+    prints it (the operating point excluded); a log without the line, or with it twice, is an
+    error (no run, or two runs)."""
     found = [line.split("=", 1)[1] for line in log.splitlines()
-             if line.strip().startswith("Total analysis time (seconds)")]
+             if line.strip().startswith("Transient analysis time") and "=" in line]
     if len(found) != 1:
-        raise MeasureError(f"expected one 'Total analysis time' line in the log, found {len(found)}")
+        raise MeasureError(f"expected one 'Transient analysis time' line in the log, found {len(found)}")
     try:
         value = float(found[0].split()[0])
     except (ValueError, IndexError) as err:

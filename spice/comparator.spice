@@ -1,76 +1,64 @@
-* comparator: StrongARM latch, SR latch and two capture latches.
+* comparator: PMOS-input StrongARM latch with its clock gate, and an SR latch.
 *
-* The StrongARM evaluates while ck = cmpclk & cen is high and is reset (all four inner nodes at
-* vdd, tail off) otherwise: no static current. The NAND SR latch holds the decision while the
-* StrongARM resets; q = 1 means inp > inn. Kit latches (sg13g2_dlhq_1) capture q:
-*   thr: transparent while cmpclk & pa  (A's window, after p1e falls): 1 when A.v1 is above vag
-*   sgn: a latch transparent while cmpclk & pab (G's window, after p2e falls) takes G's decision,
-*        and a second latch, transparent while pa, passes it on when G's window has closed
-*        (p1 rise) and holds it from p2 rise to the next p1 rise: 1 when G.v1 is above vag.
-* The logic reads thr and sgn when p2 falls (lclk), 20-40 ns after clk rise. The sign latch is
-* then open again and the StrongARM may still be resolving the new G sample, so sgn comes from
-* the second latch, which is closed there and holds the decision of the clock before (the
-* one-clock sign latency that design.md gives); thr's latch is closed there too.
-* clkgen lowers cmpclk before pa/pab move, so no capture gate opens on the other's decision.
-* The outputs are the kit latches' buffered outputs: full logic levels for the logic's bridges.
+* q = 1 when inp > inn. The StrongARM evaluates while cmpclk and cen are both high (ckb = NAND
+* low) and is reset otherwise: tail off, outp and outn at vss (dp and dn follow them down through
+* the latch PMOS); no static current. With cen = 0 ckb stays high, no inner node moves and q
+* holds: no dynamic current inside.
+* The SR latch holds the decision while the StrongARM resets; the logic samples q at p2 rise
+* (A's threshold decision, after p1e fell) and at p1 rise (G's sign decision, after p2e fell).
 *
-* Offset: the specification allows sigma <= 2 mV. The kit's Pelgrom coefficient for sg13_lv_nmos
-* is 3.9 mV um (delvto), 5.5 mV um for a pair; the input pair at 30 um2 each gives 1.0 mV, and
-* the latch devices, whose offset is divided by the input pair's gain while the inner nodes
-* discharge, are sized to add well under 1 mV. inp and inn sit at vag (0.54 V at slow_cold):
-* the input pair runs near weak inversion there, which is slow but gives gain; the decision
-* settles within the gap (about 200 ns at slow_cold), see benches/comp_offset.sp.
-* Devices: 37 MOS, 5 cparasitic wire loads and 3 kit latches (sg13g2_dlhq_1, 20 MOS each).
-.subckt comparator vdd vss inp inn cmpclk cen pa pab sgn thr
-* ---- clock gating: ck = cmpclk & cen
-xckn1 ckb cmpclk ckx vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND series pair at 2x
-xckn2 ckx cen vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND series pair
-xckp1 ckb cmpclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; NAND parallel
-xckp2 ckb cen vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; NAND parallel
-xckin ck ckb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; drives the tail and 4 reset gates (about 10 fF)
-xckip ck ckb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; drives the tail and reset gates
+* Why PMOS input: inp and inn sit at vag = VDD/2. The kit's PMOS has the smaller mismatch
+* (delvto 2.2 mV um against the NMOS's 3.9), so 10 um2 per device gives 1.0 mV sigma for the pair
+* where an NMOS pair needs about 30 um2, and it runs in moderate inversion at VDD/2, so the channel
+* charge that the pair takes from its inputs when the tail opens (the kickback) is some 3-5x
+* smaller than an NMOS pair's of the same offset. An NMOS pair would be faster at slow_cold.
+* Evaluation: the tail lifts ts to vdd; the input pair charges dp and dn; once one of them passes
+* |Vtp| above its output, its latch PMOS charges outp or outn, and the NMOS cross pair regenerates.
+* The side with the larger current (the lower input) wins: outn rises when inp > inn.
+* Kickback (notes/comparator-kickback.md): when the tail opens, ts rises 0.3-0.5 V and the pair's
+* gates follow it through Cgs (about 100 fF) until their channel charge (10-40 fC) has come in.
+* inp meets this behind a mux3 switch, so inn meets it behind an always-on copy of that switch, and
+* each gate has 100 fF of cap_cmim of its own: the charge comes from there first, the gates move
+* little, and the two switches' mismatch, which turns the common kick into a differential one,
+* matters little (it was 3 mV of offset sigma without the caps). What is left is the difference
+* between the far ends (an integrator's output against vag's 16 pF): a systematic offset of a few
+* mV that depends on the source. The trip step cancels it in A's threshold; in G's sign it shifts
+* the sign edges of a 150 mV sine by about 1 degree.
+* Load on cmp_in: about 130 fF (the 100 fF cap, 10 fF of wire, the switches' junctions); each
+* change of mux channel moves that times the two v1 nodes' difference (up to 50 fC at 0.4 V) into
+* the v1 switched in, at the start of its phase.
+* SR latch: two cross-coupled inverters; outn high pulls qb low (q = 1), outp high pulls q low.
+* The set devices overpower the inverters' long PMOS; both outputs low (reset) hold.
+* Sizes are checked by benches/comp_offset.sp (offset sigma at tt, decision time at each corner).
+* Devices: 21 MOS (19 and a tgate), two cap_cmim and two cparasitic wire loads.
+.subckt comparator vdd vss inp inn cmpclk cen q qb
+* ---- clock gate: ckb = NAND(cmpclk, cen), low while evaluating
+xgn1 ckb cmpclk gx vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; series pair at 2x: pulls ckb (the tail and 2 reset gates, about 6 fF) low in well under 1 ns
+xgn2 gx cen vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; series pair, cen side
+xgp1 ckb cmpclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; parallel pull-up: reset is not timed, the next window opens 3.9 us later
+xgp2 ckb cen vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; parallel pull-up: cen = 0 holds reset
 * ---- StrongARM
-xtail tail ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; tail switch: low drop, so the input pair keeps its Vgs at vag
-xm1 dp inp tail vss sg13_lv_nmos w=10u l=3u ng=2 ; input pair, 30 um2: 1.0 mV sigma for the pair
-xm2 dn inn tail vss sg13_lv_nmos w=10u l=3u ng=2 ; input pair, matched to xm1
-xm3 on op dp vss sg13_lv_nmos w=2u l=1u ng=1 ; latch NMOS, 2 um2: its offset is divided by the input gain
-xm4 op on dn vss sg13_lv_nmos w=2u l=1u ng=1 ; latch NMOS, matched to xm3
-xm5 on op vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; latch PMOS, 2 um2 (PMOS Pelgrom 2.2 mV um)
-xm6 op on vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; latch PMOS, matched to xm5
-xr1 on ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; reset of the output node; small, equal on both sides
-xr2 op ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; reset of the output node
-xr3 dp ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; reset of the input pair's drain: no memory of the last decision
-xr4 dn ck vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; reset of the input pair's drain
-* ---- SR latch: on falls when inp > inn and sets q; op falls and resets it; both high holds
-xsn1 q on sx1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND series pair; equal loads on on and op
-xsn2 sx1 qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND series pair
-xsp1 q on vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; NAND parallel
-xsp2 q qb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; NAND parallel
-xsn3 qb op sx2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND series pair, mirror of q's
-xsn4 sx2 q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND series pair
-xsp3 qb op vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; NAND parallel
-xsp4 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; NAND parallel
-* ---- capture gates: gthr = cmpclk & pa, gsgn = cmpclk & pab
-xgtn1 gtb cmpclk gtx vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND series pair
-xgtn2 gtx pa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND series pair
-xgtp1 gtb cmpclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; NAND parallel
-xgtp2 gtb pa vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; NAND parallel
-xgtin gthr gtb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; inverter, minimum: one latch gate
-xgtip gthr gtb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; inverter
-xgsn1 gsb cmpclk gsx vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND series pair
-xgsn2 gsx pab vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; NAND series pair
-xgsp1 gsb cmpclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; NAND parallel
-xgsp2 gsb pab vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; NAND parallel
-xgsin gsgn gsb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; inverter, minimum
-xgsip gsgn gsb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; inverter
-* ---- capture latches (kit)
-xlthr thr q gthr vdd vss sg13g2_dlhq_1 ; A's decision, held from p2 rise to the next p1e fall
-xlsg1 sg1 q gsgn vdd vss sg13g2_dlhq_1 ; G's decision, taken in G's window
-xlsgn sgn sg1 pa vdd vss sg13g2_dlhq_1 ; passed on after G's window, held while the logic reads it
-* ---- wiring estimates on the series-stack nodes (kit wire load; alone well under 1 fF)
-xwckx ckx vss cparasitic c=1f ; wiring estimate on a stack node
-xwsx1 sx1 vss cparasitic c=1f ; wiring estimate on a stack node
-xwsx2 sx2 vss cparasitic c=1f ; wiring estimate on a stack node
-xwgtx gtx vss cparasitic c=1f ; wiring estimate on a stack node
-xwgsx gsx vss cparasitic c=1f ; wiring estimate on a stack node
+xtail ts ckb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; tail switch, not a current limit: a 0.5u-long tail cut the fast_hot kick by 40% but missed 10 ns at slow_cold
+xm1 dp inp ts vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; input pair, 10 um2 each: 2.2/sqrt(10)*sqrt(2) = 1.0 mV sigma; 0.5u long for current at slow_cold (Vsg 0.54 V, |Vtp| about 0.5 V)
+xm2 dn innl ts vdd sg13_lv_pmos w=20u l=0.5u ng=4 ; input pair, matched to xm1
+xm3 outp outn dp vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; latch PMOS, 2 um2 (2.2 mV pair sigma), divided by the pair's gain while dp, dn rise to |Vtp|; 0.5u: at 1u it starved the stack at slow_cold
+xm4 outn outp dn vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; latch PMOS, matched to xm3
+xm5 outp outn vss vss sg13_lv_nmos w=4u l=1u ng=1 ; latch NMOS, 4 um2 (2.8 mV pair sigma): its current meets the input pair's as outp, outn rise, so its offset reaches the input divided by only about 2.5 (0.5 um2 gave 3.3 mV alone)
+xm6 outn outp vss vss sg13_lv_nmos w=4u l=1u ng=1 ; latch NMOS, matched to xm5
+xr1 outp ckb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ; reset of an output: 3.9 us to do it; 0.3u long: the Vt mismatch of a 0.13u reset moves the instant it lets go (0.7 mV of offset). dp, dn have no reset of their own: they fall through xm3, xm4 to about |Vtp|; with resets there the offset sigma was 1.16 mV against 0.89 without (8 samples), and the decision slower
+xr2 outn ckb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ; reset of an output
+* ---- SR latch
+xs1 qb outn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; set: outn high pulls qb low against xip2, so q = 1; strong, so that a half-risen outn already flips it
+xs2 q outp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; reset: outp high pulls q low against xip1
+xin1 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; latch inverter to q
+xip1 q qb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ; long: loses to xs2 at once; still lifts q and an inv_1 input within the window
+xin2 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; latch inverter to qb
+xip2 qb q vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ; long: loses to xs1
+* ---- kickback match on inn (see the header)
+xtinn inn innl vdd vss vdd vss tgate wn=2.4u wp=4.8u lnm=0.26u lpm=0.26u ; always on, a copy of a mux3 switch: the same RC between the gate and its source on both sides
+xcli inp vss cap_cmim w=8.11u l=8.11u ; 100 fF at the gate: the kick's charge comes from here first, so the gates move little and the switches' mismatch matters little
+xcln innl vss cap_cmim w=8.11u l=8.11u ; 100 fF, matched to xcli
+xwinn innl vss cparasitic c=13f ; as cmp_in: 10 fF of wire and the junctions of the mux's two open switches
+* ---- wiring estimate on the NAND's stack node (alone well under 1 fF; see notes/clkgen-timestep-stall.md)
+xwgx gx vss cparasitic c=1f ; kit wire load
 .ends comparator

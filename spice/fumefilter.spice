@@ -9,7 +9,7 @@
 .subckt fumefilter vdd vss iref clk in out vag rst_n sdi sen sdo start done pass
 xbias vdd vss iref vbp vbn vcp vcn vcm vag vpre vlimp vlimn bias ; references and OTA biases
 xclk vdd vss clk p1 p2 p1e p2e cmpclk clkgen ; two-phase non-overlapping clock, early phases, comparator clock
-xlogic vdd vss clk rst_n sen sdi start q p1 p2 p1e p2e c1_n_ug1 c1_t_cn1 c1_t_cn1b c1_t_rv1
+xlogic vdd vss rst_n sen sdi start q p1 p2 p1e p2e c1_n_ug1 c1_t_cn1 c1_t_cn1b c1_t_rv1
 + c1_t_rv1b c1_t_rp1 c1_t_rp1b c1_n_r1v c1_n_r1s c1_t_lin c1_t_linb c1_t_lax c1_t_laxb c1_t_lvg
 + c1_t_lvgb c1_t_fv2 c1_t_fv2b c1_t_fvg c1_t_fvgb c1_t_qv1 c1_t_qv1b c1_t_qvg c1_t_qvgb c1_t_nv1
 + c1_t_nv1b c1_t_nvg c1_t_nvgb c1_t_lim c1_t_limb c1_t_bk c1_t_bkb c1_t_cn2 c1_t_cn2b c1_t_rv2

@@ -126,17 +126,17 @@ def test_sample_at():
 
 
 def test_analysis_seconds_known_value():
-    log = "Total elapsed time (seconds) = 99.9\nTotal analysis time (seconds) = 12.5\n"
+    log = "Total analysis time (seconds) = 99.9\nTransient analysis time = 12.5\n"
     assert measure.analysis_seconds(log) == pytest.approx(12.5)
 
 
 def test_analysis_seconds_missing_or_doubled_fails():
     with pytest.raises(MeasureError):
-        measure.analysis_seconds("Total elapsed time (seconds) = 3\n")
+        measure.analysis_seconds("Total analysis time (seconds) = 3\n")
     with pytest.raises(MeasureError):
-        measure.analysis_seconds("Total analysis time (seconds) = 1\nTotal analysis time (seconds) = 2\n")
+        measure.analysis_seconds("Transient analysis time = 1\nTransient analysis time = 2\n")
 
 
 def test_analysis_seconds_garbled_fails():
     with pytest.raises(MeasureError):
-        measure.analysis_seconds("Total analysis time (seconds) = fast\n")
+        measure.analysis_seconds("Transient analysis time = fast\n")

@@ -1,0 +1,11 @@
+# mux3: switch size set by the comparator, not by settling
+
+Cause: cmp_in settles after a channel change within 1 us with the default tgate, but the
+comparator takes its input pair's channel charge through this switch within the decision:
+- default size: the gates starved, a 1 mV decision took 9.6 ns at slow_cold (10 ns budget);
+- 4x width at 0.13u: 6.6 ns, but the switch and its copy on the comparator's inn differ by their
+  Vt and length mismatch, which turns the common kick into offset: 1.96 mV sigma (8 samples, tt).
+
+Fix: 4x the default conductance, drawn at 0.26u (wn 2.4u, wp 4.8u): 1.16 mV over 8 samples with the
+comparator's 100 fF gate caps, 1.54 mV over 30 samples in the final design. Larger switches would
+add junction capacitance to cmp_in and channel charge injected at each change into the v1 nodes.
