@@ -25,6 +25,6 @@ xbq vdd 0 vag vag v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 t_cn1 t_c
 .control
 wrdata osc_lim.txt v(xbq.x) v(xbq.sx)
 echo "$&cn_osc $&cx_osc" > osc_caps.txt
-rusage trantime > osc_cpu.txt
+shell python3 $ROOT/benches/osc_post.py --cpu osc_cpu.txt
 .endc
 .end

@@ -113,7 +113,7 @@ comes from the model, which is not built yet. "Not yet" says why.
    * - R14
      - the negative resistor's cap is below the smallest legal MIM
      - moderate
-     - Cn >= 2.1 fF: BQ1, BQ2 2.24 fF (1.2 x 1.14 um), BQ3 4.11 fF
+     - Cn = 2.3 fF (1.2 x 1.17 um) in all three biquads, Cx = 460 fF = 200 Cn
      - a netlist check of every cap_cmim's size (tests/test_design.py); the layout's DRC (later)
      - RESULT_R14
    * - R15

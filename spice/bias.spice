@@ -3,11 +3,11 @@
 * finger = 0.1 uA. Ratios are made with fingers of one width (the kit's narrow-width effect makes
 * a w=6u device carry 2.5x a w=3u one), never with w alone.
 * Supply, iref included: 2.1 uA at tt (1.9 slow_cold, 2.3 fast_hot): iref 0.2, mirror branches ~0.45,
-* string 0.18, replicas 0.02, two buffers ~1.3.
+* string 0.18, limiter replicas and their follower 0.05, two buffers ~1.3.
 *
 * Resistor string (rhigh, unit r = 250 kOhm): vdd -9r- vpre_t -3r- vag_t -3r- vneg_t -2r- vcm_t -7r- vss.
 * The limiter replica draws I0 from vpre_t and returns it into vneg_t, symmetrically about vag_t, so
-* vag_t stays at vdd/2 and Vlim = vpre - vag = 3r*(I_string - I0) = 0.125*vdd - 7.5 mV.
+* vag_t stays at vdd/2 and Vlim = vpre - vag = 3r*(I_string - I0) = 0.125*vdd - 9.4 mV.
 * vcm_t = 7/24 vdd (0.35 V at 1.2 V). A ratio of one resistor type sets every level: rhigh moves
 * -25/+25 % over its corners and -2300 ppm/K, which would move a resistor-times-current Vlim from 100
 * to 200 mV; the ratio does not move.
@@ -65,13 +65,40 @@ xcft2 vcm_t vss cap_cmim w=36.5u l=36.5u ; 2 pF
 * <= 20 mV, recovered with tau = 7 us, to 0.25 mV within the 4 reset clocks (31 us)
 xcpre vpre vss cap_cmim w=57.7u l=57.7u ; 5 pF
 
-* ---- limiter replica: 32 clamp-sized devices in parallel carry I0 ~ 8 nA, so one clamp (w=0.3u l=2u)
-* carries I0/32 ~ 0.25 nA where v1 stands Vlim from vag: about the mean current with which the
-* negative resistor (Cn * fclk ~ 0.3-0.5 nS) feeds the oscillation at 150 mV. ----
-xmrp vlimp vlimp vpre vdd sg13_lv_pmos w=0.3u l=2u ng=1 m=32 ; PMOS clamp replica, 32 clamps: source at vpre, carries I0
-xmi0n vlimp vbn vss vss sg13_lv_nmos w=0.3u l=48u ng=1 ; I0 sink, ~8 nA from the NMOS unit
-xmrn vlimn vlimn vneg vss sg13_lv_nmos w=0.3u l=2u ng=1 m=32 ; NMOS clamp replica, 32 clamps: source at vag - Vlim, carries I0
-xmi0p vlimn vbp vdd vdd sg13_lv_pmos w=0.3u l=16u ng=1 ; I0 source, ~8 nA from the PMOS unit
+* ---- limiter replica: one clamp finger (w=0.3u l=2u, spice/limiter.spice) carries I0/160 ~ 78 pA
+* where v1 stands Vlim from vag: the peak current at which the clamps' fundamental returns what
+* Cn = 2.3 fF feeds at A ~ Vlim - 2 mV (tt), +1 mV (slow_cold), -8 mV (fast_hot), where the
+* precharge (vpre, less ~1 mV lost at the release) leaves v1 (scripts/oscdesign.py; 192 fingers left
+* A 5-7 mV above the release: notes/osc-release-offset.md). I0 = 12.5 nA comes from 8 unit devices in
+* series (one unit of length 8x), so it holds its 1/8 of a unit at every corner; a narrow single
+* mirror device drifted 1.7x against its complement at fast_hot (notes/limiter-replica-current.md). ----
+xmrp vlimp vlimp vpre vdd sg13_lv_pmos w=48u l=2u ng=160 ; PMOS clamp replica: 160 clamp fingers, source at vpre, carries I0
+xmi0n1 vlimp vbn i0n1 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; I0 sink: 8 NMOS units in series = 1/8 unit (12.5 nA)
+xmi0n2 i0n1 vbn i0n2 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; I0 sink stack, unit 2 of 8
+xmi0n3 i0n2 vbn i0n3 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; I0 sink stack, unit 3 of 8
+xmi0n4 i0n3 vbn i0n4 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; I0 sink stack, unit 4 of 8
+xmi0n5 i0n4 vbn i0n5 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; I0 sink stack, unit 5 of 8
+xmi0n6 i0n5 vbn i0n6 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; I0 sink stack, unit 6 of 8
+xmi0n7 i0n6 vbn i0n7 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; I0 sink stack, unit 7 of 8
+xmi0n8 i0n7 vbn vss vss sg13_lv_nmos w=1.5u l=12u ng=1 ; I0 sink stack, unit 8 of 8
+xmrn rnd vlimn vneg vss sg13_lv_nmos w=48u l=2u ng=160 ; NMOS clamp replica: 160 clamp fingers, source at vag - Vlim, carries I0; drain held above its gate
+xmi0p1 rnd vbp i0p1 vdd sg13_lv_pmos w=1u l=4u ng=1 ; I0 source: 8 PMOS units in series = 1/8 unit (12.5 nA)
+xmi0p2 i0p1 vbp i0p2 vdd sg13_lv_pmos w=1u l=4u ng=1 ; I0 source stack, unit 2 of 8
+xmi0p3 i0p2 vbp i0p3 vdd sg13_lv_pmos w=1u l=4u ng=1 ; I0 source stack, unit 3 of 8
+xmi0p4 i0p3 vbp i0p4 vdd sg13_lv_pmos w=1u l=4u ng=1 ; I0 source stack, unit 4 of 8
+xmi0p5 i0p4 vbp i0p5 vdd sg13_lv_pmos w=1u l=4u ng=1 ; I0 source stack, unit 5 of 8
+xmi0p6 i0p5 vbp i0p6 vdd sg13_lv_pmos w=1u l=4u ng=1 ; I0 source stack, unit 6 of 8
+xmi0p7 i0p6 vbp i0p7 vdd sg13_lv_pmos w=1u l=4u ng=1 ; I0 source stack, unit 7 of 8
+xmi0p8 i0p7 vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1 ; I0 source stack, unit 8 of 8
+* The NMOS replica's Vgs is only ~10 mV at fast_hot (~75 mV at tt): as a plain diode its Vds = Vgs
+* would leave it in triode and the clamps 4.5x stronger than it. A follower closes the diode loop
+* one Vgs higher, so the replica's drain sits 0.15-0.4 V above its source like a clamp's drain at x.
+xmfn vdd rnd vlimn vss sg13_lv_nmos w=0.3u l=8u ng=1 ; follower: long, so its Vgs (the replica's extra Vds) is >= 0.12 V at fast_hot yet leaves the I0 source 0.1 V at slow_cold
+xmfs1 vlimn vbn mfs1 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; follower sink: 4 NMOS units in series = 25 nA
+xmfs2 mfs1 vbn mfs2 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; follower sink stack, unit 2 of 4
+xmfs3 mfs2 vbn mfs3 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; follower sink stack, unit 3 of 4
+xmfs4 mfs3 vbn vss vss sg13_lv_nmos w=1.5u l=12u ng=1 ; follower sink stack, unit 4 of 4
+xcrnd rnd vss cap_cmim w=25.8u l=25.8u ; 1 pF: dominant pole of the replica loop (crossover ~ gm_rep / 1 pF), the vlimn pole above it
 xclp vlimp vss cap_cmim w=25.8u l=25.8u ; 1 pF: holds vlimp while the limiter gates switch onto it
 xcln vlimn vss cap_cmim w=25.8u l=25.8u ; 1 pF: same for vlimn
 

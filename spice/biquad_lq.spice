@@ -9,7 +9,7 @@
 .subckt biquad_lq vdd vss in aux v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 t_cn1 t_cn1b
 + t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg
 + t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b
-+ t_rv2 t_rv2b n_r2v n_r2s ca=220.74f cb=1120.45f cq=21.96f cn=2.24f cbk=1545.18f cu=25f cx=450f
++ t_rv2 t_rv2b n_r2v n_r2s ca=220.74f cb=1120.45f cq=21.96f cn=2.3f cbk=1545.18f cu=25f cx=460f
 * ---- integrator 1 ----
 xo1 vdd vss vcm s1 v1 vbp vbn vcp vcn ota ; OTA1, non-inverting input at vcm
 xca s1 a1 cap_cmim w={(sqrt(0.0256+6e15*ca)-0.16)/3e6} l={(sqrt(0.0256+6e15*ca)-0.16)/3e6} ; CA = cu/a: sets a = C12/CA (capdesign.py)
@@ -29,7 +29,7 @@ xfvg l_fb vag t_fvg t_fvgb vdd vss tgate ; C12 to vag in phi2 or when parked
 xcq r1 l_q cap_cmim w={(sqrt(0.0256+6e15*cq)-0.16)/3e6} l={(sqrt(0.0256+6e15*cq)-0.16)/3e6} ; CQ = d*CA: damping, sets Q
 xqv1 l_q v1 t_qv1 t_qv1b vdd vss tgate ; CQ to v1 in phi1 (filter mode only)
 xqvg l_q vag t_qvg t_qvgb vdd vss tgate ; CQ to vag
-xcn r1 l_n cap_cmim w=1.2u l={(1e15*cn-0.096)/1.88e6} ; Cn = CA*w0T/5: negative resistor, net Q of about -5 in oscillator mode
+xcn r1 l_n cap_cmim w=1.2u l={(1e15*cn-0.096)/1.88e6} ; Cn = 2.3 fF, the smallest legal MIM with margin (R14): the negative resistor, one value in all three biquads so one limiter replica serves them (scripts/oscdesign.py)
 xnv1 l_n v1 t_nv1 t_nv1b vdd vss tgate ; Cn samples v1 in phi2 (phases swapped: positive feedback)
 xnvg l_n vag t_nvg t_nvgb vdd vss tgate ; Cn to vag in phi1 or when parked
 xcx sx x cap_cmim w={(sqrt(0.0256+6e15*cx)-0.16)/3e6} l={(sqrt(0.0256+6e15*cx)-0.16)/3e6} ; Cx >= 200 Cn couples the clamp's charge into s1 while x moves well under the amplitude (R12)
