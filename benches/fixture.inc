@@ -3,7 +3,7 @@
 * sdi_src and start_src. Supply from {vdd}; iref 200 nA into the pin; clk through a kit buffer;
 * the input through a 10 kohm kit resistor, its source referenced to the IP's vag pin by the deck;
 * out loaded by the next stage's sampler (kit-transistor TG and 1 pF cap_cmim, closed in clk low);
-* the iref pin has 1 pF of pin and pad capacitance.
+* the iref and in pins have 1 pF of pin and pad capacitance each.
 vdd vdd 0 {vdd}
 iref vdd iref_pin dc 200n
 riref vdd iref_pin 1g ; the bench current source's output resistance (a real source, not an ideal one)
@@ -14,6 +14,7 @@ xsenbuf sen sen_src vdd 0 sg13g2_buf_1
 xsdibuf sdi sdi_src vdd 0 sg13g2_buf_1
 xstabuf start start_src vdd 0 sg13g2_buf_1
 xrin in_pin in_src 0 rppd w=0.5u l=19u b=0
+xcinp in_pin 0 cap_cmim w=25.8u l=25.8u ; the input pin and pad capacitance (1 pF): without it the pin, open in test mode, is a node of the resistor alone (notes/whole-ip-input-pin-stiff.md)
 xdut vdd 0 iref_pin clk in_pin out vag rst_n sdi sen sdo start done pass fumefilter
 xldi clkb clk vdd 0 sg13g2_inv_1
 xldt out load clkb clk vdd 0 tgate
