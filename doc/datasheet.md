@@ -54,6 +54,42 @@ CB 0.61-1.31 pF) lie between the two integrator cases; they are not each simulat
 | bias block current with iref, uA (budget 3.0) | 2.11 | 1.94 | 2.34 |
 | worst kick residue after half a clock, mV (0.1) | 0.050 | 0.044 | 0.069 |
 
+## Clock generator (spice/clkgen.spice, benches/clkgen.sp)
+
+Two RC delays (kit rppd into 100 fF MIM) into Schmitt triggers, one gate an output; 38 MOS.
+`signoff sim ... clkgen` at each corner, 2026-12-23 03:13 UTC (edges at reltol 1e-4):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| non-overlap gap p1 fall to p2 rise / p2 fall to p1 rise, ns | 9.59 / 9.34 | 14.30 / 13.44 | 6.67 / 6.85 |
+| early lead p1e / p2e, ns | 5.89 / 5.73 | 8.66 / 8.26 | 4.04 / 4.17 |
+| comparator window (cmpclk rise to the other phase's rise), ns | 15.2 / 14.8 | 22.5 / 21.3 | 10.6 / 10.9 |
+| supply current, uA | 0.065 | 0.058 | 0.087 |
+| accepted time points a clock, alone, at reltol 1e-4 | 304.5 | 295.5 | 297.5 |
+
+At the whole IP's run settings (reltol 1e-3, chgtol 1e-13) the same bench takes 70 points a clock
+(tt, 2026-12-23 03:57 UTC); the clock generator's own budget is 60 (notes/clkgen-points-budget.md).
+
+## Comparator and mux (spice/comparator.spice, spice/mux3.spice, benches/comp_offset.sp)
+
+PMOS-input StrongARM with a NAND clock gate and an SR latch (21 MOS); the logic captures the latch's
+q. The mux is three transmission gates. `signoff sim ... comp_offset`, 2026-12-23 04:16-04:28 UTC:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| offset sigma over 30 fixed-seed mismatch samples, mV (row comp_offset_sigma, at most 2) | 1.54 | - | - |
+| offset, nominal devices, mV | -0.75 | +0.25 | -1.75 |
+| decision time for an input within 0.5 mV of the threshold, ns | 3.7 | 6.2 | 2.9 |
+
+## Oscillator mode (spice/limiter.spice, the replica in spice/bias.spice, scripts/oscdesign.py)
+
+Cn = 2.3 fF and Cx = 460 fF in all three biquads; the replica carries I0 = 12.5 nA a side in 160
+clamp fingers. Predicted by scripts/oscdesign.py from the limiter's measured I-V (benches/limiter_iv.sp,
+2026-12-23 04:34 UTC): amplitude 142.2 mV at tt, 128.8 at slow_cold, 152.2 at fast_hot (vpre - vag
+144.0, 127.7, 160.5 mV); envelope time constant 0.39-0.42 ms (BQ1), 0.33-0.37 (BQ2), 0.74-0.80
+(BQ3); drift at most 1.0 %; frequency 1013, 1004 and 1002 Hz. Transistor figures: see the results
+table in the README.
+
 ## Logic (rtl/bist_ctrl.sv through d_cosim)
 
 benches/logic_demo.sp (`signoff sim` at tt with a scratch configuration listing the kit buffer, after
