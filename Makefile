@@ -16,9 +16,8 @@ logic:
 # The main job: the filter at typical (gain at 1 kHz) and one test phase's count, with a PNG of
 # the phase's waveforms in build/demo/.
 demo: logic
-	$(SIGNOFF) sim $(CFG) gain --corner tt
-	$(SIGNOFF) sim $(CFG) phase1 --corner tt
-	$(PY) scripts/plot_phase.py build/signoff/fumefilter.sim.phase1/spec/phase1/tt/phase.txt build/demo/phase1_tt.png
+	$(SIGNOFF) sim $(CFG) gain phase1 --corner tt -j 2 --out build/demo/sim
+	$(PY) scripts/plot_phase.py build/demo/sim/spec/phase1/tt/phase.txt build/demo/phase1_tt.png
 
 # Short tests of the project's own measurement and design code.
 unit:

@@ -1,7 +1,7 @@
 * idd: whole IP in filter mode with an idle input (at vag), supply current averaged over whole clock
 * periods of a transient, the reference current included (architecture, idd). benches/cost_post.py
 * prints cpu_s_per_clock from the transient's analysis time over its 38.1 clocks.
-.param tclk0 = 2u
+.param tclk0 = 1.953125u
 .include ../spice/fumefilter.spice
 .include ../spice/biquad_lq.spice
 .include ../spice/biquad_hq.spice
@@ -25,9 +25,9 @@ vsta start_src 0 dc 0
 .save i(vdd) v(out) v(vag)
 .control
 tran 20n 300u 0 250n
-meas tran iavg avg i(vdd) from=127u to=283.25u
+meas tran iavg avg i(vdd) from=126.953125u to=283.203125u
 let idd_ua = -iavg * 1e6
-meas tran vag_v avg v(vag) from=127u to=283.25u
+meas tran vag_v avg v(vag) from=126.953125u to=283.203125u
 print idd_ua vag_v
 * CPU time of the run for its cost per clock (benches/cost_post.py reads it from the log)
 rusage all
