@@ -19,7 +19,7 @@ import ngrun  # noqa: E402
 import scmodel  # noqa: E402
 from ngrun import TCLK  # noqa: E402
 
-TCLK0 = TCLK / 4     # first clock rise: the fixture's sine clock rises through vdd/2 here
+TCLK0 = 4e-6          # first clock rise; the state presets hold before it
 AMP = 0.150
 OTA_OUTS = ["xdut.v1_1", "xdut.v2_1", "xdut.v1_2", "xdut.v2_2", "xdut.v1_3", "out"]
 INNER = {1: "xdut.xbq1", 2: "xdut.xbq2", 3: "xdut.xbq3"}

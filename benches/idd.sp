@@ -1,7 +1,7 @@
 * idd: whole IP in filter mode with an idle input (at vag), supply current averaged over whole clock
 * periods of a transient, the reference current included (architecture, idd). benches/cost_post.py
 * prints cpu_s_per_clock from the transient's analysis time over its 38.1 clocks.
-.param tclk0 = 1.953125u
+.param tclk0 = 4u
 .include ../spice/fumefilter.spice
 .include ../spice/biquad_lq.spice
 .include ../spice/biquad_hq.spice
@@ -24,10 +24,10 @@ vsta start_src 0 dc 0
 .ic v(out)={vdd/2} v(xdut.xbq3.a2)={vdd/2} v(xdut.xbq3.s2)={7*vdd/24}
 .save i(vdd) v(out) v(vag)
 .control
-tran 20n 300u 0 250n
-meas tran iavg avg i(vdd) from=126.953125u to=283.203125u
+tran 20n 302u 0 500n
+meas tran iavg avg i(vdd) from=129u to=285.25u
 let idd_ua = -iavg * 1e6
-meas tran vag_v avg v(vag) from=126.953125u to=283.203125u
+meas tran vag_v avg v(vag) from=129u to=285.25u
 print idd_ua vag_v
 * CPU time of the run for its cost per clock (benches/cost_post.py reads it from the log)
 rusage all

@@ -6,7 +6,7 @@
 * periods), freq_hz, release_mv (v1 - vag in the first phi1 after reset) against vpre_mv, the clamp
 * charge of the last whole period's halves (q_clamp_fc, from node x across Cx) against the negative
 * resistor's feed (q_feed_fc = Cn fclk times the integral of v1 - vag over a half), and cpu_s_per_clock.
-.param tclk0 = 1.953125u
+.param tclk0 = 4u
 .param cn_osc = 2.3f cx_osc = 460f
 .csparam cn_osc = {cn_osc}
 .csparam cx_osc = {cx_osc}

@@ -33,7 +33,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-TCLK0 = 1.953125e-6          # the deck's first clock rise (.param tclk0: a quarter clock period)
+TCLK0 = 4e-6                 # the deck's first clock rise (.param tclk0)
 TCLK = 7.8125e-6
 TREL = TCLK0 + 4 * TCLK      # reset released: the logic registers oscillator mode at the fifth rise
 SETTLE = 0.5e-3              # the rows judge every period from 0.5 ms after reset

@@ -22,7 +22,7 @@ import measure  # noqa: E402
 import ngrun  # noqa: E402
 from ngrun import TCLK  # noqa: E402
 
-TCLK0 = TCLK / 4     # first clock rise: the fixture's sine clock rises through vdd/2 here
+TCLK0 = 4e-6          # first clock rise; the state presets hold before it
 PHASES = {1: (1, 2, 3), 2: (2, 3, 1), 3: (3, 1, 2)}
 MODE = {"G": 0b01, "T": 0b00, "A": 0b10}
 SHIFT_AT = 4          # first clock rise that shifts a configuration bit in

@@ -11,7 +11,9 @@ import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TCLK = 7.8125e-6
-TMAX = "250n"     # the transient's maximum step (notes/sim-cost-per-clock.md, convergence study)
+# The transient's maximum step (notes/sim-cost-per-clock.md, convergence study). FUMEFILTER_TMAX
+# overrides it for the study's runs only (scripts/study.sh); the benches never set it.
+TMAX = os.environ.get("FUMEFILTER_TMAX", "500n")
 PARENTS = ["spice/fumefilter.spice", "spice/biquad_lq.spice", "spice/biquad_hq.spice", "spice/swdrv.spice",
            "spice/bist_logic.spice"]
 

@@ -72,3 +72,18 @@ def test_generated_logic_boundary_is_up_to_date():
     import subprocess
     script = os.path.join(os.path.dirname(__file__), "..", "scripts", "gen_logic_io.py")
     assert subprocess.run([sys.executable, script, "--check"]).returncode == 0
+
+
+def test_generated_clock_is_up_to_date():
+    import subprocess
+    script = os.path.join(os.path.dirname(__file__), "..", "scripts", "gen_clock.py")
+    assert subprocess.run([sys.executable, script, "--check"]).returncode == 0
+
+
+def test_clock_edges_are_exact_and_periodic():
+    import gen_clock
+    text = gen_clock.text()
+    times = [float(w[:-1]) for w in text.split() if w.endswith("n") and w[:-1].replace(".", "").isdigit()]
+    rises = times[0::4]
+    assert rises[0] == 4000.0 and rises[1] - rises[0] == 7812.5 and rises[-1] - rises[-2] == 7812.5
+    assert len(rises) == gen_clock.CLOCKS
