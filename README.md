@@ -41,7 +41,31 @@ scripts/capdesign.py gives the capacitor ratios from the charge equations.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is schematic (no block is drawn yet) and names its run; none comes from the model, which
+is not built yet. "signoff sim" is one bench at one corner of `signoff/fumefilter.toml`; "scratch"
+is a single ngspice run made while designing, not a bench of this tree.
+
+| figure | value | limit | run |
+|---|---|---|---|
+| gain at 1 kHz, relative to DC, tt | -3.097 dB (swing 189 mV, DC gain 0.9996) | -3.0 ± 0.6 dB; swing ≤ 200 mV | scratch run of the gain bench, 2026-12-23 03:44-03:58 UTC, before the last changes to the comparator, the oscillator's Cn and Cx and the bench; the bench of this tree stops with 'timestep too small' (below) |
+| filter-mode supply current, tt | 6.63 uA | ≤ 12 uA | signoff sim idd, 2026-12-23 04:10 UTC, an earlier configuration of the bench; the bench of this tree stops (below) |
+| phase counts | not measured | 32-224 at tt, ±10 % | the phase runs stop before done (below) |
+| oscillator peak, drift | osc3 at tt to 1.33 ms: release 144.0 mV against vpre - vag 144.3; half-peaks 142.1-144.3 mV | 100-200 mV, < 3 % | signoff sim osc3, 2026-12-23 04:36 UTC (stopped at 1.33 ms); scratch runs with ideal control nets: 124-158 mV, drift ≤ 2.0 % at three corners |
+| least phase margin, OTA loops and reference buffers | 73.6-75.3 deg | ≥ 60 deg | signoff sim stability at three corners, 2026-12-23 06:30 UTC (the loops around ideal networks; the real networks come with the corners work) |
+| comparator offset sigma, 30 samples, tt | 1.54 mV | ≤ 2 mV | signoff sim comp_offset --samples 30, 2026-12-23 04:16-04:26 UTC |
+| comparator decision, 0.5 mV input | 3.7 / 6.2 / 2.9 ns (tt / slow_cold / fast_hot) | within the 10-22 ns window | signoff sim comp_offset, 04:27-04:28 UTC |
+| clock generator gap / lead | 6.67 / 4.04 ns at fast_hot; 14.3 / 8.7 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, 03:13 UTC |
+| integrated output noise (estimate from .noise) | 565 / 633 / 574 uV rms | ≤ 400 (stretch) | signoff sim noise, 04:29 UTC |
+| ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
+
+**Simulation cost.** The whole IP idle in filter mode costs 2.5 CPU s a simulated clock at tt, and
+the gain bench's 258-clock run 2.41 (scratch, reltol 1e-3, chgtol 1e-13, maximum step 500 ns): over
+the 2 s budget after three recorded attempts. A test phase costs about 5 s a clock (a phase run of
+about 300 clocks took some 30 CPU minutes). **No whole-IP bench ends reliably yet:** the runs stop
+with 'timestep too small' at an edge of the bench's clock, at a different clock in every
+configuration tried (notes/whole-ip-clock-breakpoints.md, notes/sim-cost-per-clock.md), so the
+convergence study of the run settings is not done either. signoff/pending lists every row this
+leaves open, with its best figure.
 
 doc/design_review.rst is the project's design-review table (R1-R20, C1, C2); doc/datasheet.md the
 block figures; notes/ the design failures met, each with its cause and fix.
@@ -55,7 +79,7 @@ the pending list; it is not a sign-off).
 
 - `make demo` — the main job: the filter at typical (gain at 1 kHz) and one test phase's count,
   with a PNG of the phase's waveforms (G.v1, T.v2, A.v1, done and the count's bits on sdo) in
-  build/demo/. DEMO_TIME
+  build/demo/. It does not end yet: the whole-IP runs stop with 'timestep too small' (above).
 - `make test` — everything CI checks, and what `.ci/run` calls: the logic built from source, the unit
   tests of the project's measurement and design code, then `signoff run`, whole, on each
   configuration in `signoff/`, and the pending list printed. SIGNOFF FAIL or ERROR fails it.
@@ -64,4 +88,4 @@ the pending list; it is not a sign-off).
   notes/sim-cost-per-clock.md (outside CI).
 
 `.ci/run` installs what the project uses into a venv of its own and runs `make test`. Its wall time
-is printed at its end; CI_TIME
+is printed at its end; the last clean-clone run is recorded in doc/datasheet.md (CI section).

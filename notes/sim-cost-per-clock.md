@@ -20,6 +20,10 @@ Newton iteration of the transient over its accepted points (rejected points' ite
 | new clock generator (38 MOS: two RC delays into Schmitt triggers), KLU, reltol 1e-4, 500 ns | 8.5 | 415 | 6.2 | 634 |
 | new clock generator, reltol 1e-3, 500 ns (no KLU: with KLU this run stopped with 'timestep too small' at 21.5 us) | 6.0 | 218 | 7.6 | 634 |
 | new clock generator, KLU, reltol 1e-3, chgtol 1e-13, maximum step 500 ns | 2.5 | 109 | 5.9 | 634 |
+| the gain bench's 1 kHz run, 258 clocks, same settings (scratch, the comparator then a first-cut copy; 03:44-03:58 UTC) | 2.41 | - | - | 634 |
+| the idd bench, 38 clocks, reltol 1e-3, chgtol 1e-13, maximum step 250 ns, CPU from the process (signoff sim, 04:10 UTC) | 3.35 (the operating point included) | - | - | 634 |
+| a phase bench from the start of the test phase (21 clocks, signoff sim, 04:10-04:41 UTC) | about 85 | 1,000-1,150 | - | 634 |
+| ... with the input pin's pad capacitance (scratch, part of the first test clock) | - | 59 in the part that had taken 660-700 | - | 634 |
 
 Changes tried that did not help (same deck, reltol 1e-3, no KLU; transient iterations over 4
 clocks against 6,646): the bench's clock source with 1 ns edges instead of 5 ns (6,984); d_cosim's
@@ -44,6 +48,36 @@ so the charge a phase transfers is conserved at every accepted point whatever th
 truncation tolerance changes the waveform between phase edges, not the settled state. The
 convergence study below keeps it only where every whole-IP figure agrees.
 
+## The test phase: the input pin
+
+From the start of a test phase the steps of every run stayed at 4-32 ns all through the clock (no
+node oscillated: the largest movements in the first reset clocks were smooth relaxations). The cause
+was the bench's input pin, a node of the resistor alone once the input disconnect opens; it has its
+pad capacitance now (notes/whole-ip-input-pin-stiff.md).
+
+## Attempts on the budget, and what is left
+
+1. The switch decode in the logic, one kit inverter a net; the new clock generator; KLU and
+   xtrtol = 7: from 54-70 to 8.5 CPU s a clock (idle, reltol 1e-4).
+2. reltol 1e-3, chgtol 1e-13, maximum step 500 ns: 2.5 s a clock idle, 2.41 s a clock over the
+   gain bench's 258 clocks; the budget is 2.
+3. The stiff input pin in test mode removed (above), and the d_cosim boundary re-timed
+   (notes/logic-cosim-event-spacing.md).
+
+What is left is numerical, not a cluster of points: the whole-IP and oscillator runs stop with
+'timestep too small' at an edge of the bench's clock source (notes/whole-ip-clock-breakpoints.md;
+notes/whole-ip-timestep-rshunt.md), at a different clock in every configuration, so that no
+whole-IP bench ends reliably and no cost figure over a whole bench is measured with the final
+circuit. Where a run ends, the remaining cluster is the one above: about 45 points within 95 ns of
+each clock edge (the clock buffer, the lead and gap delays' Schmitt triggers, and the logic's
+outputs through the switch inverters 1-2 ns after each phase edge).
+
 ## Convergence study
 
-STUDY_TABLE
+Not done: it needs each whole-IP figure at tt at reltol 1e-3 and 1e-4 and at two maximum steps, and
+the whole-IP benches do not yet end reliably at any setting (above). The settings in use (reltol 1e-3,
+chgtol 1e-13, maximum step 500 ns) are therefore not yet shown to keep the figures within a tenth of
+their rows' bands; scripts/study.sh runs one bench at other settings for the study. The comparator's
+offset bench keeps reltol 1e-4 itself: at 1e-3 its offset moved from -3.25 to beyond -12 mV
+(notes/comparator-reltol.md), so threshold decisions in the whole IP at 1e-3 are trusted to a few mV
+only.
