@@ -2,7 +2,7 @@ comp_offset: comparator offset and decision time behind mux3, toggling as in use
 * The comparator behind mux3 in phase 1 (G = v11, A = v13), one mismatch sample a run (signoff
 * draws it with --samples). Every clock: A's channel from p1 rise to p2 rise with A's decision at
 * its end, then G's channel from p2 rise to the next p1 rise with G's decision at its end, as in
-* use (docs/design.md, Comparator path).
+* use (doc/design.md, Comparator path).
 * Timing (bench sources, legal here: pulse sources with 0.5 ns edges, each through its own kit
 * cell, as the real nets come through kit cells): clk period 7.8125 us; the mux enables en3/en3b
 * (A) and en1/en1b (G) each through one sg13g2_inv_1 and changing at one instant at p1 rise and p2

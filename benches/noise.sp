@@ -14,7 +14,7 @@ noise: integrated output noise of the filter at out, an estimate from .noise and
 *      Ct = Cin + C12 + CQ + Cn (their right plates on s1 in phi1) or C21 (on s2 in phi2).
 *  Each integrator's charge noise per clock, qa^2 + qb^2, is a white sequence: spread evenly over
 *  0 to fs/2 (all wideband noise folds into that band), shaped to out by the designed transfer
-*  functions (docs/design.md, Biquad: (1+d) v1[n] = v1[n-1] - a v2[n-1] + c u[n-1],
+*  functions (doc/design.md, Biquad: (1+d) v1[n] = v1[n-1] - a v2[n-1] + c u[n-1],
 *  v2[n] = v2[n-1] + b v1[n]): a charge q into s1 acts as an input u = q/Cin, a charge q into s2
 *  moves v2 by (1 + d - 1/z) q / (CB * Den), Den = (1 + d - 1/z)(1 - 1/z) + a b / z; then through the
 *  following biquads. vn_out^2 = sum over integrators of (qa^2 + qb^2) * mean over 0..fs/2 of |H|^2.

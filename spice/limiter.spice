@@ -1,4 +1,4 @@
-* limiter: the oscillator's amplitude limiter (docs/design.md, Oscillator in the architecture).
+* limiter: the oscillator's amplitude limiter (doc/design.md, Oscillator in the architecture).
 * A PMOS clamp (top) and an NMOS clamp (bottom) from the biquad's v1 to node x; x is coupled into
 * the first integrator's summing node by Cx in the biquad and set to vag outside oscillator mode.
 * The gates come from the bias block's replica (vlimp, vlimn) in oscillator mode, and from vdd / vss

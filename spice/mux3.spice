@@ -1,7 +1,7 @@
 * mux3: the comparator's input mux, three transmission gates onto cmp_in.
 * Each enable pair comes from the logic through one kit inverter per net; the logic turns A's
 * channel on from p1 rise to p2 rise and G's from p2 rise to p1 rise, both changing at one instant
-* (docs/design.md, Comparator path). Break before make rests on the inverters' own timing: an
+* (doc/design.md, Comparator path). Break before make rests on the inverters' own timing: an
 * overlap of some 100 ps between two channels moves under 0.1 fC between two v1 nodes.
 * Size: about 45 kOhm at vag and slow_cold (the conductance of a 4x default tgate), drawn twice as
 * long and twice as wide. Settling cmp_in after a channel change needs far less (3.9 us for about

@@ -11,7 +11,7 @@ supply current, oscillator, counts) are not measured yet: signoff/pending says w
 | response | sixth-order Butterworth low-pass, three biquads (Q 0.52, 0.71, 1.93), all f0 = 1.00 kHz | scripts/capdesign.py (poles placed at exp(sT)) |
 | gain at 1 kHz relative to DC, ideal charge equations | -3.005 dB | `python3 scripts/scmodel.py` |
 | largest internal swing at 150 mV input, 300 Hz-2 kHz, ideal | 171 mV (BQ1's v1 near 1 kHz) | ideal charge equations (scmodel.step), not transistors |
-| unit capacitor | 25 fF cap_cmim | docs/design.md |
+| unit capacitor | 25 fF cap_cmim | doc/design.md |
 | biquad coefficients on transistors (BQ3, tt) | within 0.6% of the ideal ones | scratch fit, notes/biquad-start-state.md |
 
 ## OTA (spice/ota.spice)
