@@ -1,7 +1,9 @@
 # fumefilter: datasheet (first cut, schematic)
 
-Every figure is schematic (no block is drawn yet) and names its run. Whole-circuit figures (gain,
-supply current, oscillator, counts) are not measured yet: signoff/pending says why. Corners: tt
+Every figure is schematic (no block is drawn yet) and names its run. The whole-circuit figures that
+exist (gain and supply current at tt, the oscillator's first periods) are in the README's results
+table with their runs; the whole-IP benches of this tree do not yet end reliably (signoff/pending
+says why). Corners: tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C).
 
 ## Filter (design values)
@@ -90,13 +92,14 @@ clamp fingers. Predicted by scripts/oscdesign.py from the limiter's measured I-V
 (BQ3); drift at most 1.0 %; frequency 1013, 1004 and 1002 Hz. Transistor figures: see the results
 table in the README.
 
-## Logic (rtl/bist_ctrl.sv through d_cosim)
+## Logic (rtl/bist_top.sv, rtl/bist_ctrl.sv, rtl/sw_decode.sv through d_cosim)
 
-benches/logic_demo.sp (`signoff sim` at tt with a scratch configuration listing the kit buffer, after
-the last change to the logic): configuration 0b01_10_00_01 shifted in; steps reset 4, trip 14, settle
-163 (S = 1), integrate 128, ramp 90 clocks; count 90 read back on sdo; clock-to-output 2.6 ns. An
-earlier run with S = 2 read the same count at all three corners. About 0.22 CPU s per simulated
-clock.
+The controller, the switch decode of each biquad, the mux decode and the capture of the comparator's
+decisions, in one Verilator library (build/logic/bist_wrap.so): 9 inputs, 127 outputs in four
+vectors of 31-32 bits, each output through one kit inverter (sg13g2_inv_1) into the analog. The
+logic's clock is the fall of p2. The first cut's bench of the controller alone (count 90 read back at
+three corners) was written for its old ports and is gone; the phase benches, which run the logic
+now, do not end yet.
 
 ## CI
 
