@@ -60,8 +60,8 @@ is a single ngspice run made while designing, not a bench of this tree.
 
 **Simulation cost.** The whole IP idle in filter mode costs 2.5 CPU s a simulated clock at tt, and
 the gain bench's 258-clock run 2.41 (scratch, reltol 1e-3, chgtol 1e-13, maximum step 500 ns): over
-the 2 s budget after three recorded attempts. A test phase costs about 5 s a clock (a phase run of
-about 300 clocks took some 30 CPU minutes). **No whole-IP bench ends reliably yet:** the runs stop
+the 2 s budget after three recorded attempts. A test phase costs more: a phase run of about 300 clocks at tt had not ended
+at its 40-minute bound (signoff sim phase1, 2026-12-23 06:01-06:41 UTC, on a loaded machine). **No whole-IP bench ends reliably yet:** the runs stop
 with 'timestep too small' at an edge of the bench's clock, at a different clock in every
 configuration tried (notes/whole-ip-clock-breakpoints.md, notes/sim-cost-per-clock.md), so the
 convergence study of the run settings is not done either. signoff/pending lists every row this
