@@ -88,4 +88,4 @@ the pending list; it is not a sign-off).
   notes/sim-cost-per-clock.md (outside CI).
 
 `.ci/run` installs what the project uses into a venv of its own and runs `make test`. Its wall time
-is printed at its end; the last clean-clone run is recorded in doc/datasheet.md (CI section).
+is printed at its end; the last clean-clone run took 1598 s on 8 cores (27 minutes, SIGNOFF OPEN; doc/datasheet.md, CI).

@@ -103,7 +103,11 @@ now, do not end yet.
 
 ## CI
 
-`.ci/run` on a clean clone of this session's last code commit, 8 cores: 1220 s wall (20 minutes),
-ending SIGNOFF OPEN with one of 28 spec items passed (ota_pm); every other item stands in
-signoff/pending. The 13 whole-IP bench runs each stop at their 10-minute bound, so on 2 cores the
-run is estimated at about 70 minutes (13 x 10 minutes over 2 cores, plus the rest), not measured.
+`.ci/run` on a clean clone (commit "bist_bands: reference to doc/", 2026-12-23 06:30-06:57 UTC,
+8 cores, HOME unset): 1598 s wall (27 minutes), the 44 unit tests passed, and `signoff run` ended
+SIGNOFF OPEN with 2 of 28 spec items passed (ota_pm 73.6 deg, comp_offset_sigma 1.54 mV); every other
+item stands in signoff/pending; the noise stretch row was printed at 567-634 uV rms. The whole-IP
+runs stop early ('timestep too small') or at their bounds, so the wall time is set by those bounds
+(phase 8, oscillator 10, gain 20 minutes a run); on 2 cores it is estimated, not measured, at
+about 100 minutes. Later commits changed only documents and comments, and removed the first cut's
+logic demo bench, which no configuration runs.
