@@ -219,8 +219,9 @@ def bist_logic():
     lines.append(".model bist_comp dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n")
     for k in (1, 2, 3):
         nets = [f"c{k}_{n}" for n, _ in BQ_NETS]
-        lines += spice_list([f"xdrv{k} vdd vss"] + [f"i_{n}" for n in nets] + nets
-                            + ["swdrv", f"; BQ{k}'s switch nets, one kit inverter each"])
+        inst = spice_list([f"xdrv{k} vdd vss"] + [f"i_{n}" for n in nets] + nets + ["swdrv"])
+        inst[0] += f" ; BQ{k}'s switch nets, one kit inverter each (ngspice drops the comment before joining)"
+        lines += inst
     for n, _ in TOP_NETS:
         lines.append(f"xi_{n} {n} i_{n} vdd vss sg13g2_inv_1 ; restores {n}: a few fF of gates and wire")
     lines += [".ends bist_logic", ""]
