@@ -4,7 +4,9 @@ clkgen: non-overlap gaps, early leads, comparator windows, supply current and si
 * input and 10 fF of wiring), cmpclk to one NAND input of the comparator (a kit sg13g2_nand2_1
 * input, its other input high, and 10 fF). clkgen has its own supply (vddk); the buffer and the
 * loads share vdd.
-* Start: both supplies ramp from 0 in 0.5 us (uic); clk starts at 1 us. Two runs: the edges are
+* Start: from the operating point (clk low; the Schmitt triggers' inputs sit at a rail, so it is
+* unique); clk starts at 1 us. A supply ramp from 0 (uic) made the solver's iterates run away in the
+* loads' gates at 0.6 V (slow_cold, notes/clkgen-schmitt-newton.md). Two runs: the edges are
 * measured at reltol 1e-4 and the default chgtol (1e-14), tight enough for ns; the points a clock are
 * counted in a second run at the whole IP's settings (the configuration's gear, reltol 1e-3 and
 * chgtol 1e-13, which move these edges by about 1 ns). KLU in both; maximum step 500 ns.
@@ -22,8 +24,8 @@ clkgen: non-overlap gaps, early leads, comparator windows, supply current and si
 *   points_per_clock  accepted time points a clock in the steady window (simulation cost)
 .include ../spice/clkgen.spice
 .param tck=7.8125u
-vdd vdd 0 pwl(0 0 0.5u {vdd})
-vddk vddk 0 pwl(0 0 0.5u {vdd})
+vdd vdd 0 dc {vdd}
+vddk vddk 0 dc {vdd}
 vclk clks 0 pulse(0 {vdd} 1u 1n 1n {tck/2-1n} {tck})
 xbclk clk clks vdd 0 sg13g2_buf_1
 xck vddk 0 clk p1 p2 p1e p2e cmpclk clkgen
@@ -44,7 +46,7 @@ xw5 cmpclk 0 cparasitic c=10f
 set noaskquit
 * the points a clock at the whole IP's settings (kept as a control variable across the two runs)
 option reltol=1e-3 chgtol=1e-13
-tran 0.1u 52u 0 0.5u uic
+tran 0.1u 52u 0 0.5u
 let ppc = 1e6
 if time[length(time)-1] ge 51.9e-6
   let inw = (time ge 1e-6 + 2*7.8125e-6) * (time lt 1e-6 + 6*7.8125e-6)
@@ -53,7 +55,7 @@ end
 set ppc_run = "$&ppc"
 * the edges, at tight tolerances
 option reltol=1e-4 chgtol=1e-14
-tran 0.1u 52u 0 0.5u uic
+tran 0.1u 52u 0 0.5u
 let ok = 1
 let tend = time[length(time)-1]
 if tend lt 51.99e-6

@@ -30,7 +30,7 @@
 * SR latch: two cross-coupled inverters; outn high pulls qb low (q = 1), outp high pulls q low.
 * The set devices overpower the inverters' long PMOS; both outputs low (reset) hold.
 * Sizes are checked by benches/comp_offset.sp (offset sigma at tt, decision time at each corner).
-* Devices: 21 MOS (19 and a tgate), two cap_cmim and two cparasitic wire loads.
+* Devices: 21 MOS (19 and a tgate), two cap_cmim and four cparasitic wire loads.
 .subckt comparator vdd vss inp inn cmpclk cen q qb
 * ---- clock gate: ckb = NAND(cmpclk, cen), low while evaluating
 xgn1 ckb cmpclk gx vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; series pair at 2x: pulls ckb (the tail and 2 reset gates, about 6 fF) low in well under 1 ns
@@ -61,4 +61,8 @@ xcln innl vss cap_cmim w=8.11u l=8.11u ; 100 fF, matched to xcli
 xwinn innl vss cparasitic c=13f ; as cmp_in: 10 fF of wire and the junctions of the mux's two open switches
 * ---- wiring estimate on the NAND's stack node (alone well under 1 fF; see notes/clkgen-timestep-stall.md)
 xwgx gx vss cparasitic c=1f ; kit wire load
+* ---- wiring estimates on the SR latch's outputs: q runs to the logic; the latch is regenerative and
+* a bare 2 fF node let the solver's iterates run away (notes/clkgen-schmitt-newton.md)
+xwq q vss cparasitic c=5f ; wiring estimate to the logic
+xwqb qb vss cparasitic c=5f ; wiring estimate, the complement's run
 .ends comparator

@@ -54,7 +54,7 @@ is a single ngspice run made while designing, not a bench of this tree.
 | least phase margin, OTA loops and reference buffers | 73.6-75.3 deg | ≥ 60 deg | signoff sim stability at three corners, 2026-12-23 06:30 UTC (the loops around ideal networks; the real networks come with the corners work) |
 | comparator offset sigma, 30 samples, tt | 1.54 mV | ≤ 2 mV | signoff sim comp_offset --samples 30, 2026-12-23 04:16-04:26 UTC |
 | comparator decision, 0.5 mV input | 3.7 / 6.2 / 2.9 ns (tt / slow_cold / fast_hot) | within the 10-22 ns window | signoff sim comp_offset, 04:27-04:28 UTC |
-| clock generator gap / lead | 6.67 / 4.04 ns at fast_hot; 14.3 / 8.7 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, 03:13 UTC |
+| clock generator gap / lead | 6.63 / 4.02 ns at fast_hot; 15.0 / 9.4 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, 08:09 UTC |
 | integrated output noise (estimate from .noise) | 565 / 633 / 574 uV rms | ≤ 400 (stretch) | signoff sim noise, 04:29 UTC |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
 

@@ -58,19 +58,20 @@ CB 0.61-1.31 pF) lie between the two integrator cases; they are not each simulat
 
 ## Clock generator (spice/clkgen.spice, benches/clkgen.sp)
 
-Two RC delays (kit rppd into 100 fF MIM) into Schmitt triggers, one gate an output; 38 MOS.
-`signoff sim ... clkgen` at each corner, 2026-12-23 03:13 UTC (edges at reltol 1e-4):
+Two RC delays (kit rppd into 100 fF MIM) into Schmitt triggers, one gate an output; 38 MOS. Each
+Schmitt trigger's output carries 20 fF of MIM and its stack nodes 5 fF each, so that the solver's
+iterates stay bounded at the trip point (notes/clkgen-schmitt-newton.md).
+`signoff sim ... clkgen` at each corner, 2026-12-23 08:09 UTC (edges at reltol 1e-4):
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| non-overlap gap p1 fall to p2 rise / p2 fall to p1 rise, ns | 9.59 / 9.34 | 14.30 / 13.44 | 6.67 / 6.85 |
-| early lead p1e / p2e, ns | 5.89 / 5.73 | 8.66 / 8.26 | 4.04 / 4.17 |
-| comparator window (cmpclk rise to the other phase's rise), ns | 15.2 / 14.8 | 22.5 / 21.3 | 10.6 / 10.9 |
-| supply current, uA | 0.065 | 0.058 | 0.087 |
-| accepted time points a clock, alone, at reltol 1e-4 | 304.5 | 295.5 | 297.5 |
+| non-overlap gap p1 fall to p2 rise / p2 fall to p1 rise, ns | 9.71 / 9.81 | 15.02 / 15.32 | 6.63 / 6.75 |
+| early lead p1e / p2e, ns | 5.97 / 6.30 | 9.42 / 10.02 | 4.02 / 4.27 |
+| comparator window (cmpclk rise to the other phase's rise), ns | 15.3 / 15.8 | 23.8 / 24.8 | 10.4 / 10.8 |
+| supply current, uA | 0.082 | 0.075 | 0.102 |
+| accepted time points a clock, alone, at the whole IP's settings (reltol 1e-3, chgtol 1e-13) | 74 | 74 | 71 |
 
-At the whole IP's run settings (reltol 1e-3, chgtol 1e-13) the same bench takes 70 points a clock
-(tt, 2026-12-23 03:57 UTC); the clock generator's own budget is 60 (notes/clkgen-points-budget.md).
+The clock generator's own budget is 60 points a clock (notes/clkgen-points-budget.md); it is missed.
 
 ## Comparator and mux (spice/comparator.spice, spice/mux3.spice, benches/comp_offset.sp)
 

@@ -1,0 +1,37 @@
+# Whole IP: 'timestep too small' from the clock generator's Schmitt triggers
+
+Seen: every whole-IP and oscillator run stopped sooner or later with 'timestep too small', a step of
+about 1e-19 s and 'cause unrecorded' or 'trouble with node iref_pin', at a different clock for
+every change of settings or circuit (notes/whole-ip-clock-breakpoints.md). The idd bench at tt
+stopped at 89.94 us, 1 ns after a clock edge; the same deck passed with a 1 Gohm across the
+reference source, with cshunt, abstol 1e-11, trap or without KLU, and failed with vntol 1e-5 or
+without rshunt (scratch copies of its run folder, 2026-12-23 07:33-07:36 UTC). With cshunt in the
+configuration the gain, osc2, osc3 and phase1 runs still stopped (07:40-08:00 UTC).
+
+How it was found: with 'set ngdebug' the run printed 'node iref_pin is nan' at the failure: iref_pin
+is only the first node that the convergence test reads, the whole solution was NaN. A scratch
+shim preloaded into ngspice wrapped the eval function of the kit's PSP and r3_cmc OSDI libraries
+and printed every Newton iterate in which a device saw a terminal beyond 5 V (not part of the
+project). It showed, every clock, iterates of -7 to -25 V at the outputs and stack nodes of the
+Schmitt triggers and the NOR gates after them, which the solver recovered from; and at the failing
+step, d1 (the lead delay's Schmitt output) at -92 V, then 6e8 V, the RC node x1 at -1.2e16 V, then
+NaN.
+
+Cause: a Schmitt trigger is bistable; at its trip point the gain of its loop is unbounded, and its
+output and stack nodes had 1-2 fF of their own. The RC ramp before it is slow, so the solver
+arrives at the trip point with steps of a nanosecond or so, where C/h of those nodes is far below
+the loop's negative conductance: Newton's step there is unbounded. ngspice's own MOS models limit
+each iteration's voltage change; the kit's PSP (OSDI) does not. And ngspice starts every retry of a
+rejected step from the last iterate, which a PSP device then evaluates: once that is NaN, every
+retry is, down to the minimum step. The failure came wherever the solver happened to step into a
+trip point with a large step, so any change of settings moved it.
+
+Fix: each Schmitt trigger's output node has 20 fF of cap_cmim and each of its two stack nodes 5 fF
+(spice/clkgen.spice); the phases and cmpclk have 5 fF wire loads to the logic and the comparator,
+and the comparator's SR latch outputs 5 fF each. The shim then showed no Schmitt node beyond 5 V; the
+remaining overshoots (6-12 V, at the NOR outputs, the same in every clock) are recovered, and the
+idd deck ran to its end (6.61 uA). The caps add 1.1-1.4 ns to each delay at fast_hot; r1 went from
+87 to 63 um (45 to 33 kOhm) and r2 from 152 to 120 um (78 to 62 kOhm), so that the lead and gap at
+fast_hot are again 4.0 and 6.6 ns (benches/clkgen.sp). The clkgen bench itself now starts from the
+operating point: its supply ramp from 0 V (uic) ran into the same kind of runaway in its loads'
+gates at 0.6 V at slow_cold.
