@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CFG     := signoff/fumefilter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic demo unit test signoff clean
+.PHONY: all logic demo unit test signoff trap clean
 
 all: logic
 
@@ -38,6 +38,12 @@ signoff:
 	  [ $$rc -eq 0 ] || exit $$rc; \
 	done
 	@echo "== signoff/pending (open items)"; cat signoff/pending
+
+# A development aid, not called by CI: build/osdi_trap.so, preloaded into ngspice, prints the
+# Newton iterates in which a kit MOS or resistor sees a terminal beyond TRAP_LIMIT volts
+# (scripts/osdi_trap.c).
+trap:
+	mkdir -p build && gcc -O1 -shared -fPIC -o build/osdi_trap.so scripts/osdi_trap.c -ldl -lm
 
 clean:
 	rm -rf build

@@ -84,6 +84,10 @@ the pending list; it is not a sign-off).
   tests of the project's measurement and design code, then `signoff run`, whole, on each
   configuration in `signoff/`, and the pending list printed. SIGNOFF FAIL or ERROR fails it.
 - `make logic` — the Verilator libraries of the logic for d_cosim (build/logic/).
+- `make trap` — a development aid outside CI: build/osdi_trap.so, preloaded into ngspice
+  (`LD_PRELOAD=build/osdi_trap.so TRAP_LIMIT=20 ngspice -b run.sp`), prints every Newton iterate in
+  which a kit MOS or poly resistor sees a terminal beyond the limit; it found the cause of the
+  whole-IP runs' 'timestep too small' (notes/clkgen-schmitt-newton.md).
 - `scripts/study.sh` — one whole-IP bench at tt with other run settings: the convergence study of
   notes/sim-cost-per-clock.md (outside CI).
 
