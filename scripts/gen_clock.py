@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Writes benches/clock.inc: the benches' 128 kHz clock as a piecewise-linear source with every edge
-written out (first rise at 4 us, 5 ns edges, 50 % duty, 700 clocks: longer than any bench).
+written out (first rise at 4 us, 0.5 ns edges, 50 % duty, 700 clocks: longer than any bench).
 
 A pulse source computes each edge from its delay and period, and at some edges the time ngspice had
 reached and the breakpoint it computed again differed by a rounding error, asking for a step below
@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "benches", "clock.inc")
 T0_NS = 4000.0          # first rise, ns
 PERIOD_NS = 7812.5      # 128 kHz
-EDGE_NS = 5.0
+EDGE_NS = 0.5     # a tester's edge at the pin; the kit buffer shapes it
 CLOCKS = 700
 
 

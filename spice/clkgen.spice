@@ -27,7 +27,7 @@
 * outputs of one phase edge each pass one kit inverter; their skew is bounded by the flow to a third
 * of the lead) and the gap about 6.7 ns (>= 5 ns, with mismatch); at slow_cold lead + gap, the
 * comparator's window, is about 24 ns (>= 15 ns). The figures are printed by benches/clkgen.sp.
-* Devices: 38 MOS, 2 rppd, 8 cap_cmim (2 timing, 6 on the Schmitt triggers' nodes), 10 cparasitic wire
+* Devices: 38 MOS, 2 rppd, 8 cap_cmim (2 timing, 6 on the Schmitt triggers' nodes), 13 cparasitic wire
 * loads. Gates are minimum length; each
 * output gate drives one kit inverter (or NAND input) and about 10 fF of wiring.
 .subckt clkgen vdd vss clk p1 p2 p1e p2e cmpclk
@@ -97,6 +97,10 @@ xwp2x p2x vss cparasitic c=1f ; wiring estimate on a stack node
 xwe1x e1x vss cparasitic c=1f ; wiring estimate on a stack node
 xwe2x e2x vss cparasitic c=1f ; wiring estimate on a stack node
 xwcmx cmx vss cparasitic c=1f ; wiring estimate on a stack node
+* --- wire loads on the inner nets between stages (each drives a resistor or two gates a few um away)
+xwclkb clkb vss cparasitic c=5f ; wiring estimate
+xwd1b d1b vss cparasitic c=5f ; wiring estimate
+xwd2b d2b vss cparasitic c=5f ; wiring estimate
 * --- wire loads on the outputs: the runs to the logic's inputs and to the comparator's clock gate
 xwp1 p1 vss cparasitic c=5f ; wiring estimate to the logic
 xwp2 p2 vss cparasitic c=5f ; wiring estimate to the logic

@@ -26,9 +26,17 @@ rejected step from the last iterate, which a PSP device then evaluates: once tha
 retry is, down to the minimum step. The failure came wherever the solver happened to step into a
 trip point with a large step, so any change of settings moved it.
 
+A second source of the same kind: the bench's clock. The oscillator bench drives clk from a kit
+buffer alone (the clock generator's gates are its only load) and its source had 5 ns edges: the
+buffer switched inside a step of half a nanosecond, and its output's iterates reached -56 V at
+every clock edge; at 0.49 ms one such edge ran on into the gap delay's Schmitt trigger (d2 at
+-2,220 V, x2 at 9,400 V) and stopped the run, with 20 fF on d2 already (osc2 at tt, 08:20 UTC).
+
 Fix: each Schmitt trigger's output node has 20 fF of cap_cmim and each of its two stack nodes 5 fF
 (spice/clkgen.spice); the phases and cmpclk have 5 fF wire loads to the logic and the comparator,
-and the comparator's SR latch outputs 5 fF each. The shim then showed no Schmitt node beyond 5 V; the
+and the comparator's SR latch outputs 5 fF each; the nets between the clock generator's stages
+(clkb, d1b, d2b) 5 fF wire loads each; the benches' clock source has 0.5 ns edges (benches/clock.inc),
+after which ngspice's first step is a tenth of that. The shim then showed no Schmitt node beyond 5 V; the
 remaining overshoots (6-12 V, at the NOR outputs, the same in every clock) are recovered, and the
 idd deck ran to its end (6.61 uA). The caps add 1.1-1.4 ns to each delay at fast_hot; r1 went from
 87 to 63 um (45 to 33 kOhm) and r2 from 152 to 120 um (78 to 62 kOhm), so that the lead and gap at
