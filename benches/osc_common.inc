@@ -66,7 +66,9 @@ xl1 v1 0 cap_cmim w=4.08u l=4.08u
 xl2 v2 0 cap_cmim w=4.08u l=4.08u
 .ic v(v1)={vdd/2} v(xbq.a1)={vdd/2} v(xbq.s1)={7*vdd/24} v(v2)={vdd/2} v(xbq.a2)={vdd/2} v(xbq.s2)={7*vdd/24}
 .save v(v1) v(vag) v(vpre)
+* maximum step 500 ns, as the whole IP's: osc1 at tt gave the same peak (140.08 mV against 140.09)
+* and drift (0.141 %) as at 100 ns, at 0.74 CPU s a clock against 0.96 (notes/sim-cost-per-clock.md)
 .control
-tran 20n 4.7m 0 100n
+tran 20n 4.7m 0 500n
 wrdata osc.txt v(v1) v(vag) v(vpre)
 .endc

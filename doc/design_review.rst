@@ -26,7 +26,7 @@ comes from the model, which is not built yet. "Not yet" says why.
      - analyzer bank Cbk = 7, 5, 2 x CA (BQ1, BQ2, BQ3) joins A's first integrating cap in analyzer
        mode (t_bk); integrate and ramp share the sampling cap, so the count does not change
      - phase benches print a_peak_mv (A.v1 from vag, release to done)
-     - not yet: the phase benches stop with 'timestep too small' at an edge of the bench's clock before done (notes/whole-ip-clock-breakpoints.md); no count and no peak is measured
+     - not yet: a phase run does not end; test mode costs 60-160 CPU s a simulated clock at tt (notes/sim-cost-per-clock.md), so no count and no peak is measured
    * - R2
      - the DUT at resonance leaves the swing; a count near 64 sits on a ramp stall
      - serious
@@ -34,20 +34,20 @@ comes from the model, which is not built yet. "Not yet" says why.
        (ideal equations); exact count equation. The swing bound puts phases 1 and 3 near 40 and 50,
        not on 96 or 160: open (the model's +-10 % gain sweep will show the slope)
      - phase benches print t_v1_peak_mv, t_v2_peak_mv; the model's gain sweep
-     - not yet: the phase benches stop with 'timestep too small' at an edge of the bench's clock before done (notes/whole-ip-clock-breakpoints.md); no count and no peak is measured
+     - not yet (as R1)
    * - R3
      - a limiter across the feedback conducts one way; its clamp point moves 120 mV over corners
      - serious
      - AC-coupled limiter: PMOS and NMOS clamps from v1 to node x, x coupled into s1 by Cx and set
        to vag outside oscillator mode; gates from a replica biased by iref and vag
      - osc1..3 print both half-peaks (peak_mv is the one farthest from 150 mV) at every corner
-     - not yet on the transistor bench: osc1..3 stop with 'timestep too small' at a clock edge (osc3 at tt reached 1.33 ms: half-peaks +144.3, -142.1, +142.8 mV, signoff sim 2026-12-23 04:36 UTC). Scratch runs with ideal control nets (not benches): half-peaks 123.7-157.5 mV at three corners (notes/osc-release-offset.md)
+     - on the transistor benches (signoff sim, 2026-12-23 09:52-10:05 UTC) half-peaks 140.08/142.36, 139.86/142.31, 141.02/142.69 mV at tt (osc1, osc2, osc3); 126.95/128.28 at slow_cold (osc1); 151.14/154.99, 150.83/154.90, 152.48/155.95 at fast_hot. osc2 and osc3 at slow_cold stop with 'timestep too small' (signoff/pending)
    * - R4
      - swapping the damping branch gives Q = -0.52, a relaxation cycle off f0
      - serious
      - damping off in oscillator mode; a separate negative resistor Cn (phases swapped)
      - osc1..3 print freq_hz (the model's frequency: not yet)
-     - scratch runs with ideal control nets (not benches): 1000.8-1016.6 Hz over the three biquads and corners; scripts/oscdesign.py predicts 1002-1014 Hz; the model's frequency: not yet (no model)
+     - 1002.2-1016.7 Hz on the seven oscillator runs that ended (same runs as R3); scripts/oscdesign.py predicts 1002-1014 Hz; the model's frequency: not yet (no model)
    * - R5
      - two comparator decisions a clock reach the logic as one
      - serious
@@ -61,7 +61,7 @@ comes from the model, which is not built yet. "Not yet" says why.
      - moderate
      - weak-inversion unity-gain buffers for vag and vcm with about 16 pF each
      - benches/bias_ref.sp kick residue; stability (buffer phase margins); idd
-     - kick residue 0.003-0.069 mV over three corners (benches/bias_ref.sp, the first cut's run); buffer phase margins in the stability row (signoff run); idd_filter 6.63 uA at tt (signoff sim, 2026-12-23 04:10 UTC, a run that ended)
+     - kick residue 0.003-0.069 mV over three corners (benches/bias_ref.sp, the first cut's run); buffer phase margins in the stability row (signoff run); idd_filter 6.61 uA at tt (signoff sim, 2026-12-23 08:34-08:41 UTC)
    * - R7
      - a stopped or chattering generator hangs the controller
      - serious
@@ -76,13 +76,13 @@ comes from the model, which is not built yet. "Not yet" says why.
        reset switches open on the mode change (in the gap after p2), the caps reconnect at the next
        rise of p1 (rl in rtl/sw_decode.sv)
      - osc and phase benches print the state at release (release_mv against vpre_mv; a_release_mv)
-     - osc3 at tt on the transistor bench: release 143.97 mV against vpre - vag 144.34 mV (0.3 %, signoff sim 2026-12-23 04:36 UTC); phase benches: not yet (as R1)
+     - release against vpre - vag on the transistor benches (same runs as R3): 142.60 against 144.52 mV (osc1, tt), 142.94 against 144.52 (osc3, tt), 128.84 against 128.19 (osc1, slow_cold), 159.28 against 160.88 (osc1, fast_hot); phase benches: not yet (as R1)
    * - R9
      - a fixed precharge fails the drift rows where the amplitude moves
      - serious
      - vpre - vag from the limiter's replica; envelope time constant 0.5-1 ms
      - osc drift rows at every corner
-     - not yet on the transistor bench (as R3); scratch runs with ideal control nets: drift 0.10-2.0 % at three corners (BQ3 at slow_cold 2.0 %)
+     - drift 0.107-0.886 % over the seven oscillator runs that ended (same runs as R3); osc2 and osc3 at slow_cold: not yet (the runs stop)
    * - R10
      - offsets survive in the start level and a part-period ramp
      - moderate (less certain)
@@ -95,34 +95,34 @@ comes from the model, which is not built yet. "Not yet" says why.
      - one decoder output per control net, settle chosen for cost (S = 0, doc/design.md), bounded
        command benches, cpu_s_per_clock printed by every whole-IP bench
      - .ci/run's wall time; cpu_s_per_clock
-     - not yet: the phase benches stop with 'timestep too small' at an edge of the bench's clock before done (notes/whole-ip-clock-breakpoints.md); no count and no peak is measured1
+     - cpu_s_per_clock printed by the gain (2.49 at tt), idd (3.80) and oscillator benches (0.66-0.92, one biquad, against its 0.5), signoff sim on a loaded machine, 2026-12-23 08:34-10:05 UTC; the phase benches are bounded at 3 minutes in CI because a phase does not end (R1); CI's wall time: README
    * - R12
      - the limiter's coupling cap cannot pass the charge it must return (Cx = 50 fF)
      - serious
      - Cx >= 200 Cn; the amplitude predicted from the limiter's I-V and the loop's losses before
        the transistor run (scripts/oscdesign.py)
      - osc benches print q_clamp_fc beside q_feed_fc
-     - not yet: the phase benches stop with 'timestep too small' at an edge of the bench's clock before done (notes/whole-ip-clock-breakpoints.md); no count and no peak is measured2
+     - clamp charge against the negative resistor's feed per half period: 11.17 against 13.16 fC (osc1, tt), 10.05 against 11.91 (osc1, slow_cold), 12.18 against 14.21 (osc1, fast_hot) on the transistor benches (same runs as R3)
    * - R13
      - a large Cx on the summing node spoils filter and analyzer modes
      - serious
      - Cx's s1 plate reaches s1 through an NMOS only in oscillator mode (t_lim) and is parked at vcm
        otherwise (t_limb), in both biquad netlists
      - phase bands at three corners; gain; settling in the OTA bench with the largest load
-     - not yet: the phase benches stop with 'timestep too small' at an edge of the bench's clock before done (notes/whole-ip-clock-breakpoints.md); no count and no peak is measured3
+     - gain at 1 kHz with Cx parked: -3.048 dB (tt), -3.080 (slow_cold), -3.010 (fast_hot), swing 189.2-190.3 mV (signoff sim, 2026-12-23 08:34-09:07 UTC, schematic); phase bands: not yet (as R1)
    * - R14
      - the negative resistor's cap is below the smallest legal MIM
      - moderate
      - Cn = 2.3 fF (1.2 x 1.17 um) in all three biquads, Cx = 460 fF = 200 Cn
      - a netlist check of every cap_cmim's size (tests/test_design.py); the layout's DRC (later)
-     - not yet: the phase benches stop with 'timestep too small' at an edge of the bench's clock before done (notes/whole-ip-clock-breakpoints.md); no count and no peak is measured4
+     - tests/test_design.py checks Cn and every capacitor of the biquads against the kit's least MIM (passes in the unit tests); the layout's DRC: not yet (no layout)
    * - R15
      - the threshold must be read while A.v1 holds the integrator's state
      - serious
      - A decided after p1e falls (captured at p2's rise), G after p2e falls (captured at p1's
        rise); both read by the controller on lclk in the gap after p2
      - phase benches' unsaturated counts; a bist_tb case (not built)
-     - not yet: the phase benches stop with 'timestep too small' at an edge of the bench's clock before done (notes/whole-ip-clock-breakpoints.md); no count and no peak is measured5
+     - not yet (as R1)
    * - R16
      - one d_cosim output vector cannot carry the switch decode
      - serious
@@ -130,7 +130,7 @@ comes from the model, which is not built yet. "Not yet" says why.
        biquad), generated with their node lists by scripts/gen_logic_io.py; the build fails if
        Verilator's generated header orders or sizes them otherwise
      - the logic's build (scripts/build_logic.sh, in CI); a phase bench that probes every switch net
-     - not yet: the phase benches stop with 'timestep too small' at an edge of the bench's clock before done (notes/whole-ip-clock-breakpoints.md); no count and no peak is measured6
+     - the logic's build checks Verilator's port order and widths in CI (passes); the gain, idd and oscillator benches run the switch decode through d_cosim; a phase bench: not yet (as R1)
    * - R17
      - the clock generator's delay rule contradicted the cost budget
      - serious
@@ -138,14 +138,14 @@ comes from the model, which is not built yet. "Not yet" says why.
        gap >= 5 ns and lead >= 3 ns at fast_hot
      - benches/clkgen.sp prints the gaps, leads, the comparator window and points_per_clock at
        three corners
-     - not yet: the phase benches stop with 'timestep too small' at an edge of the bench's clock before done (notes/whole-ip-clock-breakpoints.md); no count and no peak is measured7
+     - benches/clkgen.sp at three corners (signoff sim, 2026-12-23 08:31 UTC): gap 6.61/6.92 ns and lead 4.07/4.29 ns at fast_hot, 14.96/15.92 and 9.54/10.09 at slow_cold; 71-77 accepted points a clock alone at the IP's settings, against the block's 60: missed (notes/clkgen-points-budget.md)
    * - R18
      - the cost budget did not close
      - serious
      - built bottom up: switch decode in the logic, sharp clock edges, fewer devices, xtrtol = 7,
        KLU, reltol and maximum step from a convergence study
      - cpu_s_per_clock of every whole-IP bench; notes/sim-cost-per-clock.md's table
-     - not yet: the phase benches stop with 'timestep too small' at an edge of the bench's clock before done (notes/whole-ip-clock-breakpoints.md); no count and no peak is measured8
+     - 2.49 CPU s a clock over the gain bench's 258 clocks at tt (loaded machine) against 2: missed after four recorded attempts; test mode 60-160 s a clock (notes/sim-cost-per-clock.md)
    * - R19
      - sampling the ramp every second clock adds no resolution
      - moderate

@@ -47,25 +47,28 @@ is a single ngspice run made while designing, not a bench of this tree.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| gain at 1 kHz, relative to DC, tt | -3.097 dB (swing 189 mV, DC gain 0.9996) | -3.0 ± 0.6 dB; swing ≤ 200 mV | scratch run of the gain bench, 2026-12-23 03:44-03:58 UTC, before the last changes to the comparator, the oscillator's Cn and Cx and the bench; the bench of this tree stops with 'timestep too small' (below) |
-| filter-mode supply current, tt | 6.63 uA | ≤ 12 uA | signoff sim idd, 2026-12-23 04:10 UTC, an earlier configuration of the bench; the bench of this tree stops (below) |
-| phase counts | not measured | 32-224 at tt, ±10 % | the phase runs stop before done (below) |
-| oscillator peak, drift | osc3 at tt to 1.33 ms: release 144.0 mV against vpre - vag 144.3; half-peaks 142.1-144.3 mV | 100-200 mV, < 3 % | signoff sim osc3, 2026-12-23 04:36 UTC (stopped at 1.33 ms); scratch runs with ideal control nets: 124-158 mV, drift ≤ 2.0 % at three corners |
+| gain at 1 kHz, relative to DC | -3.048 dB (tt), -3.080 (slow_cold), -3.010 (fast_hot); DC gain 0.9996, 0.9989, 0.9998 | -3.0 ± 0.6 dB (BQ3 extracted: not drawn yet, so schematic) | signoff sim gain, 2026-12-23 08:34-09:07 UTC |
+| largest OTA output excursion, 150 mV in | 189.2 / 189.7 / 190.3 mV (tt / slow_cold / fast_hot) | ≤ 200 mV | the same runs |
+| filter-mode supply current, tt | 6.61 uA | ≤ 12 uA | signoff sim idd, 08:34-08:41 UTC |
+| phase counts | not measured: a phase run does not end (test mode costs 60-160 CPU s a clock) | 32-224 at tt, ±10 % | notes/sim-cost-per-clock.md |
+| oscillator peak (half-peak farthest from 150 mV), drift | 140.08 / 139.86 / 141.02 mV at tt (osc1/2/3); 126.95 (osc1, slow_cold); 154.99 / 154.90 / 155.95 at fast_hot; drift 0.107-0.886 %; 1002-1017 Hz | 100-200 mV, < 3 % | signoff sim osc1..3, 09:52-10:05 UTC; osc2 and osc3 at slow_cold stop with 'timestep too small' (signoff/pending) |
 | least phase margin, OTA loops and reference buffers | 73.6-75.3 deg | ≥ 60 deg | signoff sim stability at three corners, 2026-12-23 06:30 UTC (the loops around ideal networks; the real networks come with the corners work) |
 | comparator offset sigma, 30 samples, tt | 1.54 mV | ≤ 2 mV | signoff sim comp_offset --samples 30, 2026-12-23 04:16-04:26 UTC |
 | comparator decision, 0.5 mV input | 3.7 / 6.2 / 2.9 ns (tt / slow_cold / fast_hot) | within the 10-22 ns window | signoff sim comp_offset, 04:27-04:28 UTC |
-| clock generator gap / lead | 6.63 / 4.02 ns at fast_hot; 15.0 / 9.4 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, 08:09 UTC |
+| clock generator gap / lead | 6.61 / 4.07 ns at fast_hot; 14.96 / 9.54 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, 08:31 UTC |
 | integrated output noise (estimate from .noise) | 565 / 633 / 574 uV rms | ≤ 400 (stretch) | signoff sim noise, 04:29 UTC |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
 
-**Simulation cost.** The whole IP idle in filter mode costs 2.5 CPU s a simulated clock at tt, and
-the gain bench's 258-clock run 2.41 (scratch, reltol 1e-3, chgtol 1e-13, maximum step 500 ns): over
-the 2 s budget after three recorded attempts. A test phase costs more: a phase run of about 300 clocks at tt had not ended
-at its 40-minute bound (signoff sim phase1, 2026-12-23 06:01-06:41 UTC, on a loaded machine). **No whole-IP bench ends reliably yet:** the runs stop
-with 'timestep too small' at an edge of the bench's clock, at a different clock in every
-configuration tried (notes/whole-ip-clock-breakpoints.md, notes/sim-cost-per-clock.md), so the
-convergence study of the run settings is not done either. signoff/pending lists every row this
-leaves open, with its best figure.
+**Simulation cost.** The gain bench's 258-clock run costs 2.49 CPU s a simulated clock at tt, 122
+accepted points a clock (signoff sim on a loaded machine, 08:34-08:50 UTC), against the 2 s budget:
+missed after four recorded attempts (notes/sim-cost-per-clock.md). One biquad in oscillator mode with
+its clock generator and drivers costs 0.66-0.92 s a clock against 0.5. Test mode costs 60-160 s a
+clock: Newton stalls at steps above about 20 ns in the reset step that opens a phase, the cause not
+found yet, so no phase run ends and the phase benches are bounded at 3 minutes in CI. The runs that
+used to stop with 'timestep too small' at clock edges now end: the cause was runaway Newton iterates
+in the clock generator's Schmitt triggers and the clock buffer (the kit's PSP has no voltage
+limiting), mended with small capacitors on those nodes and a 0.5 ns clock edge
+(notes/clkgen-schmitt-newton.md); the same kind of runaway still stops osc2 and osc3 at slow_cold.
 
 doc/design_review.rst is the project's design-review table (R1-R20, C1, C2); doc/datasheet.md the
 block figures; notes/ the design failures met, each with its cause and fix.
@@ -79,7 +82,7 @@ the pending list; it is not a sign-off).
 
 - `make demo` — the main job: the filter at typical (gain at 1 kHz) and one test phase's count,
   with a PNG of the phase's waveforms (G.v1, T.v2, A.v1, done and the count's bits on sdo) in
-  build/demo/. It does not end yet: the whole-IP runs stop with 'timestep too small' (above).
+  build/demo/. Its gain run ends (about 15 minutes); its phase run does not end (above).
 - `make test` — everything CI checks, and what `.ci/run` calls: the logic built from source, the unit
   tests of the project's measurement and design code, then `signoff run`, whole, on each
   configuration in `signoff/`, and the pending list printed. SIGNOFF FAIL or ERROR fails it.

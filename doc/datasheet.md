@@ -1,9 +1,9 @@
 # fumefilter: datasheet (first cut, schematic)
 
-Every figure is schematic (no block is drawn yet) and names its run. The whole-circuit figures that
-exist (gain and supply current at tt, the oscillator's first periods) are in the README's results
-table with their runs; the whole-IP benches of this tree do not yet end reliably (signoff/pending
-says why). Corners: tt
+Every figure is schematic (no block is drawn yet) and names its run. The whole-circuit figures
+(gain and swing at three corners, supply current at tt, the oscillators at the corners where their
+runs end) are in the README's results table with their runs; the test phases do not end yet
+(signoff/pending says why). Corners: tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C).
 
 ## Filter (design values)
@@ -90,8 +90,17 @@ Cn = 2.3 fF and Cx = 460 fF in all three biquads; the replica carries I0 = 12.5 
 clamp fingers. Predicted by scripts/oscdesign.py from the limiter's measured I-V (benches/limiter_iv.sp,
 2026-12-23 04:34 UTC): amplitude 142.2 mV at tt, 128.8 at slow_cold, 152.2 at fast_hot (vpre - vag
 144.0, 127.7, 160.5 mV); envelope time constant 0.39-0.42 ms (BQ1), 0.33-0.37 (BQ2), 0.74-0.80
-(BQ3); drift at most 1.0 %; frequency 1013, 1004 and 1002 Hz. Transistor figures: see the results
-table in the README.
+(BQ3); drift at most 1.0 %; frequency 1013, 1004 and 1002 Hz. On the transistor benches (signoff sim,
+2026-12-23 09:52-10:05 UTC):
+
+| figure | tt (osc1 / osc2 / osc3) | slow_cold | fast_hot |
+|---|---|---|---|
+| peak (half-peak farthest from 150 mV), mV | 140.08 / 139.86 / 141.02 | 126.95 / stops / stops | 154.99 / 154.90 / 155.95 |
+| drift, % | 0.141 / 0.107 / 0.208 | 0.143 / - / - | 0.467 / 0.361 / 0.886 |
+| frequency, Hz | 1014.6 / 1005.8 / 1002.2 | 1012.9 / - / - | 1016.7 / 1007.9 / 1004.2 |
+| release against vpre - vag, mV | 142.60 / 142.55 / 142.94 against 144.52 | 128.84 against 128.19 | 159.28 / 159.18 / 159.71 against 160.88 |
+
+"stops": the run ends with 'timestep too small' (notes/clkgen-schmitt-newton.md, signoff/pending).
 
 ## Logic (rtl/bist_top.sv, rtl/bist_ctrl.sv, rtl/sw_decode.sv through d_cosim)
 

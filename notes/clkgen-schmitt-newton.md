@@ -43,3 +43,11 @@ idd deck ran to its end (6.61 uA). The caps add 1.1-1.4 ns to each delay at fast
 fast_hot are again 4.0 and 6.6 ns (benches/clkgen.sp). The clkgen bench itself now starts from the
 operating point: its supply ramp from 0 V (uic) ran into the same kind of runaway in its loads'
 gates at 0.6 V at slow_cold.
+
+What is left: the same kind of runaway elsewhere. At slow_cold with the oscillator benches' 500 ns
+maximum step, osc3 stopped at 4.3 us (an OTA in its reset state: the folded cascode's inner node and
+then the output ran to 6-9 V in the first iterate of a 180 ns step, and every retry began from
+there) and osc2 at 4.12 ms (signoff sim, 09:52-10:05 UTC); the other seven oscillator runs ended.
+The Schmitt output d1 still reaches 35 V in iterates at slow_cold, recovered each time (the shim, on
+a copy of the osc3 run at 100 ns). PSP without voltage limiting makes every node that can take a
+large Newton step a risk; the fixes here bound the ones that were found.

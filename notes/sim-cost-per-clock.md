@@ -24,6 +24,12 @@ Newton iteration of the transient over its accepted points (rejected points' ite
 | the idd bench, 38 clocks, reltol 1e-3, chgtol 1e-13, maximum step 250 ns, CPU from the process (signoff sim, 04:10 UTC) | 3.35 (the operating point included) | - | - | 634 |
 | a phase bench from the start of the test phase (21 clocks, signoff sim, 04:10-04:41 UTC) | about 85 | 1,000-1,150 | - | 634 |
 | ... with the input pin's pad capacitance (scratch, part of the first test clock) | - | 59 in the part that had taken 660-700 | - | 634 |
+| the Schmitt triggers' caps and the 0.5 ns clock (notes/clkgen-schmitt-newton.md): the gain bench's 1 kHz run, 258 clocks (signoff sim, 2026-12-23 08:34-08:50 UTC, 7-12 runs sharing 8 cores) | 2.49 | 122 | - | 609 |
+| the same, idd bench (signoff sim, 08:34-08:41 UTC, same load) | 3.80 (the operating point included) | - | - | 609 |
+| oscillator bench, one biquad (osc1 at tt, 600 clocks, maximum step 100 ns; 08:34-08:51 UTC) | 0.96 | 178 | - | about 230 |
+| ... maximum step 500 ns (scratch copy of its run folder, 08:58-09:05 UTC; the same peak and drift) | 0.74 | 121 | - | about 230 |
+| a phase bench, 0-117 us: 13.5 clocks of filter mode and configuration, then 1.5 clocks of test mode (scratch copy of phase2, 09:38-09:46 UTC) | about 150 in test mode (271.6 s in all) | 999-1,163 in test mode | 25 | 609 |
+| ... abstol 1e-11 (scratch, same window) | about 60 in test mode (132.1 s in all) | - | 16 | 609 |
 
 Changes tried that did not help (same deck, reltol 1e-3, no KLU; transient iterations over 4
 clocks against 6,646): the bench's clock source with 1 ns edges instead of 5 ns (6,984); d_cosim's
@@ -55,6 +61,21 @@ node oscillated: the largest movements in the first reset clocks were smooth rel
 was the bench's input pin, a node of the resistor alone once the input disconnect opens; it has its
 pad capacitance now (notes/whole-ip-input-pin-stiff.md).
 
+## The test phase: Newton stalls at 20-40 ns steps
+
+With the runaway iterates mended (notes/clkgen-schmitt-newton.md), test mode still costs one to two
+orders more than filter mode. In the reset step that opens a phase, every output sits at its reset
+level and nothing moves faster than a few mV a microsecond (a scratch run saving every node,
+112-118 us), yet the accepted steps cycle 5.4, 10.7, 21.5 ns and back: each step of about 40 ns runs
+101 Newton iterations without converging and is cut by 8. At such a step (a scratch shim that prints
+each evaluation, scripts/osdi_trap.c extended) every MOS and resistor terminal had converged to
+within 2 % of its tolerance after a few iterations and then dithered at 0.1-10 uV: the unknown that
+fails is not a device terminal. itl4 = 30 gave the same iterations to the last one. abstol 1e-11
+halved the cost; abstol 1e-10, no KLU, or a linear resistor in place of the bench's kit input
+resistor each moved the trajectory and stopped at the start of test mode with 'timestep too small'
+(scratch copies, 09:48-10:16 UTC). Not found yet: which unknown (a branch current of a source or a
+bridge, by elimination) keeps Newton from converging, and why only in test mode.
+
 ## Attempts on the budget, and what is left
 
 1. The switch decode in the logic, one kit inverter a net; the new clock generator; KLU and
@@ -64,20 +85,24 @@ pad capacitance now (notes/whole-ip-input-pin-stiff.md).
 3. The stiff input pin in test mode removed (above), and the d_cosim boundary re-timed
    (notes/logic-cosim-event-spacing.md).
 
-What is left is numerical, not a cluster of points: the whole-IP and oscillator runs stop with
-'timestep too small' at an edge of the bench's clock source (notes/whole-ip-clock-breakpoints.md;
-notes/whole-ip-timestep-rshunt.md), at a different clock in every configuration, so that no
-whole-IP bench ends reliably and no cost figure over a whole bench is measured with the final
-circuit. Where a run ends, the remaining cluster is the one above: about 45 points within 95 ns of
-each clock edge (the clock buffer, the lead and gap delays' Schmitt triggers, and the logic's
-outputs through the switch inverters 1-2 ns after each phase edge).
+4. The runaway iterates of the Schmitt triggers and the clock buffer mended
+   (notes/clkgen-schmitt-newton.md): the gain and idd benches end at all corners, 2.49 CPU s a clock
+   over the gain bench's run (a loaded machine); the oscillator benches' maximum step 500 ns: 0.74 s
+   a clock for one biquad, against its 0.5.
+
+In filter mode what is left is the cluster above (about 45 points within 30 ns of each clock edge:
+the clock buffer, the two Schmitt triggers, the logic's outputs through the switch inverters) at
+about 5-6 iterations a point over 609 MOS, 254 of them the switch inverters; the budget is missed
+after these attempts. In test mode it is the Newton stall above.
 
 ## Convergence study
 
-Not done: it needs each whole-IP figure at tt at reltol 1e-3 and 1e-4 and at two maximum steps, and
-the whole-IP benches do not yet end reliably at any setting (above). The settings in use (reltol 1e-3,
-chgtol 1e-13, maximum step 500 ns) are therefore not yet shown to keep the figures within a tenth of
-their rows' bands; scripts/study.sh runs one bench at other settings for the study. The comparator's
+Done for one figure only: osc1 at tt at maximum steps of 100 and 500 ns (reltol 1e-3): peak 140.09
+and 140.08 mV, drift 0.141 % both, frequency 1014.6 Hz both; within a tenth of the row's 100 mV band,
+so the oscillator benches take 500 ns. Not done: the whole-IP figures (gain, swing, idd) at reltol
+1e-4 and at a second maximum step; the settings in use (reltol 1e-3, chgtol 1e-13, maximum step
+500 ns) are not yet shown to keep them within a tenth of their rows' bands. scripts/study.sh runs
+one bench at other settings for the study. The comparator's
 offset bench keeps reltol 1e-4 itself: at 1e-3 its offset moved from -3.25 to beyond -12 mV
 (notes/comparator-reltol.md), so threshold decisions in the whole IP at 1e-3 are trusted to a few mV
 only.
