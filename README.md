@@ -53,7 +53,7 @@ is a single ngspice run made while designing, not a bench of this tree.
 | phase counts | not measured: a phase run does not end (test mode costs 60-160 CPU s a clock) | 32-224 at tt, ±10 % | notes/sim-cost-per-clock.md |
 | oscillator peak (half-peak farthest from 150 mV), drift | 140.08 / 139.86 / 141.02 mV at tt (osc1/2/3); 126.95 (osc1, slow_cold); 154.99 / 154.90 / 155.95 at fast_hot; drift 0.107-0.886 %; 1002-1017 Hz | 100-200 mV, < 3 % | signoff sim osc1..3, 09:52-10:05 UTC; osc2 and osc3 at slow_cold stop with 'timestep too small' (signoff/pending) |
 | least phase margin, OTA loops and reference buffers | 73.6-75.3 deg | ≥ 60 deg | signoff sim stability at three corners, 2026-12-23 06:30 UTC (the loops around ideal networks; the real networks come with the corners work) |
-| comparator offset sigma, 30 samples, tt | 1.54 mV | ≤ 2 mV | signoff sim comp_offset --samples 30, 2026-12-23 04:16-04:26 UTC |
+| comparator offset sigma, 30 samples, tt | 1.49 mV | ≤ 2 mV | signoff run in CI, commit 37d4053 (doc/datasheet.md, CI) |
 | comparator decision, 0.5 mV input | 3.7 / 6.2 / 2.9 ns (tt / slow_cold / fast_hot) | within the 10-22 ns window | signoff sim comp_offset, 04:27-04:28 UTC |
 | clock generator gap / lead | 6.61 / 4.07 ns at fast_hot; 14.96 / 9.54 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, 08:31 UTC |
 | integrated output noise (estimate from .noise) | 565 / 633 / 574 uV rms | ≤ 400 (stretch) | signoff sim noise, 04:29 UTC |
@@ -95,4 +95,5 @@ the pending list; it is not a sign-off).
   notes/sim-cost-per-clock.md (outside CI).
 
 `.ci/run` installs what the project uses into a venv of its own and runs `make test`. Its wall time
-is printed at its end; the last clean-clone run took 1598 s on 8 cores (27 minutes, SIGNOFF OPEN; doc/datasheet.md, CI).
+is printed at its end; the last clean-clone run took 941 s on 8 cores (16 minutes, SIGNOFF OPEN, 8 of 28 spec items
+passed; doc/datasheet.md, CI).

@@ -113,11 +113,12 @@ now, do not end yet.
 
 ## CI
 
-`.ci/run` on a clean clone (commit "bist_bands: reference to doc/", 2026-12-23 06:30-06:57 UTC,
-8 cores, HOME unset): 1598 s wall (27 minutes), the 44 unit tests passed, and `signoff run` ended
-SIGNOFF OPEN with 2 of 28 spec items passed (ota_pm 73.6 deg, comp_offset_sigma 1.54 mV); every other
-item stands in signoff/pending; the noise stretch row was printed at 567-634 uV rms. The whole-IP
-runs stop early ('timestep too small') or at their bounds, so the wall time is set by those bounds
-(phase 8, oscillator 10, gain 20 minutes a run); on 2 cores it is estimated, not measured, at
-about 100 minutes. Later commits changed only documents and comments, and removed the first cut's
-logic demo bench, which no configuration runs.
+`.ci/run` on a clean clone of commit 37d4053 (2026-12-23, 8 cores, HOME unset): 941 s wall (16
+minutes), the 46 unit tests passed, and `signoff run` ended SIGNOFF OPEN with 8 of 28 spec items
+passed: gain_1k (-3.080 to -3.010 dB over three corners, schematic), gain_1k_tt (-3.048 dB), swing
+(189.2-190.3 mV), idd_filter (6.61 uA), osc1_peak (126.95-154.99 mV), osc1_drift (at most 0.467 %),
+ota_pm (73.6 deg) and comp_offset_sigma (1.49 mV over 30 samples, with the SR latch's new wire
+loads). Every other item stands in signoff/pending: osc2 and osc3 at slow_cold stop with 'timestep
+too small', the phase benches end at their 3-minute bounds, and the model, logic-bench and flow rows
+have no bench yet; the noise stretch row was printed. Two-core time is not measured: the spec check took 915 s on
+8 cores, at most about 122 CPU minutes, so about an hour on two if the runs pack well (an estimate).
