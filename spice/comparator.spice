@@ -61,8 +61,9 @@ xcln innl vss cap_cmim w=8.11u l=8.11u ; 100 fF, matched to xcli
 xwinn innl vss cparasitic c=13f ; as cmp_in: 10 fF of wire and the junctions of the mux's two open switches
 * ---- wiring estimate on the NAND's stack node (alone well under 1 fF; see notes/clkgen-timestep-stall.md)
 xwgx gx vss cparasitic c=1f ; kit wire load
-* ---- wiring estimates on the SR latch's outputs: q runs to the logic; the latch is regenerative and
-* a bare 2 fF node let the solver's iterates run away (notes/clkgen-schmitt-newton.md)
+* ---- wiring estimates on the SR latch's outputs: q runs to the logic. The latch is regenerative like
+* the clock generator's Schmitt triggers, whose bare nodes let the solver's iterates run away
+* (notes/clkgen-schmitt-newton.md); a precaution here: no runaway was seen on q itself
 xwq q vss cparasitic c=5f ; wiring estimate to the logic
 xwqb qb vss cparasitic c=5f ; wiring estimate, the complement's run
 .ends comparator

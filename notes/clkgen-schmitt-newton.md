@@ -34,7 +34,8 @@ every clock edge; at 0.49 ms one such edge ran on into the gap delay's Schmitt t
 
 Fix: each Schmitt trigger's output node has 20 fF of cap_cmim and each of its two stack nodes 5 fF
 (spice/clkgen.spice); the phases and cmpclk have 5 fF wire loads to the logic and the comparator,
-and the comparator's SR latch outputs 5 fF each; the nets between the clock generator's stages
+and the comparator's SR latch outputs 5 fF each (a precaution: the StrongARM's outputs reached
++-28 V in iterates at the start of test mode and recovered; q itself was not seen to run away); the nets between the clock generator's stages
 (clkb, d1b, d2b) 5 fF wire loads each; the benches' clock source has 0.5 ns edges (benches/clock.inc),
 after which ngspice's first step is a tenth of that. The shim then showed no Schmitt node beyond 5 V; the
 remaining overshoots (6-12 V, at the NOR outputs, the same in every clock) are recovered, and the
