@@ -83,7 +83,7 @@ xicen cen lo_s vdd 0 sg13g2_inv_1
 vck ck_s 0 pulse(0 {vdd} {tc0 + tck/2 - tw - tr/2} {tr} {tr} {tw - tr} {tck/2})
 xbck cmpclk ck_s vdd 0 sg13g2_buf_1
 * the device under test
-xmux vdd 0 v11 v12 v13 en1 en1b en2 en2b en3 en3b cmp_in mux3
+xmux vdd 0 v11 v12 v13 en1 en1b en2 en2b en3 en3b cmpclk cmp_in mux3
 xwcmp cmp_in 0 cparasitic c=10f
 xcmp vdd 0 cmp_in vag cmpclk cen q qb comparator
 xlq ql q vdd 0 sg13g2_inv_1

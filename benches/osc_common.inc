@@ -35,7 +35,7 @@ xwp2e p2e 0 cparasitic c=10f
 aoi [rst_n p1e p2e m1 m0 pre] [d_rst_n d_p1e d_p2e d_m1 d_m0 d_pre] osc_in
 aoil [p1 p2] [d_p1 d_p2] osc_in_late
 .model osc_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
-.model osc_in_late adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1.6n fall_delay=0.1n
+.model osc_in_late adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=3.1n fall_delay=0.1n
 aod [d_rst_n d_p1 d_p2 d_p1e d_p2e d_m1 d_m0 d_pre] [d_n_ug1 d_t_cn1 d_t_cn1b d_t_rv1
 + d_t_rv1b d_t_rp1 d_t_rp1b d_n_r1v d_n_r1s d_t_lin d_t_linb d_t_lax d_t_laxb d_t_lvg d_t_lvgb
 + d_t_fv2 d_t_fv2b d_t_fvg d_t_fvgb d_t_qv1 d_t_qv1b d_t_qvg d_t_qvgb d_t_nv1 d_t_nv1b d_t_nvg

@@ -74,6 +74,25 @@ def stimulus(phase):
             pwl("vsta", "start_src", [(rise(START_AT) - TCLK / 2, 1), (rise(START_AT + 1) + TCLK / 2, 0)])]
 
 
+def edge_breakpoints():
+    """A source on a node of its own whose corners are breakpoints every 3 ns for 30 ns after each
+    clock edge: the clock generator's delayed edges, the comparator's regeneration and the
+    switches' edges fall there, and ngspice restarts each breakpoint with a short first-order step.
+    Without them the iterates of a Schmitt trigger or the StrongARM ran away at the first long
+    step into a regenerating edge, and ngspice, which retries a failed step from the last iterate,
+    stopped with 'timestep too small' (notes/test-mode-edge-breakpoints.md). It adds no signal."""
+    points = ["0 0"]
+    for k in range(LAST + 12):
+        for edge in (rise(k), rise(k) + TCLK / 2):
+            points += [f"{edge + j * 3e-9:.12g} 0" for j in range(1, 11)]
+    lines = ["vbkpt bkpt 0 pwl("]
+    for i in range(0, len(points), 10):
+        lines.append("+ " + " ".join(points[i:i + 10]))
+    lines.append("+ )")
+    lines.append("rbkpt bkpt 0 1k")
+    return lines
+
+
 def rest_presets(vdd):
     """.ic lines: every integrator at rest, outputs and capacitor plates at VDD/2, summing nodes at
     the nominal vcm (7/24 VDD)."""
@@ -103,11 +122,12 @@ def main(argv):
     saves = " ".join(f"v({n})" for n in nodes)
     vdd = float(ngrun.env("SIGNOFF_VDD"))
     lines = ngrun.preamble(f"phase{phase}: G = BQ{g}, T = BQ{t}, A = BQ{a}", TCLK0) + stimulus(phase)
+    lines += edge_breakpoints()
     # integrators preset at rest about nominal levels: an SC integrator has no DC path, and without
     # presets ngspice finds no operating point (notes/whole-ip-operating-point.md)
     lines += rest_presets(vdd)
     lines += [f".save {saves}", ".control", f"stop when v(done) > {vdd / 2}",
-              f"tran 20n {rise(LAST):.9g} 0 {ngrun.TMAX}",
+              f"tran 20n {rise(LAST):.9g} 0 {ngrun.TMAX_TEST}",
               f"let tend = time[length(time) - 1] + {10 * TCLK:.9g}", "delete all",
               "stop when time > tend", "resume", f"wrdata phase.txt {saves}", ".endc"]
     _, cpu = ngrun.run(f"phase{phase}", lines, ["phase.txt"])

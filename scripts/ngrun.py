@@ -14,6 +14,9 @@ TCLK = 7.8125e-6
 # The transient's maximum step (notes/sim-cost-per-clock.md, convergence study). FUMEFILTER_TMAX
 # overrides it for the study's runs only (scripts/study.sh); the benches never set it.
 TMAX = os.environ.get("FUMEFILTER_TMAX", "500n")
+# Test mode: steps of 100-500 ns let Newton's iterates run away in the OTAs of the test phases
+# (notes/test-mode-newton-abstol.md); the phase benches take 50 ns.
+TMAX_TEST = os.environ.get("FUMEFILTER_TMAX", "50n")
 PARENTS = ["spice/fumefilter.spice", "spice/biquad_lq.spice", "spice/biquad_hq.spice", "spice/swdrv.spice",
            "spice/bist_logic.spice"]
 
@@ -73,9 +76,16 @@ def run(name, lines, outputs=()):
     log = proc.stdout + proc.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    bad = [line for line in log.splitlines()
-           if any(word in line.lower() for word in ("error", "timestep too small", "aborted",
-                                                      "simulation interrupted"))]
+    # A deck's own `stop when` pauses the run: ngspice then prints 'condition met' and, on the next
+    # lines, 'simulation interrupted'. Any other interruption is a failure.
+    lines_ = log.splitlines()
+    paused = set()
+    for k, line in enumerate(lines_):
+        if "condition met: stop" in line:
+            paused.update(range(k + 1, k + 4))
+    bad = [line for k, line in enumerate(lines_)
+           if any(word in line.lower() for word in ("error", "timestep too small", "aborted"))
+           or ("simulation interrupted" in line.lower() and k not in paused)]
     if proc.returncode != 0 or bad:
         raise RunError(f"{name}: ngspice failed (exit {proc.returncode}): {'; '.join(bad[:3])}")
     for out in outputs:

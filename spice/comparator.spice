@@ -17,25 +17,41 @@
 * The side with the larger current (the lower input) wins: outn rises when inp > inn.
 * Kickback (notes/comparator-kickback.md): when the tail opens, ts rises 0.3-0.5 V and the pair's
 * gates follow it through Cgs (about 100 fF) until their channel charge (10-40 fC) has come in.
-* inp meets this behind a mux3 switch, so inn meets it behind an always-on copy of that switch, and
-* each gate has 100 fF of cap_cmim of its own: the charge comes from there first, the gates move
-* little, and the two switches' mismatch, which turns the common kick into a differential one,
-* matters little (it was 3 mV of offset sigma without the caps). What is left is the difference
-* between the far ends (an integrator's output against vag's 16 pF): a systematic offset of a few
-* mV that depends on the source. The trip step cancels it in A's threshold; in G's sign it shifts
-* the sign edges of a 150 mV sine by about 1 degree.
+* Both inputs are held through the decision: inp on cmp_in (the mux opens its channel as cmpclk
+* rises), inn on innl behind a copy of a mux switch that opens at the same time; each gate has
+* 100 fF of cap_cmim of its own. The kick then moves the two held nodes alike (a common-mode step
+* that the pair rejects to its match), and none of it reaches the biquads' v1 nodes or vag. Before
+* the hold, the far ends took the kick: an integrator's output against vag's 16 pF gave a systematic
+* offset of a few mV, and the analyzer's state took a tenth of each kick (notes/
+* analyzer-comparator-kickback.md).
 * Load on cmp_in: about 130 fF (the 100 fF cap, 10 fF of wire, the switches' junctions); each
 * change of mux channel moves that times the two v1 nodes' difference (up to 50 fC at 0.4 V) into
 * the v1 switched in, at the start of its phase.
 * SR latch: two cross-coupled inverters; outn high pulls qb low (q = 1), outp high pulls q low.
 * The set devices overpower the inverters' long PMOS; both outputs low (reset) hold.
 * Sizes are checked by benches/comp_offset.sp (offset sigma at tt, decision time at each corner).
-* Devices: 21 MOS (19 and a tgate), two cap_cmim and four cparasitic wire loads.
+* Hold (notes/analyzer-comparator-kickback.md): the mux opens its channel when cmpclk rises, and
+* inn's copy switch opens with it, so both inputs decide on samples held on matched 100 fF caps and
+* the kick stays off v1 and vag. The tail opens four inverter delays (about 0.6 ns at tt) later.
+* Devices: 29 MOS (27 and a tgate), two cap_cmim and eight cparasitic wire loads.
 .subckt comparator vdd vss inp inn cmpclk cen q qb
-* ---- clock gate: ckb = NAND(cmpclk, cen), low while evaluating
-xgn1 ckb cmpclk gx vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; series pair at 2x: pulls ckb (the tail and 2 reset gates, about 6 fF) low in well under 1 ns
+* ---- clock delay: cmpclk through four inverters, so that the mux and inn's switch open first
+xd1p ck1 cmpclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum inverter: a gate delay with its 5 fF load
+xd1n ck1 cmpclk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum inverter
+xd2p ck2 ck1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum inverter
+xd2n ck2 ck1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum inverter
+xd3p ck3 ck2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum inverter
+xd3n ck3 ck2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum inverter
+xd4p ckd ck3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum inverter: ckd is cmpclk delayed
+xd4n ckd ck3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum inverter
+xwck1 ck1 vss cparasitic c=5f ; wiring estimate and the delay's load (ck1 also drives inn's switch)
+xwck2 ck2 vss cparasitic c=5f ; wiring estimate and the delay's load
+xwck3 ck3 vss cparasitic c=5f ; wiring estimate and the delay's load
+xwckd ckd vss cparasitic c=5f ; wiring estimate and the delay's load
+* ---- clock gate: ckb = NAND(ckd, cen), low while evaluating
+xgn1 ckb ckd gx vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; series pair at 2x: pulls ckb (the tail and 2 reset gates, about 6 fF) low in well under 1 ns
 xgn2 gx cen vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; series pair, cen side
-xgp1 ckb cmpclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; parallel pull-up: reset is not timed, the next window opens 3.9 us later
+xgp1 ckb ckd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; parallel pull-up: reset is not timed, the next window opens 3.9 us later
 xgp2 ckb cen vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; parallel pull-up: cen = 0 holds reset
 * ---- StrongARM
 xtail ts ckb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; tail switch, not a current limit: a 0.5u-long tail cut the fast_hot kick by 40% but missed 10 ns at slow_cold
@@ -55,7 +71,7 @@ xip1 q qb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ; long: loses to xs2 at once; st
 xin2 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; latch inverter to qb
 xip2 qb q vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ; long: loses to xs1
 * ---- kickback match on inn (see the header)
-xtinn inn innl vdd vss vdd vss tgate wn=2.4u wp=4.8u lnm=0.26u lpm=0.26u ; always on, a copy of a mux3 switch: the same RC between the gate and its source on both sides
+xtinn inn innl ck1 ck2 vdd vss tgate wn=2.4u wp=4.8u lnm=0.26u lpm=0.26u ; a copy of a mux3 switch, open while cmpclk is high as the mux channel is: both inputs held alike
 xcli inp vss cap_cmim w=8.11u l=8.11u ; 100 fF at the gate: the kick's charge comes from here first, so the gates move little and the switches' mismatch matters little
 xcln innl vss cap_cmim w=8.11u l=8.11u ; 100 fF, matched to xcli
 xwinn innl vss cparasitic c=13f ; as cmp_in: 10 fF of wire and the junctions of the mux's two open switches

@@ -45,7 +45,7 @@ xbq3 vdd vss v2_2 v1_1 v1_3 out vag vcm vpre vlimp vlimn vbp vbn vcp vcn c3_n_ug
 xsin bq1in in t_sin t_sinb vdd vss tgate ; input disconnect: open in test mode
 xslb bq1in out t_slb t_slbb vdd vss tgate ; loop-back switch
 xspk bq1in vag t_spk t_spkb vdd vss tgate ; BQ1's input at signal ground in phase 1
-xmux vdd vss v1_1 v1_2 v1_3 en1 en1b en2 en2b en3 en3b cmp_in mux3 ; 3:1 comparator mux (G.v1 for sign, A.v1 for threshold)
+xmux vdd vss v1_1 v1_2 v1_3 en1 en1b en2 en2b en3 en3b cmpclk cmp_in mux3 ; 3:1 comparator mux (G.v1 for sign, A.v1 for threshold)
 xcmp vdd vss cmp_in vag cmpclk cen q qb comparator ; StrongARM and SR latch; the logic captures q
 * estimated wire loads of the nets between blocks (kit cparasitic, follows the cap corner)
 xw_v1_1 v1_1 vss cparasitic c=10f ; ~100 um of wire between blocks

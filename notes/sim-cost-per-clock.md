@@ -30,6 +30,8 @@ Newton iteration of the transient over its accepted points (rejected points' ite
 | ... maximum step 500 ns (scratch copy of its run folder, 08:58-09:05 UTC; the same peak and drift) | 0.74 | 121 | - | about 230 |
 | a phase bench, 0-117 us: 13.5 clocks of filter mode and configuration, then 1.5 clocks of test mode (scratch copy of phase2, 09:38-09:46 UTC) | about 150 in test mode (271.6 s in all) | 999-1,163 in test mode | 25 | 609 |
 | ... abstol 1e-11 (scratch, same window) | about 60 in test mode (132.1 s in all) | - | 16 | 609 |
+| abstol 1e-9, maximum step 100 ns in test mode (notes/test-mode-newton-abstol.md): 0-125 us of phase 2, 2 clocks of test mode (scratch, 2026-12-23 13:04 UTC) | 2.3 over the whole window (36.3 s) | 177 | 4.7 | 609 |
+| phase 2 to its end, maximum step 50 ns, the mux holding through the decision (signoff sim, the first cut's controller; 91 clocks) | 3.5 (one run: 3.52) | about 260 | - | 617 |
 
 Changes tried that did not help (same deck, reltol 1e-3, no KLU; transient iterations over 4
 clocks against 6,646): the bench's clock source with 1 ns edges instead of 5 ns (6,984); d_cosim's
@@ -61,20 +63,15 @@ node oscillated: the largest movements in the first reset clocks were smooth rel
 was the bench's input pin, a node of the resistor alone once the input disconnect opens; it has its
 pad capacitance now (notes/whole-ip-input-pin-stiff.md).
 
-## The test phase: Newton stalls at 20-40 ns steps
+## The test phase: Newton stalls at 20-40 ns steps (found)
 
-With the runaway iterates mended (notes/clkgen-schmitt-newton.md), test mode still costs one to two
-orders more than filter mode. In the reset step that opens a phase, every output sits at its reset
-level and nothing moves faster than a few mV a microsecond (a scratch run saving every node,
-112-118 us), yet the accepted steps cycle 5.4, 10.7, 21.5 ns and back: each step of about 40 ns runs
-101 Newton iterations without converging and is cut by 8. At such a step (a scratch shim that prints
-each evaluation, scripts/osdi_trap.c extended) every MOS and resistor terminal had converged to
-within 2 % of its tolerance after a few iterations and then dithered at 0.1-10 uV: the unknown that
-fails is not a device terminal. itl4 = 30 gave the same iterations to the last one. abstol 1e-11
-halved the cost; abstol 1e-10, no KLU, or a linear resistor in place of the bench's kit input
-resistor each moved the trajectory and stopped at the start of test mode with 'timestep too small'
-(scratch copies, 09:48-10:16 UTC). Not found yet: which unknown (a branch current of a source or a
-bridge, by elimination) keeps Newton from converging, and why only in test mode.
+In the reset step that opens a phase the accepted steps cycled 5.4, 10.7, 21.5 ns and each step of
+about 40 ns ran 101 Newton iterations without converging. The unknowns that failed were current
+unknowns near zero: the input source's branch current and the kit input resistor's internal current
+branches, which dither at a few 1e-10 A once the input disconnect opens, against abstol 1e-12
+(notes/test-mode-newton-abstol.md). abstol 1e-9 mends it. With the steps then growing to the
+maximum, the OTAs' iterates ran away at 250-500 ns steps, and at 100 ns in three of four later runs;
+the phase benches take 50 ns.
 
 ## Attempts on the budget, and what is left
 
@@ -90,10 +87,13 @@ bridge, by elimination) keeps Newton from converging, and why only in test mode.
    over the gain bench's run (a loaded machine); the oscillator benches' maximum step 500 ns: 0.74 s
    a clock for one biquad, against its 0.5.
 
+5. Test mode: abstol 1e-9 (the Newton stall above); a phase run costs about 3.5 CPU s a clock at a
+   50 ns maximum step, against 60-160 before.
+
 In filter mode what is left is the cluster above (about 45 points within 30 ns of each clock edge:
 the clock buffer, the two Schmitt triggers, the logic's outputs through the switch inverters) at
 about 5-6 iterations a point over 609 MOS, 254 of them the switch inverters; the budget is missed
-after these attempts. In test mode it is the Newton stall above.
+after these attempts. In test mode it is the 50 ns maximum step that the OTAs need (about 160 of the 260 points a clock).
 
 ## Convergence study
 

@@ -1,0 +1,29 @@
+# Test mode: runaway iterates at the edges after each clock edge
+
+## Failure
+
+With the test phases' Newton stall mended (notes/test-mode-newton-abstol.md) and a 50 ns maximum
+step, phase runs at tt still stopped with 'timestep too small' at clock edges: phase 1 at 144.6 and
+336.0 us, phase 3 at 519.6 and 1,343.9 us (signoff sim, 2026-12-23). Each stop came 5-20 ns after a
+clock edge.
+
+## Cause
+
+osdi_trap (scripts/osdi_trap.c) on phase 1's run: at 336.048 us, 16 ns after the clock's fall, the
+gap delay's Schmitt trigger (d2) regenerated within a step that had grown after the clock's own
+breakpoints; its output's iterates went to 8.7, 29 and 69 V and its stack nodes to 11-17 V. The
+kit's PSP has no voltage limiting and ngspice retries a failed step from the last iterate, so the
+run never recovered (notes/clkgen-schmitt-newton.md). Earlier runs showed the same at the
+StrongARM's regeneration and at the mux's gate nets.
+
+## Fix
+
+The phase benches add a source on a node of its own whose corners are breakpoints every 3 ns for
+30 ns after each clock edge (benches/phase.py, edge_breakpoints). ngspice restarts each breakpoint
+with a short first-order step, so the regenerating edges inside that window are taken in short
+steps. It adds no signal to the circuit. The mux's gate nets carry 5 fF wiring estimates, as the
+clock generator's and the comparator's small logic nodes do.
+
+## Check
+
+The three phase benches at tt (doc/design_review.rst, R1).
