@@ -26,7 +26,7 @@ comes from the model, which is not built yet. "Not yet" says why.
      - analyzer bank Cbk = 7, 5, 2 x CA (BQ1, BQ2, BQ3) joins A's first integrating cap in analyzer
        mode (t_bk); integrate and ramp share the sampling cap, so the count does not change
      - phase benches print a_peak_mv (A.v1 from vag, release to done)
-     - not yet: a phase run does not end; test mode costs 60-160 CPU s a simulated clock at tt (notes/sim-cost-per-clock.md), so no count and no peak is measured
+     - phase 2 at tt ends (signoff sim, 2026-12-23 15:33-16:05 UTC): count 1 (typical 96); a_peak_mv 329.25 and g_peak_mv 256.33 include the switching edges' spikes (at mid-phi1 A stays within 142 mV and G within 146 mV of vag), but A drifts up about 1 mV a clock while it holds, so the ramp starts 100 mV above the threshold and ends at once; the drift's cause is not found yet. Phases 1 and 3 stop at clocks 201 and 221 (notes/test-mode-edge-breakpoints.md)
    * - R2
      - the DUT at resonance leaves the swing; a count near 64 sits on a ramp stall
      - serious
@@ -52,10 +52,10 @@ comes from the model, which is not built yet. "Not yet" says why.
      - two comparator decisions a clock reach the logic as one
      - serious
      - the logic captures the SR latch's q at p2's rise (A's threshold, decided after p1e fell) and
-       at p1's rise (G's sign, decided after p2e fell), in rtl/bist_top.sv; the mux holds each
-       channel through the gap after its phase; the sign is read one clock late
+       at p1's rise (G's sign, decided after p2e fell), in rtl/bist_top.sv; the mux opens the
+       channel it read as cmpclk rises, so the decision is made on a held sample; the sign is read one clock late
      - comp_offset with the mux toggling; unsaturated phase counts; a bist_tb case (not built)
-     - comp_offset with the mux toggling: sigma 1.54 mV over 30 samples at tt, no wrong sign decision (g_errors 0) at three corners (signoff sim, 2026-12-23 04:16-04:28 UTC); counts: not yet (as R1)
+     - the comparator's kickback through the closed channel drove the analyzer (6 mV a clock): the mux now opens its channel while cmpclk is high and the comparator decides on held samples (notes/analyzer-comparator-kickback.md); comp_offset with the mux toggling: sigma 1.21 mV over 30 samples at tt (signoff sim, 2026-12-23 15:13-15:30 UTC); the trip step then left the threshold and came back (phase 2, clocks 17-25); counts: not yet (as R1)
    * - R6
      - passive references cannot settle the switched kicks within the bias budget
      - moderate

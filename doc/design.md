@@ -124,7 +124,11 @@ gap where both are low.
 
 mux3 is three transmission gates onto cmp_in; their enables come from the logic (rtl/bist_top.sv):
 v1 of the analyzer A from p1 rise to p2 rise (pa = p1 | !clk & !p2), v1 of the generator G from p2
-rise to p1 rise; idle (phase index 00) none. Phase p: G = BQp, A = the biquad two after it in the
+rise to p1 rise; idle (phase index 00) none. Each channel is also gated by cmpclk inside mux3 (kit
+NOR2 and NAND2): it opens as cmpclk rises, and the comparator's copy switch on inn opens with it,
+so the StrongARM, whose clock is four inverters later, decides on samples held on matched 100 fF
+caps and its kickback stays off the biquads' v1 nodes and vag (notes/analyzer-comparator-kickback.md).
+Phase p: G = BQp, A = the biquad two after it in the
 ring (phase 1: G = BQ1, A = BQ3; phase 2: G = BQ2, A = BQ1; phase 3: G = BQ3, A = BQ2). The
 StrongARM compares cmp_in with vag while cmpclk and cen are high; an SR latch holds the decision
 (q = 1: cmp_in above vag). The logic captures q at the rise of p2 as thr (A's decision, made after

@@ -29,7 +29,13 @@ cells in mux3), inn's copy switch in the comparator opens with it, and the compa
 own clock by four inverters so that the channels open before its tail. Both inputs then decide on
 samples held on matched 100 fF caps; the kick moves them alike and reaches neither v1 nor vag.
 
-## Check
+## Result
 
-The phase benches (A's drift in the trip step, the count) and comp_offset (offset with the mux
-toggling as in use) at tt; results in doc/design_review.rst.
+comp_offset at tt: sigma 1.21 mV over 30 samples (1.49 before), the samples' offsets 1.75-7.25 mV
+about a mean of 4.65 mV: the two held nodes are not quite alike (cmp_in carries the three channels'
+junctions); the trip step cancels that in A's threshold, and in G's sign it moves the sign edges of
+a 146 mV sine by about 2 degrees (signoff sim, 2026-12-23 15:13-15:30 UTC). In phase 2 at tt the
+trip step now left the threshold and came back within 8 clocks. What is left: while A holds
+(run = 0) it still drifts up about 1 mV a clock in the whole IP, against 0.2 mV in the isolated
+analyzer, so the ramp of the first complete run started 100 mV above the threshold and the count was
+1 (signoff/pending). Its cause is not found yet.

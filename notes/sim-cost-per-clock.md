@@ -31,7 +31,8 @@ Newton iteration of the transient over its accepted points (rejected points' ite
 | a phase bench, 0-117 us: 13.5 clocks of filter mode and configuration, then 1.5 clocks of test mode (scratch copy of phase2, 09:38-09:46 UTC) | about 150 in test mode (271.6 s in all) | 999-1,163 in test mode | 25 | 609 |
 | ... abstol 1e-11 (scratch, same window) | about 60 in test mode (132.1 s in all) | - | 16 | 609 |
 | abstol 1e-9, maximum step 100 ns in test mode (notes/test-mode-newton-abstol.md): 0-125 us of phase 2, 2 clocks of test mode (scratch, 2026-12-23 13:04 UTC) | 2.3 over the whole window (36.3 s) | 177 | 4.7 | 609 |
-| phase 2 to its end, maximum step 50 ns, the mux holding through the decision (signoff sim, the first cut's controller; 91 clocks) | 3.5 (one run: 3.52) | about 260 | - | 617 |
+| phase 2 to its end, maximum step 50 ns, before the mux held through the decision (signoff sim, 13:31-13:37 UTC; the trip step's bound ended it at clock 81, 91 clocks in all) | 3.52 | about 260 | - | 609 |
+| the same with the edge breakpoints (notes/test-mode-edge-breakpoints.md), phase 2 to its end, 257 clocks (signoff sim, 15:33-16:05 UTC, 7-8 runs sharing 8 cores) | 6.74 | - | - | 643 |
 
 Changes tried that did not help (same deck, reltol 1e-3, no KLU; transient iterations over 4
 clocks against 6,646): the bench's clock source with 1 ns edges instead of 5 ns (6,984); d_cosim's

@@ -24,6 +24,12 @@ with a short first-order step, so the regenerating edges inside that window are 
 steps. It adds no signal to the circuit. The mux's gate nets carry 5 fF wiring estimates, as the
 clock generator's and the comparator's small logic nodes do.
 
-## Check
+## Result (partial)
 
-The three phase benches at tt (doc/design_review.rst, R1).
+With the breakpoints (signoff sim at tt, 2026-12-23 15:33-16:05 UTC): phase 2 ended (257 clocks);
+phase 1 stopped at 1,578.4 us and phase 3 at 1,726.9 us (clocks 201 and 221), each about 250 ns
+after a clock edge, outside the breakpoints' window, where an OTA's iterates ran away within a 50 ns
+step (as at 523.7 us in an earlier run: BQ2's and BQ3's first OTAs, the mirror nodes going to 3 V
+and then to hundreds of volts within ten iterations). Not mended yet: the next attempt is the OTAs'
+internal nodes (their currents are 0.1-0.5 uA, so a step that moves the output by tens of mV swings
+the cascode and mirror nodes from one exponential region to another).
