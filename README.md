@@ -50,7 +50,7 @@ is a single ngspice run made while designing, not a bench of this tree.
 | gain at 1 kHz, relative to DC | -3.048 dB (tt), -3.080 (slow_cold), -3.010 (fast_hot); DC gain 0.9996, 0.9989, 0.9998 | -3.0 ± 0.6 dB (BQ3 extracted: not drawn yet, so schematic) | signoff sim gain, 2026-12-23 08:34-09:07 UTC |
 | largest OTA output excursion, 150 mV in | 189.2 / 189.7 / 190.3 mV (tt / slow_cold / fast_hot) | ≤ 200 mV | the same runs |
 | filter-mode supply current, tt | 6.61 uA | ≤ 12 uA | signoff sim idd, 08:34-08:41 UTC |
-| phase counts | not measured: a phase run does not end (test mode costs 60-160 CPU s a clock) | 32-224 at tt, ±10 % | notes/sim-cost-per-clock.md |
+| phase counts | phase 2 at tt: count 1 (A drifts up about 1 mV a clock while it holds; cause open); phases 1 and 3 stop at clocks 201 and 221 | 32-224 at tt, ±10 % | signoff sim phase1..3 at tt, 2026-12-23 15:33-16:05 UTC (signoff/pending) |
 | oscillator peak (half-peak farthest from 150 mV), drift | 140.08 / 139.86 / 141.02 mV at tt (osc1/2/3); 126.95 (osc1, slow_cold); 154.99 / 154.90 / 155.95 at fast_hot; drift 0.107-0.886 %; 1002-1017 Hz | 100-200 mV, < 3 % | signoff sim osc1..3, 09:52-10:05 UTC; osc2 and osc3 at slow_cold stop with 'timestep too small' (signoff/pending) |
 | least phase margin, OTA loops and reference buffers | 73.6-75.3 deg | ≥ 60 deg | signoff sim stability at three corners, 2026-12-23 06:30 UTC (the loops around ideal networks; the real networks come with the corners work) |
 | comparator offset sigma, 30 samples, tt | 1.49 mV | ≤ 2 mV | signoff run in CI, commit 37d4053 (doc/datasheet.md, CI) |
@@ -62,13 +62,15 @@ is a single ngspice run made while designing, not a bench of this tree.
 **Simulation cost.** The gain bench's 258-clock run costs 2.49 CPU s a simulated clock at tt, 122
 accepted points a clock (signoff sim on a loaded machine, 08:34-08:50 UTC), against the 2 s budget:
 missed after four recorded attempts (notes/sim-cost-per-clock.md). One biquad in oscillator mode with
-its clock generator and drivers costs 0.66-0.92 s a clock against 0.5. Test mode costs 60-160 s a
-clock: Newton stalls at steps above about 20 ns in the reset step that opens a phase, the cause not
-found yet, so no phase run ends and the phase benches are bounded at 3 minutes in CI. The runs that
-used to stop with 'timestep too small' at clock edges now end: the cause was runaway Newton iterates
-in the clock generator's Schmitt triggers and the clock buffer (the kit's PSP has no voltage
-limiting), mended with small capacitors on those nodes and a 0.5 ns clock edge
-(notes/clkgen-schmitt-newton.md); the same kind of runaway still stops osc2 and osc3 at slow_cold.
+its clock generator and drivers costs 0.66-0.92 s a clock against 0.5. Test mode now costs about 4 CPU s a
+clock (6.7 on a loaded machine) at a 50 ns maximum step, against 60-160 before: Newton had stalled on
+current unknowns near zero (notes/test-mode-newton-abstol.md), mended with abstol 1e-9. The first
+phase runs then showed two design failures, both mended: the comparator's kickback drove the
+analyzer 6 mV a clock (the mux now holds the sample through the decision;
+notes/analyzer-comparator-kickback.md), and switch edges were lost at the logic when two phase
+inputs arrived within 1 ns (notes/logic-cosim-event-spacing.md). Phase 2 now ends at tt (count 1,
+above); phases 1 and 3 and osc3 at tt still stop where an OTA's iterates run away within a long
+step (notes/test-mode-edge-breakpoints.md); the phase benches are bounded at 4 minutes in CI.
 
 doc/design_review.rst is the project's design-review table (R1-R20, C1, C2); doc/datasheet.md the
 block figures; notes/ the design failures met, each with its cause and fix.
@@ -82,7 +84,7 @@ the pending list; it is not a sign-off).
 
 - `make demo` — the main job: the filter at typical (gain at 1 kHz) and one test phase's count,
   with a PNG of the phase's waveforms (G.v1, T.v2, A.v1, done and the count's bits on sdo) in
-  build/demo/. Its gain run ends (about 15 minutes); its phase run does not end (above).
+  build/demo/. Its gain run ends (about 15 minutes); its phase run ends for phase 2 only (above).
 - `make test` — everything CI checks, and what `.ci/run` calls: the logic built from source, the unit
   tests of the project's measurement and design code, then `signoff run`, whole, on each
   configuration in `signoff/`, and the pending list printed. SIGNOFF FAIL or ERROR fails it.
