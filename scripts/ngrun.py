@@ -59,6 +59,20 @@ def preamble(title, tclk0):
     return lines
 
 
+def log_failures(log):
+    """The lines of an ngspice log that show a failed run. A deck's own `stop when` pauses the run:
+    ngspice then prints 'condition met' and, within the next lines, 'simulation interrupted'; any
+    other interruption is a failure."""
+    lines = log.splitlines()
+    paused = set()
+    for k, line in enumerate(lines):
+        if "condition met: stop" in line:
+            paused.update(range(k + 1, k + 4))
+    return [line for k, line in enumerate(lines)
+            if any(word in line.lower() for word in ("error", "timestep too small", "aborted"))
+            or ("simulation interrupted" in line.lower() and k not in paused)]
+
+
 def run(name, lines, outputs=()):
     """Write NAME.sp into $SIGNOFF_DIR, run ngspice on it (one thread: signoff's start-up file),
     check its log, and return (log text, CPU seconds). `outputs` are files the deck must write."""
@@ -76,16 +90,7 @@ def run(name, lines, outputs=()):
     log = proc.stdout + proc.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    # A deck's own `stop when` pauses the run: ngspice then prints 'condition met' and, on the next
-    # lines, 'simulation interrupted'. Any other interruption is a failure.
-    lines_ = log.splitlines()
-    paused = set()
-    for k, line in enumerate(lines_):
-        if "condition met: stop" in line:
-            paused.update(range(k + 1, k + 4))
-    bad = [line for k, line in enumerate(lines_)
-           if any(word in line.lower() for word in ("error", "timestep too small", "aborted"))
-           or ("simulation interrupted" in line.lower() and k not in paused)]
+    bad = log_failures(log)
     if proc.returncode != 0 or bad:
         raise RunError(f"{name}: ngspice failed (exit {proc.returncode}): {'; '.join(bad[:3])}")
     for out in outputs:

@@ -19,8 +19,10 @@
 * gates follow it through Cgs (about 100 fF) until their channel charge (10-40 fC) has come in.
 * Both inputs are held through the decision: inp on cmp_in (the mux opens its channel as cmpclk
 * rises), inn on innl behind a copy of a mux switch that opens at the same time; each gate has
-* 100 fF of cap_cmim of its own. The kick then moves the two held nodes alike (a common-mode step
-* that the pair rejects to its match), and none of it reaches the biquads' v1 nodes or vag. Before
+* 100 fF of cap_cmim of its own; the tail opens four inverter delays after cmpclk rises, once both
+* switches are open. The kick then moves the two held nodes nearly alike and none of it reaches the
+* biquads' v1 nodes or vag; cmp_in also carries the three channels' junctions, which leaves a
+* systematic offset of about 4.6 mV at tt (comp_offset), cancelled in A's threshold by the trip step. Before
 * the hold, the far ends took the kick: an integrator's output against vag's 16 pF gave a systematic
 * offset of a few mV, and the analyzer's state took a tenth of each kick (notes/
 * analyzer-comparator-kickback.md).
@@ -30,9 +32,6 @@
 * SR latch: two cross-coupled inverters; outn high pulls qb low (q = 1), outp high pulls q low.
 * The set devices overpower the inverters' long PMOS; both outputs low (reset) hold.
 * Sizes are checked by benches/comp_offset.sp (offset sigma at tt, decision time at each corner).
-* Hold (notes/analyzer-comparator-kickback.md): the mux opens its channel when cmpclk rises, and
-* inn's copy switch opens with it, so both inputs decide on samples held on matched 100 fF caps and
-* the kick stays off v1 and vag. The tail opens four inverter delays (about 0.6 ns at tt) later.
 * Devices: 29 MOS (27 and a tgate), two cap_cmim and eight cparasitic wire loads.
 .subckt comparator vdd vss inp inn cmpclk cen q qb
 * ---- clock delay: cmpclk through four inverters, so that the mux and inn's switch open first

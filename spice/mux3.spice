@@ -35,11 +35,11 @@ xt3 v13 cmp_in g3 g3b vdd vss tgate wn=2.4u wp=4.8u lnm=0.26u lpm=0.26u ; BQ3.v1
 * wiring estimates on the local gate nets (a few um each and the tgates' gates); 5 fF, as on the
 * clock generator's and the comparator's small logic nodes: with 2 fF the iterates at a cmpclk edge ran
 * away to -6 V at ckn (comp_offset at tt, one sample of 30; notes/clkgen-schmitt-newton.md)
-xwck ckn vss cparasitic c=5f
-xwg1 g1 vss cparasitic c=5f
-xwg1b g1b vss cparasitic c=5f
-xwg2 g2 vss cparasitic c=5f
-xwg2b g2b vss cparasitic c=5f
-xwg3 g3 vss cparasitic c=5f
-xwg3b g3b vss cparasitic c=5f
+xwck ckn vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
+xwg1 g1 vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
+xwg1b g1b vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
+xwg2 g2 vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
+xwg2b g2b vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
+xwg3 g3 vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
+xwg3b g3b vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
 .ends mux3
