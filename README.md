@@ -53,7 +53,7 @@ is a single ngspice run made while designing, not a bench of this tree.
 | phase counts | phase 2 at tt: count 1 (A drifts up about 1 mV a clock while it holds; cause open); phases 1 and 3 stop at clocks 201 and 221 | 32-224 at tt, ±10 % | signoff sim phase1..3 at tt, 2026-12-23 15:33-16:05 UTC (signoff/pending) |
 | oscillator peak (half-peak farthest from 150 mV), drift | 140.08 / 139.86 / 141.02 mV at tt (osc1/2/3); 126.95 (osc1, slow_cold); 154.99 / 154.90 / 155.95 at fast_hot; drift 0.107-0.886 %; 1002-1017 Hz | 100-200 mV, < 3 % | signoff sim osc1..3, 09:52-10:05 UTC; osc2 and osc3 at slow_cold stop with 'timestep too small' (signoff/pending) |
 | least phase margin, OTA loops and reference buffers | 73.6-75.3 deg | ≥ 60 deg | signoff sim stability at three corners, 2026-12-23 06:30 UTC (the loops around ideal networks; the real networks come with the corners work) |
-| comparator offset sigma, 30 samples, tt | 1.49 mV | ≤ 2 mV | signoff run in CI, commit 37d4053 (doc/datasheet.md, CI) |
+| comparator offset sigma, 30 samples, tt | 1.21 mV (mean 4.65 mV), with the mux holding through the decision | ≤ 2 mV | signoff sim comp_offset at tt, 2026-12-23 15:13-15:30 UTC |
 | comparator decision, 0.5 mV input | 3.7 / 6.2 / 2.9 ns (tt / slow_cold / fast_hot) | within the 10-22 ns window | signoff sim comp_offset, 04:27-04:28 UTC |
 | clock generator gap / lead | 6.61 / 4.07 ns at fast_hot; 14.96 / 9.54 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, 08:31 UTC |
 | integrated output noise (estimate from .noise) | 565 / 633 / 574 uV rms | ≤ 400 (stretch) | signoff sim noise, 04:29 UTC |
@@ -97,5 +97,5 @@ the pending list; it is not a sign-off).
   notes/sim-cost-per-clock.md (outside CI).
 
 `.ci/run` installs what the project uses into a venv of its own and runs `make test`. Its wall time
-is printed at its end; the last clean-clone run took 941 s on 8 cores (16 minutes, SIGNOFF OPEN, 8 of 28 spec items
-passed; doc/datasheet.md, CI).
+is printed at its end; the last clean-clone run (commit 6846d18) took 27 minutes on 8 cores (SIGNOFF OPEN, 10 of 28 spec
+items passed).
