@@ -42,7 +42,7 @@ xglpo gp t_lim vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; else PMOS clamp gate to vdd
 xgln gn vlimn t_lim t_limb vdd vss tgate ; NMOS clamp gate to the replica bias in oscillator mode
 xglno gn t_limb vss vss sg13_lv_nmos w=0.3u l=0.13u ; else NMOS clamp gate to vss: clamp off
 xcbk sb ab cap_cmim w={(sqrt(0.0256+6e15*cbk)-0.16)/3e6} l={(sqrt(0.0256+6e15*cbk)-0.16)/3e6} ; analyzer bank: keeps A.v1 within vag +-200 mV over one period
-xbks sb t_bk s1 vss sg13_lv_nmos w=1.2u l=0.13u ; bank to s1 in analyzer mode; 4x: static within the mode, on s1 at vcm (gate drive ~0.7 V): +0.5 deg in A's loop at slow_cold over 1x, wider only adds junction to s1 (stability, scratch 2026-12-23)
+xbks sb t_bk s1 vss sg13_lv_nmos w=1.2u l=0.13u ; bank to s1 in analyzer mode; 4x: static within the mode, on s1 at vcm (gate drive ~0.7 V): +0.3-0.6 deg in A's loop at slow_cold over 1x (xbka 16x, cn1 2x), wider only adds junction to s1 (stability, scratch 2026-12-23)
 xbkp sb t_bkb vcm vss sg13_lv_nmos w=0.3u l=0.13u ; bank parked at vcm otherwise (same charge as CA in reset); minimum: off in analyzer mode, where its junction only loads sb, and parking is static
 xbka ab a1 t_bk t_bkb vdd vss tgate wn=4.8u wp=9.6u ; bank bottom plate to a1 in analyzer mode; 16x the default: static within the mode, in series with the bank and cn1 in A's integrating loop: at slow_cold with cn1 at 2x, 65.4 deg at 1x, 66.2 at 4x, 68.0 at 16x (BQ1; stability, scratch 2026-12-23)
 xbkv ab vag t_bkb t_bk vdd vss tgate ; bank bottom plate parked at vag; default size: off in analyzer mode, where its junction only loads ab, and parking is static
