@@ -4,7 +4,8 @@
 each loop broken inside the biquad's own netlist (switches, kit capacitors, limiter, the loads of
 the IP: wire, mux channel with the comparator, the neighbours' branches; benches/stability.py),
 signoff sim stability on 2026-12-23 (slow_cold 23:20-23:23 UTC, tt 23:20-23:24, fast_hot
-23:24-23:27; cn1 at the default tgate, CB's and the bank's switches as now) printed, in degrees
+23:24-23:27; the same figures again on the final tree, 23:47-23:55; cn1 at the default tgate, CB's
+and the bank's switches as now) printed, in degrees
 (crossover in MHz):
 
 | loop (BQ1 / BQ2 / BQ3) | slow_cold | tt | fast_hot |
@@ -22,6 +23,9 @@ signoff sim stability on 2026-12-23 (slow_cold 23:20-23:23 UTC, tt 23:20-23:24, 
 | vag buffer, vcm buffer | 84.9, 87.5 | 84.1, 86.6 | 83.3, 86.6 |
 
 pm_min_deg 25.9 (slow_cold), 40.1 (tt), 42.1 (fast_hot): row ota_pm is missed at every corner.
+Without the holding loops it would still miss: at slow_cold BQ3 fil1 56.6 and the analyzer loops
+59.1-59.4 (cn1 at 2x mends these: 63.2 and 68.5-68.7), and at tt BQ3 cds1 59.9 (unity gain through
+the summing-node switch, light load; cn1 plays no part in it).
 
 **Cause.** Two, one under the other.
 1. The switches in series with the integrating capacitors (a minimum tgate is about 250 kOhm at
