@@ -1,12 +1,12 @@
 # stability: the OTA loops miss 60 deg in the biquads' own networks
 
-**Seen.** Around ideal capacitors with 0.2-0.3 pF loads every OTA loop had 73.6-79.4 deg. With
+**Seen.** Around ideal capacitors with 0.2-0.3 pF loads every OTA loop had 73.6-79.4 deg (the earlier
+bench, signoff sim at three corners, 2026-12-23 06:30 UTC). With
 each loop broken inside the biquad's own netlist (switches, kit capacitors, limiter, the loads of
 the IP: wire, mux channel with the comparator, the neighbours' branches; benches/stability.py),
 signoff sim stability on 2026-12-23 (slow_cold 23:20-23:23 UTC, tt 23:20-23:24, fast_hot
 23:24-23:27; the same figures again on the final tree, 23:47-23:55; cn1 at the default tgate, CB's
-and the bank's switches as now) printed, in degrees
-(crossover in MHz):
+and the bank's switches as now) printed, in degrees (hfil1's crossover in MHz):
 
 | loop (BQ1 / BQ2 / BQ3) | slow_cold | tt | fast_hot |
 |---|---|---|---|
