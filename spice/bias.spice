@@ -105,6 +105,52 @@ xcln vlimn vss cap_cmim w=25.8u l=25.8u ; 1 pF: same for vlimn
 * ---- reference buffers ----
 xbag vdd vss vag_t vag vag vbp vbn bias_vagbuf ; vag buffer in unity gain (fb tied to out)
 xbcm vdd vss vcm_t vcm vcm vbp vbn bias_vcmbuf ; vcm buffer in unity gain (fb tied to out)
+* ---- estimated wire loads (kit cparasitic, about 0.12 fF/um of Metal1/Metal2 over field) on every
+* internal node: besides the routing they bound the solver's iterates within a long time step, as the
+* kit's PSP has no voltage limiting in Newton (notes/ota-internal-node-runaway.md) ----
+xwiref iref vss cparasitic c=10f ; the reference input's run from the pin to the mirror diode, ~80 um
+xwnc1 nc1 vss cparasitic c=2f ; cascode joint, ~15 um
+xwpc1 pc1 vss cparasitic c=2f ; cascode joint, ~15 um
+xwvagt vag_t vss cparasitic c=3f ; the string's vag tap to its filter cap and the buffer's input, ~25 um
+xwvcmt vcm_t vss cparasitic c=3f ; the string's vcm tap to its filter cap and the buffer's input, ~25 um
+xwvneg vneg vss cparasitic c=3f ; the string tap to the NMOS replica's source, ~25 um
+xwrnd rnd vss cparasitic c=2f ; the replica's drain to the I0 source and the follower's gate, ~15 um
+xws1 s1 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws2 s2 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws3 s3 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws4 s4 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws5 s5 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws6 s6 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws7 s7 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws8 s8 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws10 s10 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws11 s11 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws13 s13 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws14 s14 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws16 s16 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws18 s18 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws19 s19 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws20 s20 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws21 s21 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws22 s22 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws23 s23 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xwi0n1 i0n1 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
+xwi0n2 i0n2 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
+xwi0n3 i0n3 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
+xwi0n4 i0n4 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
+xwi0n5 i0n5 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
+xwi0n6 i0n6 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
+xwi0n7 i0n7 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
+xwi0p1 i0p1 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
+xwi0p2 i0p2 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
+xwi0p3 i0p3 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
+xwi0p4 i0p4 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
+xwi0p5 i0p5 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
+xwi0p6 i0p6 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
+xwi0p7 i0p7 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
+xwmfs1 mfs1 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
+xwmfs2 mfs2 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
+xwmfs3 mfs3 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
 .ends bias
 
 * bias_vagbuf: unity-gain buffer for vag (input near vdd/2), decoupling inside.
@@ -126,6 +172,9 @@ xc1 out vss cap_cmim w=51.7u l=51.7u ; 4 x 4.0 pF = 16 pF decoupling: 20x the 0.
 xc2 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
 xc3 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
 xc4 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
+xwtl tl vss cparasitic c=3f ; tail net: the tail's drain to both input sources, ~25 um
+xwg g vss cparasitic c=3f ; first stage's output: mirror, diode and the output device's gate, ~25 um
+xwm m vss cparasitic c=3f ; mirror gate net, ~25 um
 .ends bias_vagbuf
 
 * bias_vcmbuf: unity-gain buffer for vcm (input near 0.35 V): the complement of bias_vagbuf, PMOS
@@ -143,4 +192,7 @@ xc1 out vss cap_cmim w=51.7u l=51.7u ; 16 pF decoupling as for vag
 xc2 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
 xc3 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
 xc4 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
+xwtl tl vss cparasitic c=3f ; tail net: the tail's drain to both input sources, ~25 um
+xwg g vss cparasitic c=3f ; first stage's output: mirror, diode and the output device's gate, ~25 um
+xwm m vss cparasitic c=3f ; mirror gate net, ~25 um
 .ends bias_vcmbuf

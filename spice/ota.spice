@@ -19,4 +19,13 @@ xmp3 e1 d1 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ; mirror input: small gate area
 xmp4 e2 d1 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ; mirror output
 xmp5 d1 vcp e1 vdd sg13_lv_pmos w=4u l=1u ng=1 ; PMOS cascode, diode side
 xmp6 out vcp e2 vdd sg13_lv_pmos w=4u l=1u ng=1 ; PMOS cascode, output side: gm*ro ~ 500, the PMOS side is not the gain limit
+* estimated wire loads (kit cparasitic, about 0.12 fF/um of Metal1/Metal2 over field) on every internal
+* node; they also bound the solver's iterates there within a long time step (the kit's PSP has no
+* voltage limiting in Newton: notes/ota-internal-node-runaway.md)
+xwcs cs vss cparasitic c=3f ; tail net: the tail's drain to both input sources across the pair, ~25 um
+xwf1 f1 vss cparasitic c=3f ; folding node: input drain, sink drain and cascode source, ~25 um
+xwf2 f2 vss cparasitic c=3f ; folding node, output side, as f1
+xwd1 d1 vss cparasitic c=3f ; mirror gate net: the diode-side cascode's drain to both mirror gates, ~25 um
+xwe1 e1 vss cparasitic c=3f ; mirror drain to its cascode's source, ~25 um with the mirror's routing
+xwe2 e2 vss cparasitic c=3f ; as e1, output side
 .ends ota
