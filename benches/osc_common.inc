@@ -26,11 +26,13 @@ xbrst rst_n rst_src vdd 0 sg13g2_buf_1
 xbm1 m1 m1_src vdd 0 sg13g2_buf_1
 xbm0 m0 m0_src vdd 0 sg13g2_buf_1
 xbpre pre pre_src vdd 0 sg13g2_buf_1
-* the logic's input pins and wiring on the phases (as in the IP)
-xwp1 p1 0 cparasitic c=10f
-xwp2 p2 0 cparasitic c=10f
-xwp1e p1e 0 cparasitic c=10f
-xwp2e p2e 0 cparasitic c=10f
+* the runs from clkgen to the logic and the comparator: the IP's parent level has 10 fF on each and
+* clkgen none on its outputs, so the same here
+xwp1 p1 0 cparasitic c=10f ; as the IP's p1 run to the logic
+xwp2 p2 0 cparasitic c=10f ; as the IP's p2 run to the logic
+xwp1e p1e 0 cparasitic c=10f ; as the IP's p1e run to the logic
+xwp2e p2e 0 cparasitic c=10f ; as the IP's p2e run to the logic
+xwcm cmpclk 0 cparasitic c=10f ; as the IP's cmpclk run (the comparator is not in this bench)
 * the logic's input timing and output delay as in bist_logic (notes/logic-cosim-event-spacing.md)
 aoi [rst_n p1e p2e m1 m0 pre] [d_rst_n d_p1e d_p2e d_m1 d_m0 d_pre] osc_in
 aoil [p1 p2] [d_p1 d_p2] osc_in_late

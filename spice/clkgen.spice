@@ -25,9 +25,9 @@
 *
 * Sized from what the delays protect: at fast_hot the lead is about 4 ns (>= 3 ns: the logic's
 * outputs of one phase edge each pass one kit inverter; their skew is bounded by the flow to a third
-* of the lead) and the gap about 6.7 ns (>= 5 ns, with mismatch); at slow_cold lead + gap, the
+* of the lead) and the gap about 6.6 ns (>= 5 ns, with mismatch); at slow_cold lead + gap, the
 * comparator's window, is about 24 ns (>= 15 ns). The figures are printed by benches/clkgen.sp.
-* Devices: 38 MOS, 2 rppd, 8 cap_cmim (2 timing, 6 on the Schmitt triggers' nodes), 13 cparasitic wire
+* Devices: 38 MOS, 2 rppd, 8 cap_cmim (2 timing, 6 on the Schmitt triggers' nodes), 16 cparasitic wire
 * loads. Gates are minimum length; each
 * output gate drives one kit inverter (or NAND input) and about 10 fF of wiring.
 .subckt clkgen vdd vss clk p1 p2 p1e p2e cmpclk
@@ -35,7 +35,7 @@
 xcbn clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 2x: on-resistance (a few kOhm) small against the 45 kOhm of r1
 xcbp clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; 2x the NMOS for a symmetric edge
 * --- lead delay: x1 follows clkb through r1 c1; the Schmitt trigger s1 gives d1 = clk delayed
-xr1 clkb x1 vss rppd w=0.5u l=63u ; 33 kOhm: with c1, RC 3.3 ns; with the Schmitt output's 20 fF, lead 4.0 ns at fast_hot
+xr1 clkb x1 vss rppd w=0.5u l=48u ; 25 kOhm: with c1, RC 2.5 ns; with the Schmitt output's 40 fF, lead 4.0 ns at fast_hot
 xc1 x1 vss cap_cmim w=8.2u l=8.2u ; 100 fF timing cap: MIM moves +-10 % over corners; 100 fF keeps r1 short and the switched charge (31 nA for both caps) small
 xs1p1 s1p x1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; Schmitt input stack; sets the falling threshold with s1p3
 xs1p2 d1 x1 s1p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; Schmitt input stack
@@ -43,14 +43,14 @@ xs1p3 vss d1 s1p vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; feedback, long: falling t
 xs1n1 s1n x1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; Schmitt input stack; sets the rising threshold with s1n3
 xs1n2 d1 x1 s1n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; Schmitt input stack
 xs1n3 vdd d1 s1n vss sg13_lv_nmos w=0.15u l=0.6u ng=1 ; feedback, long: rising threshold 0.61 VDD (tt)
-xcs1 d1 vss cap_cmim w=3.65u l=3.65u ; 20 fF on the Schmitt output: at its trip point the loop's gain is unbounded, and with the node's own 2 fF the solver's iterates ran to hundreds of volts at the steps taken on the ramp (PSP has no limiting); 20 fF holds C/h above the loop's negative conductance there (notes/clkgen-schmitt-newton.md). It adds 1.1-1.4 ns to each delay at fast_hot, taken back in r1 and r2
-xcs1n s1n vss cap_cmim w=1.83u l=1.83u ; 5 fF on the Schmitt's NMOS stack node, for the same reason
-xcs1p s1p vss cap_cmim w=1.83u l=1.83u ; 5 fF on the Schmitt's PMOS stack node, for the same reason
+xcs1 d1 vss cap_cmim w=5.16u l=5.16u ; 40 fF on the Schmitt output: at its trip point the loop's gain is unbounded, and the solver's iterates ran to hundreds of volts at the ns steps taken on the ramp (PSP has no limiting); 40 fF keeps C/h above the loop's negative conductance at those steps, where 20 fF still let d2 run to -6,500 V (notes/clkgen-schmitt-newton.md); the added delay is taken back in r1 and r2
+xcs1n s1n vss cap_cmim w=2.58u l=2.58u ; 10 fF on the Schmitt's NMOS stack node, for the same reason
+xcs1p s1p vss cap_cmim w=2.58u l=2.58u ; 10 fF on the Schmitt's PMOS stack node, for the same reason
 * --- d1b: complement of d1; drives the gap delay's resistor
 xd1bn d1b d1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 2x: on-resistance small against r2
 xd1bp d1b d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; 2x the NMOS
 * --- gap delay: x2 follows d1b through r2 c2; the Schmitt trigger s2 gives d2 = clk delayed by lead + gap
-xr2 d1b x2 vss rppd w=0.5u l=120u ; 62 kOhm: with c2, RC 6.2 ns; gap 6.7 ns at fast_hot
+xr2 d1b x2 vss rppd w=0.5u l=102u ; 53 kOhm: with c2, RC 5.3 ns; gap 6.6 ns at fast_hot
 xc2 x2 vss cap_cmim w=8.2u l=8.2u ; 100 fF timing cap
 xs2p1 s2p x2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; as s1
 xs2p2 d2 x2 s2p vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; as s1
@@ -58,9 +58,9 @@ xs2p3 vss d2 s2p vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; as s1
 xs2n1 s2n x2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as s1
 xs2n2 d2 x2 s2n vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as s1
 xs2n3 vdd d2 s2n vss sg13_lv_nmos w=0.15u l=0.6u ng=1 ; as s1
-xcs2 d2 vss cap_cmim w=3.65u l=3.65u ; 20 fF, as xcs1
-xcs2n s2n vss cap_cmim w=1.83u l=1.83u ; 5 fF, as xcs1n
-xcs2p s2p vss cap_cmim w=1.83u l=1.83u ; 5 fF, as xcs1p
+xcs2 d2 vss cap_cmim w=5.16u l=5.16u ; 40 fF, as xcs1
+xcs2n s2n vss cap_cmim w=2.58u l=2.58u ; 10 fF, as xcs1n
+xcs2p s2p vss cap_cmim w=2.58u l=2.58u ; 10 fF, as xcs1p
 * --- d2b: complement of d2
 xd2bn d2b d2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum: drives two gates
 xd2bp d2b d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; 2x the NMOS
@@ -101,10 +101,16 @@ xwcmx cmx vss cparasitic c=1f ; wiring estimate on a stack node
 xwclkb clkb vss cparasitic c=5f ; wiring estimate
 xwd1b d1b vss cparasitic c=5f ; wiring estimate
 xwd2b d2b vss cparasitic c=5f ; wiring estimate
-* --- wire loads on the outputs: the runs to the logic's inputs and to the comparator's clock gate
-xwp1 p1 vss cparasitic c=5f ; wiring estimate to the logic
-xwp2 p2 vss cparasitic c=5f ; wiring estimate to the logic
-xwp1e p1e vss cparasitic c=5f ; wiring estimate to the logic
-xwp2e p2e vss cparasitic c=5f ; wiring estimate to the logic
-xwcm cmpclk vss cparasitic c=5f ; wiring estimate to the comparator
+* --- wire loads on the delays' nodes (the timing caps and the Schmitt triggers' caps are design caps;
+* these stand for the routing that joins each node's devices)
+xwx1 x1 vss cparasitic c=2f ; r1's end to c1 and the four input gates of s1, ~15 um
+xwx2 x2 vss cparasitic c=2f ; r2's end to c2 and the four input gates of s2, ~15 um
+xwd1 d1 vss cparasitic c=3f ; s1's output to its feedback gates, d1b's inverter and p2's NOR, ~25 um
+xwd2 d2 vss cparasitic c=3f ; s2's output to its feedback gates, d2b, p2's and p2e's gates, ~25 um
+xws1n s1n vss cparasitic c=1f ; Schmitt stack joint, ~8 um
+xws1p s1p vss cparasitic c=1f ; Schmitt stack joint, ~8 um
+xws2n s2n vss cparasitic c=1f ; Schmitt stack joint, ~8 um
+xws2p s2p vss cparasitic c=1f ; Schmitt stack joint, ~8 um
+* The outputs' runs to the logic's input pins and to the comparator are nets between blocks: their
+* wire loads (10 fF each) sit at the parent level, and a bench of this block adds the same.
 .ends clkgen

@@ -38,7 +38,10 @@ cmpclk‾‾\___________/‾‾‾‾\________________/‾‾‾‾\__
 Inside clkgen, d1 is clk delayed by the lead and d2 is d1 delayed by the gap, each a kit rppd
 resistor charging a 100 fF MIM cap into a Schmitt trigger; p1 = d1 & d2, p2 = !d1 & !d2,
 p1e = clk & d2, p2e = !clk & !d2, each one gate. Lead and gap (benches/clkgen.sp, tight
-tolerances): 4.0 and 6.7 ns at fast_hot, 5.9 and 9.5 ns at tt, 8.7 and 14 ns at slow_cold. The
+tolerances): 4.0 and 6.6 ns at fast_hot, 6.0 and 9.7 ns at tt, 9.7 and 15.1 ns at slow_cold. Each
+Schmitt output carries 40 fF and each of its stack nodes 10 fF: at a trip point the loop's gain is
+unbounded, and the kit's PSP has no voltage limiting in Newton, so these caps keep the solver's
+iterates bounded at the nanosecond steps taken on the RC ramps (notes/clkgen-schmitt-newton.md). The
 gap protects the drivers' skew (every switch net leaves the logic at one instant and passes one kit
 inverter) and, with the lead, the comparator's decision window.
 

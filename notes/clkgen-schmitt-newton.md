@@ -52,3 +52,24 @@ there) and osc2 at 4.12 ms (signoff sim, 09:52-10:05 UTC); the other seven oscil
 The Schmitt output d1 still reaches 35 V in iterates at slow_cold, recovered each time (the shim, on
 a copy of the osc3 run at 100 ns). PSP without voltage limiting makes every node that can take a
 large Newton step a risk; the fixes here bound the ones that were found.
+
+## Again with 20 fF: the gap delay's Schmitt trigger (2026-12-23)
+
+Seen: with the OTAs' wire loads in place (notes/ota-internal-node-runaway.md), osc3 at tt stopped
+at 375.1 us, 17 ns after a clock fall. osdi_trap on a copy of the run: d2 at -6,560 V and its NMOS
+stack node at -2,700 V in the failing step's iterates, then NaN everywhere. The same Schmitt trigger
+had run d2 to -123 to -139 V in iterates at every clock fall before (recovered), so 20 fF did not
+bound the loop at the steps of 1-2 ns that the solver takes on the 6 ns RC ramp.
+
+Fix: 40 fF on each Schmitt output and 10 fF on each stack node (cap_cmim), and estimated wire loads
+on every other inner node (x1, x2, d1, d2, the stack joints). In the same scratch run to 200 us the
+Schmitt nodes then stayed within 5 V in every iterate (with 80 fF and 20 fF alike); what still
+overshoots, recovered each clock, are the output NOR gates (up to 23 V). r1 went from 63 to 48 um
+(25 kOhm) and r2 from 120 to 102 um (53 kOhm), so that the delays are again those they protect
+(benches/clkgen.sp, signoff sim, 2026-12-23 23:13-23:15 UTC):
+
+| corner | gap12 / gap21 (ns) | lead1 / lead2 (ns) | comparator windows (ns) | idd (uA) | points a clock |
+|---|---|---|---|---|---|
+| fast_hot | 6.60 / 7.08 | 4.01 / 4.32 | 10.44 / 11.25 | 0.111 | 73 |
+| tt | 9.68 / 10.61 | 6.00 / 6.50 | 15.41 / 16.88 | 0.091 | 74 |
+| slow_cold | 15.08 / 16.99 | 9.68 / 10.62 | 24.21 / 27.19 | 0.084 | 74 |
