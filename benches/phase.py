@@ -11,6 +11,11 @@ rtl/bist_bands.svh), done_clock, the peaks that show the analyzer and the device
 linear (a_peak_mv: A.v1 from vag from the release of reset to done; t_v1_peak_mv, t_v2_peak_mv:
 T's outputs over the same time), the state at the release of reset (g_release_mv: G.v1 - vag
 against vpre_mv = vpre - vag; a_release_mv: A.v1 - vag), and cpu_s_per_clock.
+
+For the cost and convergence study only (notes/sim-cost-per-clock.md; the signoff benches set
+neither): FUMEFILTER_SEGMENT=N runs N clocks from the clock that sees start (reset, then the trip)
+and prints that segment's figures instead (segment()); FUMEFILTER_BKPTS=K[:S] puts K forced
+breakpoints S ns apart after each clock edge instead of 10 at 3 ns (K = 0: none).
 """
 import os
 import re
@@ -74,17 +79,37 @@ def stimulus(phase):
             pwl("vsta", "start_src", [(rise(START_AT) - TCLK / 2, 1), (rise(START_AT + 1) + TCLK / 2, 0)])]
 
 
-def edge_breakpoints():
-    """A source on a node of its own whose corners are breakpoints every 3 ns for 30 ns after each
-    clock edge: the clock generator's delayed edges, the comparator's regeneration and the
-    switches' edges fall there, and ngspice restarts each breakpoint with a short first-order step.
-    Without them the iterates of a Schmitt trigger or the StrongARM ran away at the first long
-    step into a regenerating edge, and ngspice, which retries a failed step from the last iterate,
-    stopped with 'timestep too small' (notes/test-mode-edge-breakpoints.md). It adds no signal."""
+BKPTS = (10, 3e-9)     # forced breakpoints after each clock edge: how many, and how far apart
+
+
+def breakpoint_setting(text):
+    """FUMEFILTER_BKPTS as (count, spacing in s): 'K' or 'K:S' with S in ns; None gives BKPTS."""
+    if text is None:
+        return BKPTS
+    count, _, spacing = text.partition(":")
+    try:
+        setting = (int(count), float(spacing) * 1e-9 if spacing else BKPTS[1])
+    except ValueError as err:
+        raise ngrun.RunError(f"FUMEFILTER_BKPTS={text!r} is not K or K:S") from err
+    if setting[0] < 0 or setting[1] <= 0:
+        raise ngrun.RunError(f"FUMEFILTER_BKPTS={text!r} is out of range")
+    return setting
+
+
+def edge_breakpoints(count, spacing, last):
+    """A source on a node of its own whose corners are breakpoints every `spacing` after each
+    clock edge (count of them): the clock generator's delayed edges, the comparator's regeneration
+    and the switches' edges fall there, and ngspice restarts each breakpoint with a short
+    first-order step. Without them the iterates of a Schmitt trigger or the StrongARM ran away at
+    the first long step into a regenerating edge, and ngspice, which retries a failed step from
+    the last iterate, stopped with 'timestep too small' (notes/test-mode-edge-breakpoints.md). It
+    adds no signal."""
+    if count == 0:
+        return []
     points = ["0 0"]
-    for k in range(LAST + 12):
+    for k in range(last + 12):
         for edge in (rise(k), rise(k) + TCLK / 2):
-            points += [f"{edge + j * 3e-9:.12g} 0" for j in range(1, 11)]
+            points += [f"{edge + j * spacing:.12g} 0" for j in range(1, count + 1)]
     lines = ["vbkpt bkpt 0 pwl("]
     for i in range(0, len(points), 10):
         lines.append("+ " + " ".join(points[i:i + 10]))
@@ -112,20 +137,92 @@ def node_v2(k):
     return "out" if k == 3 else f"xdut.v2_{k}"
 
 
+def segment(times, a_v1, vag, lax, first, clocks, vdd):
+    """The analyzer's figures over a study segment of `clocks` clocks from clock rise `first`:
+    A's state is A.v1 - vag at the middle of each phi1 (CDS: A holds it on v1 only in phi1). The
+    trip ends when A's ramp-input switch lax, which toggles every clock only while A runs with its
+    auxiliary input (the trip), toggles for the last time; from there A holds, its input plate at
+    vag, and what it still adds a clock is its own charge. Returns a dict: trip_level_mv (A's state
+    in the first phi1 of the hold), hold_step_mv (its mean change a clock over the hold: the
+    analyzer's own charge delta) and states_mv (every clock's state). Fails where the run ended
+    early, where A never ran, or where it held for fewer than three clocks."""
+    mids = [rise(first + k) + TCLK / 4 for k in range(clocks)]
+    if mids[-1] > times[-1]:
+        raise measure.MeasureError(f"the run ended at {times[-1]:.4g} s, before the segment's last clock")
+    states = [a - g for a, g in zip(measure.sample_at(times, a_v1, mids), measure.sample_at(times, vag, mids))]
+    toggles = [t for t in measure.crossings(times, lax, vdd / 2) + measure.crossings(times, lax, vdd / 2, False)
+               if t >= rise(first)]
+    if len(toggles) < 4:
+        raise measure.MeasureError("A's ramp-input switch never toggled in the segment: A never ran")
+    hold = [k for k, m in enumerate(mids) if m > max(toggles)]
+    if len(hold) < 3:
+        raise measure.MeasureError("A held for fewer than three clocks of the segment")
+    return {"trip_level_mv": states[hold[0]] * 1e3,
+            "hold_step_mv": (states[hold[-1]] - states[hold[0]]) / (hold[-1] - hold[0]) * 1e3,
+            "trip_clock": hold[0],
+            "states_mv": [x * 1e3 for x in states]}
+
+
+def segment_cost(log, clocks):
+    """cpu_s_per_clock, points_per_clock and iterations_per_point of a study segment from the two
+    `rusage` blocks of its log (at the segment's start and at its end)."""
+    blocks = ngrun.rusage_blocks(log)
+    if len(blocks) != 2:
+        raise ngrun.RunError(f"expected two rusage blocks in the segment's log, found {len(blocks)}")
+    start, end = blocks
+    points = end["points"] - start["points"]
+    if clocks <= 0 or points <= 0:
+        raise ngrun.RunError("the segment has no clocks or no accepted points")
+    return {"cpu_s_per_clock": (end["cpu_s"] - start["cpu_s"]) / clocks,
+            "points_per_clock": points / clocks,
+            "iterations_per_point": (end["iterations"] - start["iterations"]) / points}
+
+
+def study_segment(phase, nodes, saves, lines, vdd):
+    """FUMEFILTER_SEGMENT: run the segment, print its cost and the analyzer's figures."""
+    clocks = int(os.environ["FUMEFILTER_SEGMENT"])
+    if clocks < 8:
+        raise ngrun.RunError("a segment needs at least 8 clocks")
+    t0, t1 = rise(START_AT), rise(START_AT + clocks)
+    lines += [f".save {saves}", ".control", f"stop when time > {t0:.9g}",
+              f"tran 20n {t1:.9g} 0 {ngrun.TMAX_TEST}", "rusage trantime accept traniter", "delete all",
+              "resume", "rusage trantime accept traniter", f"wrdata phase.txt {saves}", ".endc"]
+    log, _ = ngrun.run(f"phase{phase}_segment", lines, ["phase.txt"])
+    times, cols = measure.read_table(os.path.join(ngrun.env("SIGNOFF_DIR"), "phase.txt"), len(nodes))
+    col = dict(zip(nodes, cols))
+    a = PHASES[phase][2]
+    cost = segment_cost(log, clocks)
+    figs = segment(times, col[node_v1(a)], col["vag"], col[f"xdut.c{a}_t_lax"], START_AT, clocks, vdd)
+    count, spacing = breakpoint_setting(os.environ.get("FUMEFILTER_BKPTS"))
+    print(f"segment_clocks = {clocks}")
+    print(f"tmax = {ngrun.TMAX_TEST}")
+    print(f"breakpoints_per_clock = {2 * count}")
+    print(f"breakpoint_spacing_ns = {spacing * 1e9:g}")
+    for key, value in cost.items():
+        print(f"{key} = {value:.3f}")
+    print(f"trip_clock = {figs['trip_clock']}")
+    for key in ("trip_level_mv", "hold_step_mv"):
+        print(f"{key} = {figs[key]:.4f}")
+    print("states_mv = " + " ".join(f"{x:.3f}" for x in figs["states_mv"]))
+    return 0
+
+
 def main(argv):
     phase = int(argv[0])
     if phase not in PHASES:
         raise ngrun.RunError(f"no phase {phase}")
     g, t, a = PHASES[phase]
     nodes = ["clk", "sdo", "done", "vag", "xdut.vpre", f"xdut.c{g}_t_rp1",
-             node_v1(g), node_v1(t), node_v2(t), node_v1(a)]
+             node_v1(g), node_v1(t), node_v2(t), node_v1(a), f"xdut.c{a}_t_lax"]
     saves = " ".join(f"v({n})" for n in nodes)
     vdd = float(ngrun.env("SIGNOFF_VDD"))
     lines = ngrun.preamble(f"phase{phase}: G = BQ{g}, T = BQ{t}, A = BQ{a}", TCLK0) + stimulus(phase)
-    lines += edge_breakpoints()
+    lines += edge_breakpoints(*breakpoint_setting(os.environ.get("FUMEFILTER_BKPTS")), LAST)
     # integrators preset at rest about nominal levels: an SC integrator has no DC path, and without
     # presets ngspice finds no operating point (notes/whole-ip-operating-point.md)
     lines += rest_presets(vdd)
+    if os.environ.get("FUMEFILTER_SEGMENT"):
+        return study_segment(phase, nodes, saves, lines, vdd)
     lines += [f".save {saves}", ".control", f"stop when v(done) > {vdd / 2}",
               f"tran 20n {rise(LAST):.9g} 0 {ngrun.TMAX_TEST}",
               f"let tend = time[length(time) - 1] + {10 * TCLK:.9g}", "delete all",

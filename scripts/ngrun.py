@@ -14,8 +14,7 @@ TCLK = 7.8125e-6
 # The transient's maximum step (notes/sim-cost-per-clock.md, convergence study). FUMEFILTER_TMAX
 # overrides it for the study's runs only (scripts/study.sh); the benches never set it.
 TMAX = os.environ.get("FUMEFILTER_TMAX", "500n")
-# Test mode: steps of 100-500 ns let Newton's iterates run away in the OTAs of the test phases
-# (notes/test-mode-newton-abstol.md); the phase benches take 50 ns.
+# Test mode: the phase benches' maximum step (notes/sim-cost-per-clock.md, the segment study).
 TMAX_TEST = os.environ.get("FUMEFILTER_TMAX", "50n")
 PARENTS = ["spice/fumefilter.spice", "spice/biquad_lq.spice", "spice/biquad_hq.spice", "spice/swdrv.spice",
            "spice/bist_logic.spice"]
@@ -109,3 +108,34 @@ def value(log, name):
             except ValueError:
                 break
     raise RunError(f"no value of {name} in the log")
+
+
+RUSAGE = {"Transient analysis time": "cpu_s", "Accepted timepoints": "points",
+          "Transient iterations": "iterations"}
+
+
+def rusage_blocks(log):
+    """The transient's counters at each `rusage` of a deck, in order: a list of dicts with cpu_s
+    (ngspice's transient analysis time), points (accepted time points) and iterations, each
+    cumulative from the start of the transient. A block that lacks one of them is an error."""
+    blocks, current = [], {}
+    for line in log.splitlines():
+        if "=" not in line:
+            continue
+        name, _, text = line.partition("=")
+        key = RUSAGE.get(name.strip())
+        if key is None:
+            continue
+        if key in current:
+            blocks.append(current)
+            current = {}
+        try:
+            current[key] = float(text.split()[0])
+        except (ValueError, IndexError) as err:
+            raise RunError(f"unreadable rusage line: {line!r}") from err
+    if current:
+        blocks.append(current)
+    for block in blocks:
+        if set(block) != set(RUSAGE.values()):
+            raise RunError(f"an rusage block lacks {sorted(set(RUSAGE.values()) - set(block))}")
+    return blocks

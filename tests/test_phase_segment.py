@@ -1,0 +1,110 @@
+"""Tests of the phase benches' study segment (benches/phase.py) and ngrun's rusage reading."""
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import measure  # noqa: E402
+import ngrun  # noqa: E402
+import phase  # noqa: E402
+
+VDD = 1.2
+FIRST = phase.START_AT
+CLOCKS = 20
+
+
+def synthetic(step=1.3e-3, hold_from=12, drift=0.05e-3, toggling=True):
+    """A.v1 - vag steps once a clock at the clock's rise: 6 clocks away (down), then back up by
+    `step` a clock until clock `hold_from`, then `drift` a clock. The ramp-input switch lax toggles
+    every half clock while A runs."""
+    times, a_v1, vag, lax = [], [], [], []
+    state = 0.0
+    for k in range(CLOCKS + 1):
+        t_k = phase.rise(FIRST + k)
+        if k:
+            if k <= 6:
+                state -= step
+            elif k < hold_from:
+                state += step
+            else:
+                state += drift
+        for j in range(20):
+            t = t_k + j * phase.TCLK / 20
+            times.append(t)
+            vag.append(0.6)
+            a_v1.append(0.6 + state)
+            running = toggling and k < hold_from
+            lax.append(VDD if running and j < 10 else 0.0)
+    return times, a_v1, vag, lax
+
+
+def test_segment_known_answer():
+    figs = phase.segment(*synthetic(), FIRST, CLOCKS, VDD)
+    assert figs["hold_step_mv"] == pytest.approx(0.05, rel=1e-6)
+    # the state at the first phi1 of the hold: 6 steps down, 5 up, and the first drift step
+    assert figs["trip_level_mv"] == pytest.approx(-1.3 + 0.05, rel=1e-6)
+    assert figs["trip_clock"] == 12
+    assert len(figs["states_mv"]) == CLOCKS
+
+
+def test_segment_sign_of_the_drift():
+    figs = phase.segment(*synthetic(drift=-0.05e-3), FIRST, CLOCKS, VDD)
+    assert figs["hold_step_mv"] == pytest.approx(-0.05, rel=1e-6)
+
+
+def test_segment_without_toggling_fails():
+    with pytest.raises(measure.MeasureError):
+        phase.segment(*synthetic(toggling=False), FIRST, CLOCKS, VDD)
+
+
+def test_segment_that_never_holds_fails():
+    with pytest.raises(measure.MeasureError):
+        phase.segment(*synthetic(hold_from=CLOCKS - 1), FIRST, CLOCKS, VDD)
+
+
+def test_segment_cut_short_fails():
+    times, a_v1, vag, lax = synthetic()
+    cut = len(times) // 2
+    with pytest.raises(measure.MeasureError):
+        phase.segment(times[:cut], a_v1[:cut], vag[:cut], lax[:cut], FIRST, CLOCKS, VDD)
+
+
+LOG = """1 : condition met: stop  when time > 1e-4
+Transient analysis time = 10.0
+Accepted timepoints = 1000
+Transient iterations = 5000
+Transient analysis time = 130.0
+Accepted timepoints = 7000
+Transient iterations = 29000
+"""
+
+
+def test_segment_cost_known_answer():
+    cost = phase.segment_cost(LOG, 40)
+    assert cost["cpu_s_per_clock"] == pytest.approx(3.0)
+    assert cost["points_per_clock"] == pytest.approx(150.0)
+    assert cost["iterations_per_point"] == pytest.approx(4.0)
+
+
+def test_segment_cost_needs_two_blocks():
+    with pytest.raises(ngrun.RunError):
+        phase.segment_cost(LOG.split("Transient analysis time = 130.0")[0], 40)
+
+
+def test_rusage_block_missing_a_counter_fails():
+    with pytest.raises(ngrun.RunError):
+        ngrun.rusage_blocks("Transient analysis time = 1.0\nAccepted timepoints = 10\n")
+
+
+def test_breakpoint_setting():
+    assert phase.breakpoint_setting(None) == phase.BKPTS
+    assert phase.breakpoint_setting("0") == (0, phase.BKPTS[1])
+    assert phase.breakpoint_setting("4:5") == (4, pytest.approx(5e-9))
+    assert phase.edge_breakpoints(0, 3e-9, 10) == []
+    with pytest.raises(ngrun.RunError):
+        phase.breakpoint_setting("x")
+    with pytest.raises(ngrun.RunError):
+        phase.breakpoint_setting("-1")
