@@ -15,7 +15,7 @@ against vpre_mv = vpre - vag; a_release_mv: A.v1 - vag), and cpu_s_per_clock.
 For the cost and convergence study only (notes/sim-cost-per-clock.md; the signoff benches set
 neither): FUMEFILTER_SEGMENT=N runs N clocks from the clock that sees start (reset, then the trip)
 and prints that segment's figures instead (segment()); FUMEFILTER_BKPTS=K[:S] puts K forced
-breakpoints S ns apart after each clock edge instead of 10 at 3 ns (K = 0: none).
+breakpoints S ns apart after each clock edge instead of none (S defaults to 3).
 """
 import os
 import re
@@ -79,7 +79,10 @@ def stimulus(phase):
             pwl("vsta", "start_src", [(rise(START_AT) - TCLK / 2, 1), (rise(START_AT + 1) + TCLK / 2, 0)])]
 
 
-BKPTS = (10, 3e-9)     # forced breakpoints after each clock edge: how many, and how far apart
+# Forced breakpoints after each clock edge (how many, how far apart): none. With the clock generator's
+# Schmitt triggers bounded (notes/clkgen-schmitt-newton.md) a 40-clock segment of phase 2 ran without
+# them, at 3.81 CPU s a clock against 4.13 with 10 at 3 ns (notes/sim-cost-per-clock.md).
+BKPTS = (0, 3e-9)
 
 
 def breakpoint_setting(text):
@@ -103,7 +106,7 @@ def edge_breakpoints(count, spacing, last):
     first-order step. Without them the iterates of a Schmitt trigger or the StrongARM ran away at
     the first long step into a regenerating edge, and ngspice, which retries a failed step from
     the last iterate, stopped with 'timestep too small' (notes/test-mode-edge-breakpoints.md). It
-    adds no signal."""
+    adds no signal. The benches set none now (BKPTS); the study sets them to compare."""
     if count == 0:
         return []
     points = ["0 0"]

@@ -6,6 +6,7 @@
 #   scripts/study.sh RUN_FOLDER OUT_FOLDER RELTOL CHGTOL TMAX -- BENCH_COMMAND...
 # e.g. scripts/study.sh build/signoff/fumefilter.sim.gain/spec/gain/tt build/study/gain_r4 1e-4 1e-14 250n \
 #        -- python3 benches/gain.py
+# A phase bench's study segment (benches/phase.py): FUMEFILTER_SEGMENT=40 FUMEFILTER_BKPTS=0 before it.
 set -euo pipefail
 [ $# -ge 7 ] && [ "$6" = "--" ] || { echo "usage: study.sh RUN_FOLDER OUT RELTOL CHGTOL TMAX -- COMMAND..." >&2; exit 2; }
 src=$1 out=$2 reltol=$3 chgtol=$4 tmax=$5

@@ -33,7 +33,9 @@ rather than 10 fF on four over the clock generator's own 5 fF (the same wire cou
 - OTA, scratch AC run of benches/ota_ac.sp at tt (reltol 1e-4, 2026-12-23 23:13 UTC), with the loads
   against without: DC gain 64.4 dB both (61.8 dB at vag - 250 mV), unity-gain frequency 2.98 MHz
   against 3.00, phase margin into 0.3 pF 71.3 deg against 72.7, supply 0.728 uA both, settling
-  errors 0.013 % (integrator) and 0.005 % (unity gain) both. No figure moves materially.
+  errors 0.013 % (integrator) and 0.005 % (unity gain) both. At slow_cold (same scratch run,
+  23:59 UTC): 64.5 dB both, 3.09 MHz against 3.11, 70.2 deg against 71.8. No figure moves
+  materially; the loops' margins with the biquads' networks (the stability bench) were not rerun.
 - osc3 at tt with these loads: first stopped at 375.1 us, 17 ns after a clock fall, at the clock
   generator's gap Schmitt trigger (d2 at -6,500 V in an iterate; osdi_trap): see
   notes/clkgen-schmitt-newton.md for its fix. With that fix osc3 at tt ran to its end: peak
