@@ -1,109 +1,115 @@
 # Simulation cost: where a clock of the whole IP goes, and what each change did
 
 Budget (architecture, Simulation cost): the whole IP at most 2 CPU s a simulated clock at tt, one
-biquad with its clock generator and drivers at most 0.5. A clock costs points x iterations x devices
-x about 5 us.
+biquad with its clock generator and drivers at most 0.5; a 40-clock test-mode segment at most 3
+(design review, R32). A clock
+costs accepted points x Newton iterations a point x devices x about 4-5 us.
 
-## The table (tt, one thread, ngspice 45, the kit's PSP models)
+## Filter mode (tt, one thread, ngspice 45; earlier runs, kept for their lessons)
 
-All rows are scratch runs of the whole IP idle in filter mode (input at vag) from the operating
-point, 4 clocks after the release of reset unless named otherwise; "iterations a point" counts every
-Newton iteration of the transient over its accepted points (rejected points' iterations included).
+| change | CPU s a clock | points a clock | iterations a point |
+|---|---|---|---|
+| first cut: transistor phase decoders, trtol lowered to 1 by the XSPICE devices | 54-70 | 1,270 | 5.4 |
+| switch decode in the logic, one kit inverter a net, KLU, xtrtol = 7, reltol 1e-4, 100 ns (scratch) | 13.0 | 655 | 6.0 |
+| new clock generator, KLU, reltol 1e-3, chgtol 1e-13, 500 ns (scratch) | 2.5 | 109 | 5.9 |
+| the gain bench's 258 clocks at those settings (signoff sim, 2026-12-23 08:34-08:50 UTC, loaded machine) | 2.49 | 122 | - |
+| osc3 at tt, one biquad, 500 ns (signoff sim, 2026-12-23 23:14-23:22 UTC) | 0.74 | - | - |
 
-| change | CPU s a clock | accepted points a clock | iterations a point | MOS |
-|---|---|---|---|---|
-| first cut: transistor phase decoders, RC clock generator, trtol lowered to 1 by the XSPICE devices | 54-70 | 1,270 | 5.4 | 1,282 |
-| switch decode in the logic (d_cosim), one kit inverter a net (127), first-cut clock generator, KLU, xtrtol = 7, reltol 1e-4, maximum step 100 ns (10 clocks) | 13.0 | 655 | 6.0 | about 680 |
-| the same at reltol 1e-3 | 6.2 | 226 | 7.3 | about 680 |
-| ... and chgtol 1e-13 | 4.0 | 172 | 6.0 | about 680 |
-| ... and maximum step 500 ns | 2.9 | 117 | 6.5 | about 680 |
-| new clock generator (38 MOS: two RC delays into Schmitt triggers), KLU, reltol 1e-4, 500 ns | 8.5 | 415 | 6.2 | 634 |
-| new clock generator, reltol 1e-3, 500 ns (no KLU: with KLU this run stopped with 'timestep too small' at 21.5 us) | 6.0 | 218 | 7.6 | 634 |
-| new clock generator, KLU, reltol 1e-3, chgtol 1e-13, maximum step 500 ns | 2.5 | 109 | 5.9 | 634 |
-| the gain bench's 1 kHz run, 258 clocks, same settings (scratch, the comparator then a first-cut copy; 03:44-03:58 UTC) | 2.41 | - | - | 634 |
-| the idd bench, 38 clocks, reltol 1e-3, chgtol 1e-13, maximum step 250 ns, CPU from the process (signoff sim, 04:10 UTC) | 3.35 (the operating point included) | - | - | 634 |
-| a phase bench from the start of the test phase (21 clocks, signoff sim, 04:10-04:41 UTC) | about 85 | 1,000-1,150 | - | 634 |
-| ... with the input pin's pad capacitance (scratch, part of the first test clock) | - | 59 in the part that had taken 660-700 | - | 634 |
-| the Schmitt triggers' caps and the 0.5 ns clock (notes/clkgen-schmitt-newton.md): the gain bench's 1 kHz run, 258 clocks (signoff sim, 2026-12-23 08:34-08:50 UTC, 7-12 runs sharing 8 cores) | 2.49 | 122 | - | 609 |
-| the same, idd bench (signoff sim, 08:34-08:41 UTC, same load) | 3.80 (the operating point included) | - | - | 609 |
-| oscillator bench, one biquad (osc1 at tt, 600 clocks, maximum step 100 ns; 08:34-08:51 UTC) | 0.96 | 178 | - | about 230 |
-| ... maximum step 500 ns (scratch copy of its run folder, 08:58-09:05 UTC; the same peak and drift) | 0.74 | 121 | - | about 230 |
-| a phase bench, 0-117 us: 13.5 clocks of filter mode and configuration, then 1.5 clocks of test mode (scratch copy of phase2, 09:38-09:46 UTC) | about 150 in test mode (271.6 s in all) | 999-1,163 in test mode | 25 | 609 |
-| ... abstol 1e-11 (scratch, same window) | about 60 in test mode (132.1 s in all) | - | 16 | 609 |
-| abstol 1e-9, maximum step 100 ns in test mode (notes/test-mode-newton-abstol.md): 0-125 us of phase 2, 2 clocks of test mode (scratch, 2026-12-23 13:04 UTC) | 2.3 over the whole window (36.3 s) | 177 | 4.7 | 609 |
-| phase 2 to its end, maximum step 50 ns, before the mux held through the decision (signoff sim, 13:31-13:37 UTC; the trip step's bound ended it at clock 81, 91 clocks in all) | 3.52 | about 260 | - | 609 |
-| the same with the edge breakpoints (notes/test-mode-edge-breakpoints.md), phase 2 to its end, 257 clocks (signoff sim, 15:33-16:05 UTC, 7-8 runs sharing 8 cores) | 6.74 | - | - | 643 |
+About 45 points follow each clock edge within 30 ns (clock buffer, the two Schmitt triggers, the
+logic's outputs through the switch inverters); the maximum step gives the rest.
 
-Changes tried that did not help (same deck, reltol 1e-3, no KLU; transient iterations over 4
-clocks against 6,646): the bench's clock source with 1 ns edges instead of 5 ns (6,984); d_cosim's
-output delay 1 ps instead of 1 ns (8,272); the dac bridges' edges 0.2 ns instead of 1 ns (6,762);
-itl4 = 30 (6,646: the rejected points are truncation-error rejections, not Newton failures).
+## Test mode: a 40-clock segment of phase 2 at tt
 
-## Where the points are
+`FUMEFILTER_SEGMENT=40` (benches/phase.py, run by scripts/study.sh from a signoff run folder of
+phase2): from the clock that sees start, that is 4 clocks of reset, the trip (11-12 clocks) and the
+hold that follows. Cost counted over the segment alone (ngspice's rusage at its start and end).
+All scratch runs of 2026-12-23/24 UTC with this tree's netlists (OTA, bias and clock-generator wire
+loads, 40 fF Schmitt caps); chgtol 1e-13 throughout; "breakpoints" are the bench's forced ones
+after each clock edge (3 ns apart).
 
-With the last setting, about 45 points follow each clock edge within 95 ns: the clock buffer's
-edge and the early phase's fall (0-5 ns), the lead delay's Schmitt trigger and the late phase's fall
-(about 6 ns), the gap delay and the other phase's rise (about 16 ns), each followed 1-2 ns later by
-the logic's outputs through the dac bridges and the switch inverters, and then about 11 points while
-the step grows back from tens of ps to the 500 ns maximum. Between the edges the maximum step gives
-about 16 points a clock.
+| reltol | max step | breakpoints a clock | CPU s a clock | points a clock | iterations a point | trip ends (clock) | trip level (mV) | hold drift delta (mV a clock) | run (UTC) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1e-3 | 50 ns | 20 | 4.13 | 339 | 3.72 | - | - | - | 23:16-23:20 |
+| 1e-3 | 50 ns | 0 | **3.81** | 267 | 4.56 | 11 | 9.35 | 1.002 | 23:58-00:02 |
+| 1e-3 | 100 ns | 0 | 4.37 | 190 | 7.13 | 12 | 12.20 | 1.013 | 23:49-23:53 |
+| 1e-3 | 250 ns | 0 | 5.12 | 146 | 11.06 | 12 | 12.23 | 1.012 | 23:23-23:27 |
+| 1e-3 | 250 ns | 4 | stopped at 110.11 us | | | | | | 23:53 |
+| 1e-3 | 500 ns | 0 | stopped at 110.14 us | | | | | | 23:54 |
+| 1e-4 | 50 ns | 0 | 7.29 | 442 | 4.93 | 12 | 11.69 | 0.949 | 00:02-00:09 |
+| 1e-4 | 100 ns | 0 | 7.57 | 363 | 6.34 | 12 | 11.69 | 0.948 | 00:05-00:11 |
+| 1e-5 | 50 ns | 0 | 15.39 | 851 | 4.77 | 12 | 12.01 | 0.994 | 00:08-00:21 |
+| 1e-5 | 100 ns | 0 | 17.62 | 774 | 5.84 | 12 | 12.02 | 0.994 | 00:11-00:25 |
+| 1e-4, chgtol 1e-15 | 50 ns | 0 | 23.67 | 1,423 | 4.31 | 12 | 12.05 | 1.005 | 00:22-00:42 |
+| 1e-3, 120 clocks | 50 ns | 0 | 4.78 (loaded machine) | 269 | 4.58 | 11 | 9.35 | 1.081 (over 108 clocks) | 00:33-00:44 |
 
-## Why chgtol
+The first row's run saved no figure of the trip (the segment's measure was still being written).
+The trip level is A.v1 - vag in the first phi1 of the hold; delta is A.v1's mean change a clock
+over the hold, where A runs its CDS clocks with its input plate at vag (the analyzer's own charge);
+it grows over the hold in every run, from about 0.95 to 1.05 mV a clock. CPU time varies by about
+8 % with the machine's load: the same 50 ns run with 10 fF instead of 3 fF on the OTA's nodes
+(scratch, 00:25-00:29) took 4.12 s a clock for the same 267 points and 4.57 iterations a point.
 
-Most of the truncation-error rejections came from the charge of small nodes (gate and wire
-capacitance of a few fF), whose error the default absolute charge tolerance (1e-14 C) bounds
-tighter than any figure needs. The models are charge based and the integrating capacitors linear,
-so the charge a phase transfers is conserved at every accepted point whatever the step: a looser
-truncation tolerance changes the waveform between phase edges, not the settled state. The
-convergence study below keeps it only where every whole-IP figure agrees.
+## Where the iterations go (100 ns, reltol 1e-3: 1,349 Newton iterations a clock)
 
-## The test phase: the input pin
+A scratch shim counting the kit PSP's evaluations of one device per time point (a copy of
+scripts/osdi_trap.c, not part of the project) on the 100 ns run: about 850 iterations a clock fall
+within 30 ns after the two clock edges, at 6-10 iterations a point, most at 15-25 ns after each
+edge, where the late phases rise, the logic's outputs switch every biquad's switches and the
+comparator's clock falls; about 475 between the edges, at 6 a point. osdi_trap on the 250 ns run
+(TRAP_LIMIT 5 V): every clock, iterates beyond 5 V, recovered, at the mux's kit NAND2/NOR2 cells
+and transmission gates (to 500 V), the StrongARM (to 500 V), the biquads' inverters and the
+analyzer's first OTA (to 500 V) within 15-40 ns after the clock's fall; the clock generator's
+Schmitt nodes no longer appear. Between the edges only the internal node of the mux's kit NOR2 cells left the rails
+by more than 0.1 V (about 330 iterations a clock); 2 fF on that node inside the kit cells (scratch)
+left the cost unchanged (4.31 s, 190 points, 7.2 iterations a point), so it is not the lever.
 
-From the start of a test phase the steps of every run stayed at 4-32 ns all through the clock (no
-node oscillated: the largest movements in the first reset clocks were smooth relaxations). The cause
-was the bench's input pin, a node of the resistor alone once the input disconnect opens; it has its
-pad capacitance now (notes/whole-ip-input-pin-stiff.md).
+Where a run stopped: 250 ns with 4 breakpoints a clock, and 500 ns, at 110.1 us, in the reset's
+first clock, 0.6 us after the clock's fall. osdi_trap on the 500 ns run: in the first iterate of a
+500 ns step BQ3's second OTA's mirror node reached 24 V and its output (out, joined to BQ1's input
+by the loop-back switch) and its summing node 18 V; then NaN everywhere. An OTA whose output must
+move hundreds of mV within one step cannot be held by a wire load: at 500 ns, 3 fF gives C/h = 6 nS
+against the mirror's 4 uS. The wire loads bound the edges' iterates (the 40 fF Schmitt caps, at
+steps of 1-2 ns), not those of long steps; 250 ns without breakpoints ran once and 250 ns with them
+stopped, so no step above 100 ns is safe.
 
-## The test phase: Newton stalls at 20-40 ns steps (found)
+## Attempts on the test-mode budget (3 CPU s a clock)
 
-In the reset step that opens a phase the accepted steps cycled 5.4, 10.7, 21.5 ns and each step of
-about 40 ns ran 101 Newton iterations without converging. The unknowns that failed were current
-unknowns near zero: the input source's branch current and the kit input resistor's internal current
-branches, which dither at a few 1e-10 A once the input disconnect opens, against abstol 1e-12
-(notes/test-mode-newton-abstol.md). abstol 1e-9 mends it. With the steps then growing to the
-maximum, the OTAs' iterates ran away at 250-500 ns steps, and at 100 ns in three of four later runs;
-the phase benches take 50 ns.
+1. Long steps without the forced breakpoints (the Schmitt triggers' runaway mended, so the
+   breakpoints are no longer needed there): at 100 and 250 ns the points fall to 190 and 146 a
+   clock but the iterations rise to 7 and 11 a point, and the cost to 4.4 and 5.1 s; 500 ns stops.
+2. The forced breakpoints removed at 50 ns: 339 to 267 points a clock, 4.13 to 3.81 s a clock.
+3. A bounded floating node inside the mux's kit gates (scratch): no change (above).
+4. 10 fF instead of 3 fF on the OTA's six internal nodes (scratch, 50 ns): the same points and
+   iterations a point; the OTAs' iterates at the switch edges are not bounded by a wire load.
 
-## Attempts on the budget, and what is left
+Best: 3.81 CPU s a clock at reltol 1e-3 (50 ns, no breakpoints), against the 3 s aim: missed. At
+the tolerances at which the study below finds the counts' figures agree, 15-24 s a clock. What is
+left is the iterations at the switch edges (about 850 a clock) and the devices (about 830 MOS):
+fewer devices that switch at each edge, and fewer points an edge, are the next levers, not longer
+steps.
 
-1. The switch decode in the logic, one kit inverter a net; the new clock generator; KLU and
-   xtrtol = 7: from 54-70 to 8.5 CPU s a clock (idle, reltol 1e-4).
-2. reltol 1e-3, chgtol 1e-13, maximum step 500 ns: 2.5 s a clock idle, 2.41 s a clock over the
-   gain bench's 258 clocks; the budget is 2.
-3. The stiff input pin in test mode removed (above), and the d_cosim boundary re-timed
-   (notes/logic-cosim-event-spacing.md).
+## Convergence study (the segment above)
 
-4. The runaway iterates of the Schmitt triggers and the clock buffer mended
-   (notes/clkgen-schmitt-newton.md): the gain and idd benches end at all corners, 2.49 CPU s a clock
-   over the gain bench's run (a loaded machine); the oscillator benches' maximum step 500 ns: 0.74 s
-   a clock for one biquad, against its 0.5.
+- Maximum step: at reltol 1e-4 and at 1e-5, 50 and 100 ns agree (trip level within 0.02 mV, delta
+  within 0.001 mV a clock). At 1e-3 they do not: at 50 ns the trip ended a clock early, 2.9 mV (one
+  trip step) below the others.
+- Tolerances: reltol 1e-4 with the configuration's chgtol 1e-13 reads delta 4.6 % low and the trip
+  level 0.3 mV low against 1e-5; with chgtol 1e-15 it comes within 1.1 % and 0.04 mV of 1e-5. The
+  charge tolerance, not reltol, limits these figures. reltol 1e-3 reads delta within 1 % of 1e-5
+  but misplaces the trip by a clock at 50 ns.
+- Against a tenth of the count's band (±10 % about 96 is 19 counts wide: about 2 counts; one
+  count is A's ramp step r ≈ 1.3 mV): the trip a clock early at 1e-3 is one trip step of 2.9 mV,
+  about 2 counts, at the edge; delta 0.046 mV a clock low at 1e-4 and chgtol 1e-13, over the
+  128 + N ≈ 224 clocks of integrate and ramp, is about 8 counts, beyond it. reltol 1e-5 at chgtol
+  1e-13 and 1e-4 at chgtol 1e-15 differ by 0.011 mV a clock, about 2 counts, at the edge; whether
+  either is converged is not shown (no run at 1e-5 and chgtol 1e-15), and they cost 15-24 CPU s a
+  clock.
+- Settings kept in the phase benches: maximum step 50 ns (the cheapest step that ran; 100 ns ran
+  too and costs more), no forced breakpoints (a 120-clock segment ran without them). The
+  configuration's reltol 1e-3 and chgtol 1e-13 are shared by every bench and stay as they are;
+  the phase counts at those settings carry the trip's one-clock uncertainty above.
 
-5. Test mode: abstol 1e-9 (the Newton stall above); a phase run costs about 3.5 CPU s a clock at a
-   50 ns maximum step, against 60-160 before.
-
-In filter mode what is left is the cluster above (about 45 points within 30 ns of each clock edge:
-the clock buffer, the two Schmitt triggers, the logic's outputs through the switch inverters) at
-about 5-6 iterations a point over 609 MOS, 254 of them the switch inverters; the budget is missed
-after these attempts. In test mode it is the 50 ns maximum step that the OTAs need (about 160 of the 260 points a clock).
-
-## Convergence study
-
-Done for one figure only: osc1 at tt at maximum steps of 100 and 500 ns (reltol 1e-3): peak 140.09
-and 140.08 mV, drift 0.141 % both, frequency 1014.6 Hz both; within a tenth of the row's 100 mV band,
-so the oscillator benches take 500 ns. Not done: the whole-IP figures (gain, swing, idd) at reltol
-1e-4 and at a second maximum step; the settings in use (reltol 1e-3, chgtol 1e-13, maximum step
-500 ns) are not yet shown to keep them within a tenth of their rows' bands. scripts/study.sh runs
-one bench at other settings for the study. The comparator's
-offset bench keeps reltol 1e-4 itself: at 1e-3 its offset moved from -3.25 to beyond -12 mV
-(notes/comparator-reltol.md), so threshold decisions in the whole IP at 1e-3 are trusted to a few mV
-only.
+The comparator's offset bench keeps reltol 1e-4 itself: at 1e-3 its offset moved from -3.25 to
+beyond -12 mV (notes/comparator-reltol.md). osc1 at tt at 100 and 500 ns (reltol 1e-3): peak
+140.09 and 140.08 mV, drift 0.141 % both: the oscillator benches take 500 ns. The whole-IP filter
+figures (gain, swing, idd) have not been run at reltol 1e-4 nor at a second maximum step.
