@@ -33,3 +33,11 @@ step (as at 523.7 us in an earlier run: BQ2's and BQ3's first OTAs, the mirror n
 and then to hundreds of volts within ten iterations). Not mended yet: the next attempt is the OTAs'
 internal nodes (their currents are 0.1-0.5 uA, so a step that moves the output by tens of mV swings
 the cascode and mirror nodes from one exponential region to another).
+
+## Since (2026-12-24)
+
+The OTAs' internal nodes carry wire loads (notes/ota-internal-node-runaway.md) and the Schmitt
+triggers 40 fF (notes/clkgen-schmitt-newton.md). A 40-clock segment of phase 2 at tt then ran at
+a 50 ns maximum step without the forced breakpoints, and a 120-clock segment too, at 3.81 CPU s a
+clock against 4.13 with them; the phase benches set none now (notes/sim-cost-per-clock.md). Phases 1
+and 3 have not been run without them.
