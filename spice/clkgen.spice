@@ -32,7 +32,7 @@
 * output gate drives one kit inverter (or NAND input) and about 10 fF of wiring.
 .subckt clkgen vdd vss clk p1 p2 p1e p2e cmpclk
 * --- clkb: drives the lead delay's resistor and p1e's gate
-xcbn clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 2x: on-resistance (a few kOhm) small against the 45 kOhm of r1
+xcbn clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 2x: on-resistance (a few kOhm) small against the 25 kOhm of r1
 xcbp clkb clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; 2x the NMOS for a symmetric edge
 * --- lead delay: x1 follows clkb through r1 c1; the Schmitt trigger s1 gives d1 = clk delayed
 xr1 clkb x1 vss rppd w=0.5u l=48u ; 25 kOhm: with c1, RC 2.5 ns; with the Schmitt output's 40 fF, lead 4.0 ns at fast_hot
