@@ -44,7 +44,8 @@ rather than 10 fF on four over the clock generator's own 5 fF (the same wire cou
   1014.7 Hz, 0.748 CPU s a clock (23:22-23:30); osc2 at tt 140.38 mV, 0.140 %, 1005.8 Hz, 0.763
   (23:30-23:38); osc3 at slow_cold 127.70 mV, 0.020 %, 1000.5 Hz, 0.862 (23:38-23:47); osc3 at
   fast_hot 156.65 mV, 0.725 %, 1004.3 Hz, 0.720 (23:48-23:56); idd at tt 6.638 uA, 2.48 CPU s a
-  clock (00:46-00:48). All met; osc1 and osc2 at the other corners were not rerun.
+  clock (00:46-00:48); gain at tt -3.110 dB, swing 190.16 mV, 2.35 CPU s a clock (00:46-00:58).
+  All met; the other corners of osc1, osc2, idd and gain were not rerun.
 - The OTA's iterates still leave 5 V once, in the first long step after the first clock edge
   (4.32 us: BQ3's first OTA and the vcm buffer, up to a few hundred volts), and recover there
   (osdi_trap on a scratch copy of osc3 to 200 us). The loads bound them; they do not keep them
