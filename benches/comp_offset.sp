@@ -1,106 +1,110 @@
-comp_offset: comparator offset and decision time behind mux3, toggling as in use
-* The comparator behind mux3 in phase 1 (G = v11, A = v13), one mismatch sample a run (signoff
-* draws it with --samples). Every clock: A's channel from p1 rise to p2 rise with A's decision at
-* its end, then G's channel from p2 rise to the next p1 rise with G's decision at its end, as in
-* use (doc/design.md, Comparator path).
-* Timing (bench sources, legal here: pulse sources with 0.5 ns edges, each through its own kit
-* cell, as the real nets come through kit cells): clk period 7.8125 us; the mux enables en3/en3b
-* (A) and en1/en1b (G) each through one sg13g2_inv_1 and changing at one instant at p1 rise and p2
-* rise; cmpclk through an sg13g2_buf_1, high for tw before each channel change (the decision
-* window: early phase's fall to the other phase's rise), falling as the channel changes. tw is the
-* shortest window clkgen gives: 8 ns at 1.32 V (fast_hot), else 10 ns, the decision time that
-* slow_cold must meet. cen through an sg13g2_inv_1. q and qb each load an sg13g2_inv_1 (a logic input).
-* Sources: each v1 is an ideal source through 20 kOhm with 1 pF of cap_cmim (an OTA output in
-* closed loop with its integrating cap); vag is vdd/2 through 40 kOhm with 16 pF of cap_cmim (the
-* reference buffer, tau 0.64 us, and its decoupling). G sits at vag + 150 mV, so every G decision
-* reads 1 and every A decision below the threshold toggles the comparator's state. A ramps from
-* vag - vspan/2 to vag + vspan/2, one step (vspan/nramp = 0.5 mV) a clock, after nlead clocks.
+comp_offset: comparator offset and decision time behind mux3, fed by a real analyzer in use
+* Phase 1's comparator path (G = BQ1 on channel 1, A = BQ3 on channel 3), one mismatch sample a run
+* (signoff draws it with --samples). A is biquad_hq in analyzer mode with its bias, clkgen, the
+* logic's switch decode and mux enables (benches/ana_logic.inc: d_cosim, bridges, one kit inverter
+* a net): CDS, CA and the bank with their switches, A's channel opened at p1's fall, as in use.
+* G's channel carries vpre (vag + 150 mV, the generator near its peak), so every G decision reads 1
+* and every A decision below the threshold toggles the comparator's state; channel 2 carries vag.
+* The tester drives A's input (a source referenced to vag through a 10 kOhm kit resistor, the pin's
+* 1 pF): +300 mV for one clock after reset (A steps down about 6 mV), then -50 mV, so that A.v1
+* ramps up about 1 mV a clock (Cin / (CA + Cbk) = 0.0199) across the threshold, from about -5.5 to
+* +6.5 mV. The step is read, not assumed: the offset is the mean of the two readings about the flip,
+* within half a step (1 mV steps add about 0.3 mV rms of reading error in quadrature to a sample's
+* offset, which can only raise the sigma); a run costs about 10 CPU s a clock at reltol 1e-4.
 * Figures:
-*   offset_mv    A's input (ramp source less vag source) at the first A decision that reads 1, less
-*                half a step: the input at which the threshold decision flips
+*   offset_mv    A.v1 - vag where the threshold decision flips: the mean of A.v1 - vag at the
+*                channel's opening (cmpclk rising after p1 falls) of the last decision that reads 0
+*                and the first that reads 1
 *   resolve_ns   cmpclk rise (half vdd) to q within 10 % of vss and qb within 10 % of vdd (the later),
-*                at the last A decision that reads 0
-*                (the one next to the flip: its input lies within one step, 0.5 mV, of the threshold)
+*                at the last A decision that reads 0 (its input within one step of the threshold)
+*   window_ns    cmpclk rise to p2 rise at that decision: the gap in which it must resolve
 *   g_errors     G decisions that did not read 1 over the ramp (0 expected)
-*   kick_v1_mv   peak-to-peak of A's v1 node (v13) over the flip's decision window: kickback into
-*                the integrator's output through the mux switch
+*   kick_v1_mv   peak-to-peak of A's v1 over the flip's decision window (cmpclk rise to p2 rise)
 *   kick_vag_mv  peak-to-peak of vag over the same window
-* q is read 1 us after each channel change (the logic samples it at the change; the SR latch holds it).
-* A run that does not reach its end, finds no flip within the ramp, or flips at its first step
-* prints 1e6 for every figure and says why.
-* Tolerance: the deck sets reltol 1e-4 and the default chgtol (1e-14) over the configuration's
-* looser whole-IP setting. A decision on 0.5 mV of 600 mV is below a relative tolerance of 1e-3: at
-* reltol 1e-3 the nominal tt offset of an earlier sizing read -11.25 mV, at 1e-4 and 1e-5 both
-* -3.25 mV (notes/comparator-reltol.md).
-* Length: 51 clocks (400 us), about 20 CPU s a run at tt.
+* q is read at a quarter period after each channel change (the logic samples it at the change;
+* the SR latch holds it). A run that does not reach its end, finds no flip within the ramp, or flips
+* at its first step prints 1e6 for every figure and says why.
+* Tolerance: reltol 1e-4 and the default chgtol (1e-14) over the configuration's looser setting
+* (notes/comparator-reltol.md).
+* Length: 2 clocks of reset, 1 to start, 1 down, 13 up, 1 more (18 clocks).
 .option reltol=1e-4 chgtol=1e-14
+.option klu rshunt=1e12
 .include ../spice/tgate.spice
 .include ../spice/mux3.spice
 .include ../spice/comparator.spice
-.param tck=7.8125u tc0=1u nlead=2 nramp=48 vspan=24m tr=0.5n
-.param tw={vdd > 1.25 ? 8n : 10n}
-.param tstop={tc0 + (nlead + nramp + 1)*tck + 2u}
+.include ../spice/biquad_hq.spice
+.include ../spice/swdrv.spice
+.include ana_logic.inc
+.param tclk0=4u tck=7.8125u nreset=2 ndown=1 nramp=13
+.param tmode={tclk0 + (nreset + 1)*tck - tck/4}
+.param tup={tclk0 + (nreset + 1 + ndown)*tck - tck/4}
+.param tstop={tclk0 + (nreset + 1 + ndown + nramp + 1)*tck}
 vdd vdd 0 {vdd}
 * constants read back by the control section
-vptw ptw 0 {tw}
 vptck ptck 0 {tck}
-vptc0 ptc0 0 {tc0}
-vpnl pnl 0 {nlead}
+vptc0 ptc0 0 {tclk0}
+vpn0 pn0 0 {nreset + 1 + ndown}
 vpnr pnr 0 {nramp}
-vpsp psp 0 {vspan}
 vpts pts 0 {tstop}
-* vag: the buffered reference and its decoupling
-vags vags 0 {vdd/2}
-rag vags vag 40k
-xcag1 vag 0 cap_cmim w=51.7u l=51.7u
-xcag2 vag 0 cap_cmim w=51.7u l=51.7u
-xcag3 vag 0 cap_cmim w=51.7u l=51.7u
-xcag4 vag 0 cap_cmim w=51.7u l=51.7u
-* A's v1: ramp, one step a clock from the first A decision after nlead clocks
-vramp ramp vags pwl(0 {-vspan/2} {tc0 + nlead*tck + tck/2 - tw} {-vspan/2}
-+ {tc0 + (nlead + nramp)*tck + tck/2 - tw} {vspan/2})
-r13 ramp v13 20k
-xc13 v13 0 cap_cmim w=25.8u l=25.8u
-* G's v1 far above vag; the third input at vag with its channel off
-vg11 g11 vags 150m
-r11 g11 v11 20k
-xc11 v11 0 cap_cmim w=25.8u l=25.8u
-r12 vags v12 20k
-xc12 v12 0 cap_cmim w=25.8u l=25.8u
-* mux enables: A's channel high from p1 rise (tc0 + k tck) to p2 rise, G's the other half
-vpa pa_s 0 pulse(0 {vdd} {tc0 - tr/2} {tr} {tr} {tck/2 - tr} {tck})
-vpab pab_s 0 pulse({vdd} 0 {tc0 - tr/2} {tr} {tr} {tck/2 - tr} {tck})
-xien3 en3 pab_s vdd 0 sg13g2_inv_1
-xien3b en3b pa_s vdd 0 sg13g2_inv_1
-xien1 en1 pa_s vdd 0 sg13g2_inv_1
-xien1b en1b pab_s vdd 0 sg13g2_inv_1
-vhi hi_s 0 {vdd}
-vlo lo_s 0 0
-xien2 en2 hi_s vdd 0 sg13g2_inv_1
-xien2b en2b lo_s vdd 0 sg13g2_inv_1
-xicen cen lo_s vdd 0 sg13g2_inv_1
-* cmpclk: high for tw before each channel change
-vck ck_s 0 pulse(0 {vdd} {tc0 + tck/2 - tw - tr/2} {tr} {tr} {tw - tr} {tck/2})
-xbck cmpclk ck_s vdd 0 sg13g2_buf_1
+iref vdd iref_pin dc 200n
+xcir iref_pin 0 cap_cmim w=25.8u l=25.8u
+.include clock.inc
+xclkbuf clk clk_src vdd 0 sg13g2_buf_1
+xbias vdd 0 iref_pin vbp vbn vcp vcn vcm vag vpre vlimp vlimn bias
+xclk vdd 0 clk p1 p2 p1e p2e cmpclk clkgen
+xwp1 p1 0 cparasitic c=10f
+xwp2 p2 0 cparasitic c=10f
+xwp1e p1e 0 cparasitic c=10f
+xwp2e p2e 0 cparasitic c=10f
+xwcm cmpclk 0 cparasitic c=10f
+* the tester: reset released at 2 us, reset mode (11) for two clocks, then analyzer (10) with
+* run = 1 and phase index 01, each level through a kit buffer, changing in phi2
+vrst rst_src 0 pwl(0 0 2u 0 2.002u {vdd})
+vm1 m1_src 0 dc {vdd}
+vm0 m0_src 0 pwl(0 {vdd} {tmode} {vdd} {tmode + 2n} 0)
+vrun run_src 0 pwl(0 0 {tmode} 0 {tmode + 2n} {vdd})
+vs1 sel1_src 0 dc 0
+vs0 sel0_src 0 dc {vdd}
+xbrst rst_n rst_src vdd 0 sg13g2_buf_1
+xbm1 m1 m1_src vdd 0 sg13g2_buf_1
+xbm0 m0 m0_src vdd 0 sg13g2_buf_1
+xbrun run run_src vdd 0 sg13g2_buf_1
+xbs1 sel1 sel1_src vdd 0 sg13g2_buf_1
+xbs0 sel0 sel0_src vdd 0 sg13g2_buf_1
+xlog vdd 0 rst_n p1 p2 p1e p2e m1 m0 run sel1 sel0 n_ug1 n_ug1b t_cn1 t_cn1b t_rv1 t_rv1b t_rp1 ; the logic's decode and mux enables
++ t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg t_fvgb t_qv1 t_qv1b
++ t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b t_rv2 t_rv2b n_r2v
++ n_r2s cen en1 en1b en2 en2b en3 en3b ana_logic
+* A's input: the tester's source referenced to vag through a kit resistor, with the pin's capacitance
+vin in_src vag pwl(0 0.3 {tup} 0.3 {tup + 2n} -0.05)
+xrin ain in_src 0 rppd w=0.5u l=19u b=0
+xcinp ain 0 cap_cmim w=25.8u l=25.8u
+xbq vdd 0 ain vag v13 va2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 n_ug1b t_cn1 t_cn1b t_rv1 ; A: BQ3 in analyzer mode
++ t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg t_fvgb
++ t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b t_rv2
++ t_rv2b n_r2v n_r2s biquad_hq
+* loads as in the IP: v1 feeds the mux and BQ2's aux input, v2 the next biquad's input branch
+xw1 v13 0 cparasitic c=10f
+xw2 va2 0 cparasitic c=10f
+xl1 v13 0 cap_cmim w=4.08u l=4.08u
+xl2 va2 0 cap_cmim w=4.08u l=4.08u
+.ic v(v13)={vdd/2} v(xbq.a1)={vdd/2} v(xbq.s1)={7*vdd/24} v(va2)={vdd/2} v(xbq.a2)={vdd/2} v(xbq.s2)={7*vdd/24}
 * the device under test
-xmux vdd 0 v11 v12 v13 en1 en1b en2 en2b en3 en3b cmpclk cmp_in mux3
+xmux vdd 0 vpre vag v13 en1 en1b en2 en2b en3 en3b cmpclk cmp_in mux3
 xwcmp cmp_in 0 cparasitic c=10f
 xcmp vdd 0 cmp_in vag cmpclk cen q qb comparator
 xlq ql q vdd 0 sg13g2_inv_1
 xlqb qbl qb vdd 0 sg13g2_inv_1
+.save v(v13) v(vag) v(cmpclk) v(q) v(qb) v(p2) v(vdd) v(ptck) v(ptc0) v(pn0) v(pnr) v(pts)
 .control
 set noaskquit
-op
-let tstopv = v(pts)
-tran 1n $&tstopv 0 200n
-let tw = v(ptw)[0]
+* tstop = tclk0 + 18 tck (the .param above; the control section reads it back after the run)
+tran 20n 144.625u 0 50n
 let tck = v(ptck)[0]
 let tc0 = v(ptc0)[0]
-let nlead = v(pnl)[0]
+let n0 = v(pn0)[0]
 let nramp = v(pnr)[0]
-let vspan = v(psp)[0]
 let tstop = v(pts)[0]
-let step = vspan/nramp
 let vd = v(vdd)[0]
 let hv = vd/2
 let lo = vd/10
@@ -111,11 +115,19 @@ if time[length(time)-1] lt tstop - 1n
 end
 let kflip = -1
 let gerr = 0
+let xprev = 0
+let xflip = 0
+let xlast = 0
 let k = 0
 if bad eq 0
-  dowhile k le nramp
-    let ta = tc0 + (nlead + k)*tck + tck/2 + 1u
-    let tg = ta + tck/2
+  dowhile k lt nramp
+    let tf = tc0 + (n0 + k)*tck + tck/2
+    let tfe = tf + 40n
+    meas tran tcr when v(cmpclk)=$&hv rise=1 from=$&tf to=$&tfe
+    meas tran xv1 find v(v13) at=$&tcr
+    meas tran xag find v(vag) at=$&tcr
+    let ta = tf + tck/4
+    let tg = tf + tck/2 + tck/4
     meas tran qa find v(q) at=$&ta
     meas tran qg find v(q) at=$&tg
     if qg lt hv
@@ -124,8 +136,11 @@ if bad eq 0
     if qa gt hv
       if kflip lt 0
         let kflip = k
+        let xlast = xprev
+        let xflip = xv1 - xag
       end
     end
+    let xprev = xv1 - xag
     let k = k + 1
   end
   if kflip lt 1
@@ -134,34 +149,39 @@ if bad eq 0
   end
 end
 if bad eq 0
-  let offset_mv = (-vspan/2 + kflip*step - step/2)*1e3
-  let tcr = tc0 + (nlead + kflip - 1)*tck + tck/2 - tw - 2n
-  let tend = tcr + tw + 2n
-  meas tran tckr when v(cmpclk)=$&hv rise=1 from=$&tcr to=$&tend
+  let offset_mv = (xlast + xflip)/2*1e3
+  let tf = tc0 + (n0 + kflip - 1)*tck + tck/2
+  let tend = tf + 60n
+  meas tran tckr when v(cmpclk)=$&hv rise=1 from=$&tf to=$&tend
+  meas tran tp2r when v(p2)=$&hv rise=1 from=$&tckr to=$&tend
   let hi = vd - lo
-  meas tran tqf when v(q)=$&lo fall=1 from=$&tcr to=$&tend
-  meas tran tqbr when v(qb)=$&hi rise=1 from=$&tcr to=$&tend
+  meas tran tqf when v(q)=$&lo fall=1 from=$&tckr to=$&tend
+  meas tran tqbr when v(qb)=$&hi rise=1 from=$&tckr to=$&tend
   let tset = tqf
   if tqbr gt tqf
     let tset = tqbr
   end
   let resolve_ns = (tset - tckr)*1e9
-  let twa = tc0 + (nlead + kflip)*tck + tck/2 - tw - 2n
-  let twb = twa + tw + 2n
-  meas tran v1max max v(v13) from=$&twa to=$&twb
-  meas tran v1min min v(v13) from=$&twa to=$&twb
-  meas tran agmax max v(vag) from=$&twa to=$&twb
-  meas tran agmin min v(vag) from=$&twa to=$&twb
+  let window_ns = (tp2r - tckr)*1e9
+  let twa = tc0 + (n0 + kflip)*tck + tck/2
+  let twe = twa + 60n
+  meas tran twb when v(cmpclk)=$&hv rise=1 from=$&twa to=$&twe
+  meas tran twc when v(p2)=$&hv rise=1 from=$&twb to=$&twe
+  meas tran v1max max v(v13) from=$&twb to=$&twc
+  meas tran v1min min v(v13) from=$&twb to=$&twc
+  meas tran agmax max v(vag) from=$&twb to=$&twc
+  meas tran agmin min v(vag) from=$&twb to=$&twc
   let kick_v1_mv = (v1max - v1min)*1e3
   let kick_vag_mv = (agmax - agmin)*1e3
   let g_errors = gerr
 else
   let offset_mv = 1e6
   let resolve_ns = 1e6
+  let window_ns = 1e6
   let g_errors = 1e6
   let kick_v1_mv = 1e6
   let kick_vag_mv = 1e6
 end
-print offset_mv resolve_ns g_errors kick_v1_mv kick_vag_mv
+print offset_mv resolve_ns window_ns g_errors kick_v1_mv kick_vag_mv
 .endc
 .end

@@ -78,16 +78,16 @@ vp1b p1sb 0 0
 vp2 p2s 0 0
 vp2b p2sb 0 {vdd}
 * the three biquads in filter mode; nets that do not move with the phase sit at vdd or 0
-* ports: n_ug1 t_cn1 t_cn1b t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb
+* ports: n_ug1 n_ug1b t_cn1 t_cn1b t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb
 *        t_fv2 t_fv2b t_fvg t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb
 *        t_bk t_bkb t_cn2 t_cn2b t_rv2 t_rv2b n_r2v n_r2s
-xbq1 vdd 0 in v1_2 v1_1 v2_1 vag vcm vpre vlimp vlimn vbp vbn vcp vcn 0 vdd 0 0 vdd 0 vdd p2s p1s
+xbq1 vdd 0 in v1_2 v1_1 v2_1 vag vcm vpre vlimp vlimn vbp vbn vcp vcn 0 vdd vdd 0 0 vdd 0 vdd p2s p1s
 + p2s p2sb 0 vdd p1s p1sb p1s p1sb p2s p2sb p1s p1sb p2s p2sb 0 vdd vdd 0 0 vdd 0 vdd vdd 0 0 vdd
 + p1s p2s biquad_lq ca={ca1} cb={cb1} cq={cq1} cn={cn1} cbk={cbk1} cu={cu} cx={cx}
-xbq2 vdd 0 v2_1 v1_3 v1_2 v2_2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn 0 vdd 0 0 vdd 0 vdd p2s p1s
+xbq2 vdd 0 v2_1 v1_3 v1_2 v2_2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn 0 vdd vdd 0 0 vdd 0 vdd p2s p1s
 + p2s p2sb 0 vdd p1s p1sb p1s p1sb p2s p2sb p1s p1sb p2s p2sb 0 vdd vdd 0 0 vdd 0 vdd vdd 0 0 vdd
 + p1s p2s biquad_lq ca={ca2} cb={cb2} cq={cq2} cn={cn2} cbk={cbk2} cu={cu} cx={cx}
-xbq3 vdd 0 v2_2 v1_1 v1_3 out vag vcm vpre vlimp vlimn vbp vbn vcp vcn 0 vdd 0 0 vdd 0 vdd p2s p1s
+xbq3 vdd 0 v2_2 v1_1 v1_3 out vag vcm vpre vlimp vlimn vbp vbn vcp vcn 0 vdd vdd 0 0 vdd 0 vdd p2s p1s
 + p2s p2sb 0 vdd p1s p1sb p1s p1sb p2s p2sb p1s p1sb p2s p2sb 0 vdd vdd 0 0 vdd 0 vdd vdd 0 0 vdd
 + p1s p2s biquad_hq
 * operating point of the integrators (see the header): noiseless, this bench only. Each is a

@@ -1,11 +1,4 @@
-// bist_top: all of fumefilter's logic. The controller (bist_ctrl) runs on lclk, the fall of p2
-// (clk & !p2 rising: clk is high by then), in the non-overlap gap after p2, so its registers and
-// every output change there. clk itself is not an input: its edges lie within a gate delay of the
-// early phases' falls, and the phases carry all the timing the logic needs. The
-// comparator's decisions are captured here from its SR latch: A's threshold at the rise of p2
-// (decided after p1e fell) and G's sign at the rise of p1 (decided after p2e fell, read one clock
-// late). Three switch decoders drive the biquads; the mux enables, the comparator enable and the
-// input selection (filter input, loop-back from BQ3.v2, or vag) are decoded here as well.
+// bist_top: all of fumefilter's logic (doc/design.md, Logic interface and Comparator path).
 
 module bist_top (
     input  logic rst_n, sen, sdi, start,
@@ -54,20 +47,10 @@ module bist_top (
       .t_fvg(sw3[10]), .t_qv1(sw3[9]), .t_qvg(sw3[8]), .t_nv1(sw3[7]), .t_nvg(sw3[6]),
       .t_lim(sw3[5]), .t_bk(sw3[4]), .t_cn2(sw3[3]), .t_rv2(sw3[2]), .n_r2v(sw3[1]), .n_r2s(sw3[0]));
 
-  // Mux: A's channel from the rise of p1 to the rise of p2, G's from the rise of p2 to the rise of
-  // p1: pa follows p1 while either phase is high and holds through the gaps (a latch).
-  // Phase k: G = BQk, A = the biquad two after it.
-  logic pa, ph1, ph2, ph3;
-  always_latch begin
-    if (p1 | p2) pa = p1;
-  end
+  // Mux: A's channel while A runs, from the rise of p1 to the rise of p2; G's from the rise of p2
+  // to the rise of p1 (mux_decode).
+  mux_decode u_mux (.p1, .p2, .sel1, .sel0, .run, .en1, .en2, .en3);
   always_comb begin
-    ph1 = ~sel1 & sel0;
-    ph2 = sel1 & ~sel0;
-    ph3 = sel1 & sel0;
-    en1 = (~pa & ph1) | (pa & ph2);
-    en2 = (~pa & ph2) | (pa & ph3);
-    en3 = (~pa & ph3) | (pa & ph1);
     t_sin = ~tin;
     t_slb = lb;
     t_spk = tin & ~lb;

@@ -6,13 +6,13 @@
 // din, MSB first: rst_n p1 p2 p1e p2e m1 m0 pre
 // Each output bit is its analog net's level XOR the net's level at the operating point
 // (scripts/gen_logic_io.py); the net names, MSB first:
-//   dout0: n_ug1 t_cn1 t_cn1b t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg t_fvgb
-//   dout1: t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b t_rv2 t_rv2b n_r2v n_r2s
+//   dout0: n_ug1 n_ug1b t_cn1 t_cn1b t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg
+//   dout1: t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b t_rv2 t_rv2b n_r2v n_r2s
 
 module osc_wrap (
     input  wire [7:0] din,
     output wire [18:0] dout0,
-    output wire [17:0] dout1
+    output wire [18:0] dout1
 );
 
   wire rst_n = din[7];
@@ -37,24 +37,25 @@ module osc_wrap (
       .run(1'b0), .n_ug1, .t_cn1, .t_rv1, .t_rp1, .n_r1v, .n_r1s, .t_lin, .t_lax, .t_lvg, .t_fv2, .t_fvg, .t_qv1, .t_qvg, .t_nv1, .t_nvg, .t_lim, .t_bk, .t_cn2, .t_rv2, .n_r2v, .n_r2s);
 
   assign dout0[18] = n_ug1;
-  assign dout0[17] = ~t_cn1;
+  assign dout0[17] = n_ug1;
   assign dout0[16] = ~t_cn1;
-  assign dout0[15] = t_rv1;
+  assign dout0[15] = ~t_cn1;
   assign dout0[14] = t_rv1;
-  assign dout0[13] = t_rp1;
+  assign dout0[13] = t_rv1;
   assign dout0[12] = t_rp1;
-  assign dout0[11] = ~n_r1v;
-  assign dout0[10] = n_r1s;
-  assign dout0[9] = ~t_lin;
+  assign dout0[11] = t_rp1;
+  assign dout0[10] = ~n_r1v;
+  assign dout0[9] = n_r1s;
   assign dout0[8] = ~t_lin;
-  assign dout0[7] = t_lax;
+  assign dout0[7] = ~t_lin;
   assign dout0[6] = t_lax;
-  assign dout0[5] = t_lvg;
+  assign dout0[5] = t_lax;
   assign dout0[4] = t_lvg;
-  assign dout0[3] = t_fv2;
+  assign dout0[3] = t_lvg;
   assign dout0[2] = t_fv2;
-  assign dout0[1] = ~t_fvg;
+  assign dout0[1] = t_fv2;
   assign dout0[0] = ~t_fvg;
+  assign dout1[18] = ~t_fvg;
   assign dout1[17] = t_qv1;
   assign dout1[16] = t_qv1;
   assign dout1[15] = ~t_qvg;

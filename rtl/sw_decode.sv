@@ -1,9 +1,4 @@
-// sw_decode: the switch decode of one biquad. Combinational in the clock phases p1 p2 p1e p2e and
-// the biquad's registered mode; it gives every switch control net of the biquad (doc/design.md,
-// Control nets). Each net leaves the logic inverted and enters the analog through one kit inverter,
-// so all switches of one phase edge move at one instant. rl is the reset mode as it stood at the
-// last rise of p1: reset switches open on the mode change (in the gap after p2) and the capacitors
-// reconnect at the next rise of p1, never both on.
+// sw_decode: the switch decode of one biquad (doc/design.md, Control nets).
 
 module sw_decode (
     input  logic       rst_n,
@@ -18,10 +13,15 @@ module sw_decode (
     output logic       t_lim, t_bk, t_cn2, t_rv2, n_r2v, n_r2s
 );
 
-  logic rl;
+  logic rl, runl;
   always_ff @(posedge p1 or negedge rst_n) begin
-    if (!rst_n) rl <= 1'b0;
-    else        rl <= (mode == 2'b11);
+    if (!rst_n) begin
+      rl   <= 1'b0;
+      runl <= 1'b0;
+    end else begin
+      rl   <= (mode == 2'b11);
+      runl <= run;
+    end
   end
 
   logic f, o, a, r, fo, rr, nr, samp_in, samp_vg;
@@ -36,8 +36,11 @@ module sw_decode (
     samp_in = dpol ? p2 : p1;        // analyzer: the phase in which the input plate samples
     samp_vg = dpol ? p1 : p2;        // analyzer: the phase in which it returns to vag
 
-    n_ug1 = rr | (a & p2e);
-    t_cn1 = (nr & fo) | (nr & a & p1);
+    // Analyzer: CDS while it runs (OTA1 in unity gain in phi2, CA reconnected from the rise of
+    // p1 and opened at the fall of p1e, a lead before the mux lets go of A.v1 at the fall of p1);
+    // idle while it holds (CA on v1, OTA1 out of unity gain: nothing switches on s1 or a1).
+    n_ug1 = rr | (a & runl & p2e);
+    t_cn1 = (nr & fo) | (nr & a & (p1e | ~runl));
     t_rv1 = rr & ~pre;
     t_rp1 = rr & pre;
     n_r1v = (fo & p2e) | r;

@@ -2,6 +2,7 @@
 # Builds the logic for ngspice's d_cosim from source, on every call, stopping on any error:
 #   build/logic/bist_wrap.so  all of the logic (rtl/bist_wrap.v around rtl/bist_top.sv)
 #   build/logic/osc_wrap.so   one biquad's switch decode, for the oscillator benches
+#   build/logic/ana_wrap.so   one biquad's switch decode and the mux enables, for the analyzer benches
 # Each through Verilator by ngspice's vlnggen script. The wrappers are generated with their d_cosim
 # node lists by scripts/gen_logic_io.py, which must be up to date; Verilator's generated headers
 # must list the vectors in the order and widths that the node lists assume, none over 32 bits
@@ -62,5 +63,7 @@ build() {   # build TOP SOURCES...: one library, named after the wrapper
     echo "build_logic: built $out/$top.so ($got_in -> $got_out)"
 }
 
-build bist_wrap "$root/rtl/bist_wrap.v" "$root/rtl/bist_top.sv" "$root/rtl/bist_ctrl.sv" "$root/rtl/sw_decode.sv"
+build bist_wrap "$root/rtl/bist_wrap.v" "$root/rtl/bist_top.sv" "$root/rtl/bist_ctrl.sv" "$root/rtl/sw_decode.sv" \
+    "$root/rtl/mux_decode.sv"
 build osc_wrap "$root/rtl/osc_wrap.v" "$root/rtl/sw_decode.sv"
+build ana_wrap "$root/rtl/ana_wrap.v" "$root/rtl/sw_decode.sv" "$root/rtl/mux_decode.sv"

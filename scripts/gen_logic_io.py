@@ -4,12 +4,15 @@ the d_cosim node lists and the kit inverters cannot disagree:
 
   rtl/bist_wrap.v        bist_top behind one input vector and output vectors of at most 32 bits
   rtl/osc_wrap.v         one biquad's switch decode, for the oscillator benches
+  rtl/ana_wrap.v         one biquad's switch decode and the mux enables, for the analyzer benches
   spice/swdrv.spice      one kit inverter per switch control net of a biquad
   spice/bist_logic.spice the whole logic in ngspice: bridges, d_cosim, the inverters
+  benches/ana_logic.inc  ana_wrap in ngspice, as bist_logic (the analyzer and comparator benches)
 
 Every control net enters the analog through one kit inverter (sg13g2_inv_1: each net loads at
 most a few transmission-gate gates, a few fF); a transmission gate's complement net is a logic
-output of its own, so both gates of a transmission gate move at one instant.
+output of its own, so both gates of a transmission gate move at one instant. n_ug1 has a complement
+too: it drives the half-size dummy on the summing node s1 (COMPLEMENTED).
 
 Before the logic's first evaluation (the operating point) d_cosim's outputs are all 0. So that the
 operating point sees the state the logic takes at once (filter mode, phi2: the clock starts low),
@@ -32,23 +35,30 @@ DECODE = ["n_ug1", "t_cn1", "t_rv1", "t_rp1", "n_r1v", "n_r1s", "t_lin", "t_lax"
           "n_r2s"]
 
 
+# NMOS-only switch nets whose complement drives a dummy switch (gates swapped) on the same node.
+COMPLEMENTED = ("n_ug1",)
+
+
 def biquad_nets():
     """(analog net, Verilog expression of its level, in terms of the decode's outputs)."""
     nets = []
     for name in DECODE:
         nets.append((name, name))
-        if name.startswith("t_"):
+        if name.startswith("t_") or name in COMPLEMENTED:
             nets.append((name + "b", "~" + name))
     return nets
 
 
-BQ_NETS = biquad_nets()                       # 37 nets: the biquad's control ports, in order
+BQ_NETS = biquad_nets()                       # 38 nets: the biquad's control ports, in order
 TOP_NETS = [("cen", "cen"), ("en1", "en1"), ("en1b", "~en1"), ("en2", "en2"), ("en2b", "~en2"),
             ("en3", "en3"), ("en3b", "~en3"), ("t_sin", "t_sin"), ("t_sinb", "~t_sin"),
             ("t_slb", "t_slb"), ("t_slbb", "~t_slb"), ("t_spk", "t_spk"), ("t_spkb", "~t_spk"),
             ("sdo", "sdo"), ("done", "done"), ("pass", "pass")]
 BIST_IN = ["rst_n", "sen", "sdi", "start", "q", "p1", "p2", "p1e", "p2e"]
 OSC_IN = ["rst_n", "p1", "p2", "p1e", "p2e", "m1", "m0", "pre"]
+ANA_IN = ["rst_n", "p1", "p2", "p1e", "p2e", "m1", "m0", "run", "sel1", "sel0"]
+MUX_NETS = [("cen", "cen"), ("en1", "en1"), ("en1b", "~en1"), ("en2", "en2"), ("en2b", "~en2"),
+            ("en3", "en3"), ("en3b", "~en3")]
 LATE = ("p1", "p2")   # inputs whose rising edge the bridge delays by 3 ns more (BRIDGE_NOTE)
 BRIDGE_NOTE = [
     "* Timing of the d_cosim boundary (notes/logic-cosim-event-spacing.md). d_cosim runs the logic only",
@@ -161,6 +171,25 @@ def osc_wrap():
     return wrapper("osc_wrap", OSC_IN, BQ_NETS, body)
 
 
+def ana_wrap():
+    body = ["  // The mode, run and phase index are registered on the logic's clock, as bist_ctrl's",
+            "  // outputs are; cen rises at the first logic clock after reset. dpol = aux = 0: the",
+            "  // analyzer samples its input in phi1.",
+            "  wire lclk = ~p2;  // the fall of p2, as in bist_top",
+            "  reg [1:0] mode;",
+            "  reg run_q, sel1_q, sel0_q, cen;",
+            "  always @(posedge lclk or negedge rst_n) begin",
+            "    if (!rst_n) begin mode <= 2'b00; run_q <= 1'b0; sel1_q <= 1'b0; sel0_q <= 1'b0; cen <= 1'b0; end",
+            "    else begin mode <= {m1, m0}; run_q <= run; sel1_q <= sel1; sel0_q <= sel0; cen <= 1'b1; end",
+            "  end",
+            "  wire " + ", ".join(DECODE) + ";",
+            "  sw_decode u_dec (.rst_n, .p1, .p2, .p1e, .p2e, .mode, .pre(1'b0), .dpol(1'b0), .aux(1'b0),",
+            "      .run(run_q), " + ", ".join(f".{n}" for n in DECODE) + ");",
+            "  wire en1, en2, en3;",
+            "  mux_decode u_mux (.p1, .p2, .sel1(sel1_q), .sel0(sel0_q), .run(run_q), .en1, .en2, .en3);"]
+    return wrapper("ana_wrap", ANA_IN, BQ_NETS + MUX_NETS, body)
+
+
 def spice_list(words, width=96):
     """Words as SPICE lines of at most about `width` characters, continued with '+'."""
     lines, cur = [], words[0]
@@ -230,12 +259,51 @@ def bist_logic():
     return "\n".join(lines)
 
 
-FILES = {"rtl/bist_wrap.v": bist_wrap, "rtl/osc_wrap.v": osc_wrap, "spice/swdrv.spice": swdrv,
-         "spice/bist_logic.spice": bist_logic}
+def ana_logic():
+    outs = BQ_NETS + MUX_NETS
+    ports = ["vdd", "vss"] + ANA_IN + [n for n, _ in outs]
+    lines = [HEAD_S,
+             "* ana_logic: one biquad's switch decode and the comparator mux's enables (rtl/ana_wrap.v, built",
+             "* into build/logic/ana_wrap.so by scripts/build_logic.sh) with the IP's own boundary: input",
+             "* bridges, d_cosim, output bridges and one kit inverter a net, as spice/bist_logic.spice. For the",
+             "* analyzer benches; vss must be the bench's ground."]
+    lines += spice_list([".subckt ana_logic"] + ports)
+    late = [n for n in ANA_IN if n in LATE]
+    rest = [n for n in ANA_IN if n not in LATE]
+    lines += BRIDGE_NOTE
+    lines.append("aib [" + " ".join(rest) + "] [" + " ".join(f"d_{n}" for n in rest) + "] ana_in")
+    lines.append("aibl [" + " ".join(late) + "] [" + " ".join(f"d_{n}" for n in late) + "] ana_in_late")
+    lines.append(".model ana_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n")
+    lines.append(".model ana_in_late adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=3.1n fall_delay=0.1n")
+    dnodes = [f"d_{n}" for n, _ in outs]
+    lines += spice_list(["alogic [" + " ".join(f"d_{n}" for n in ANA_IN) + "] ["] + dnodes + ["] ana_cosim"])
+    lines.append('.model ana_cosim d_cosim delay=1n simulation="$ROOT/build/logic/ana_wrap.so"')
+    own = [n for n, e in outs if not op_level(e)]
+    comp = [n for n, e in outs if op_level(e)]
+    lines += spice_list(["aobn ["] + [f"d_{n}" for n in own] + ["] ["] + [f"i_{n}" for n in own] + ["] ana_own"])
+    lines += spice_list(["aobc ["] + [f"d_{n}" for n in comp] + ["] ["] + [f"i_{n}" for n in comp] + ["] ana_comp"])
+    lines.append("* nets at 0 at the operating point: 0 as vdd (the pin carries the complement); nets at 1: 0 as 0")
+    lines.append(".model ana_own dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2} t_rise=1n t_fall=1n")
+    lines.append(".model ana_comp dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n")
+    nets = [n for n, _ in BQ_NETS]
+    inst = spice_list(["xdrv vdd vss"] + [f"i_{n}" for n in nets] + nets + ["swdrv"])
+    inst[0] += " ; the biquad's switch nets, one kit inverter each"
+    lines += inst
+    for n, _ in MUX_NETS:
+        lines.append(f"xi_{n} {n} i_{n} vdd vss sg13g2_inv_1 ; restores {n}: a few fF of gates and wire")
+    lines += [".ends ana_logic", ""]
+    return "\n".join(lines)
+
+
+FILES = {"rtl/bist_wrap.v": bist_wrap, "rtl/osc_wrap.v": osc_wrap, "rtl/ana_wrap.v": ana_wrap,
+         "spice/swdrv.spice": swdrv, "spice/bist_logic.spice": bist_logic,
+         "benches/ana_logic.inc": ana_logic}
 
 # The vectors that Verilator's generated headers must list, in this order (build_logic.sh checks).
 VECTORS = {"bist_wrap": ([("din", len(BIST_IN))], [(f"dout{g}", len(x)) for g, x in enumerate(split(bist_outputs()))]),
-           "osc_wrap": ([("din", len(OSC_IN))], [(f"dout{g}", len(x)) for g, x in enumerate(split(BQ_NETS))])}
+           "osc_wrap": ([("din", len(OSC_IN))], [(f"dout{g}", len(x)) for g, x in enumerate(split(BQ_NETS))]),
+           "ana_wrap": ([("din", len(ANA_IN))],
+                        [(f"dout{g}", len(x)) for g, x in enumerate(split(BQ_NETS + MUX_NETS))])}
 
 
 def main(argv):

@@ -6,15 +6,17 @@
 * Capacitors: cap_cmim, top plate (PLUS) on the summing-node side, bottom plate on the driven side.
 * Their sizes solve C = 1.5 fF/um2 * w * l + 0.04 fF/um * 2 (w + l), the kit model's area and edge.
 * Switches: tgate (transmission gates) on nodes that swing about vag; single NMOS on nodes at vcm.
-.subckt biquad_lq vdd vss in aux v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 t_cn1 t_cn1b
+.subckt biquad_lq vdd vss in aux v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 n_ug1b t_cn1 t_cn1b
 + t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg
 + t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b
 + t_rv2 t_rv2b n_r2v n_r2s ca=220.74f cb=1120.45f cq=21.96f cn=2.3f cbk=1545.18f cu=25f cx=460f
++ wcn1n=0.6u wcn1p=0.75u
 * ---- integrator 1 ----
 xo1 vdd vss vcm s1 v1 vbp vbn vcp vcn ota ; OTA1, non-inverting input at vcm
 xca s1 a1 cap_cmim w={(sqrt(0.0256+6e15*ca)-0.16)/3e6} l={(sqrt(0.0256+6e15*ca)-0.16)/3e6} ; CA = cu/a: sets a = C12/CA (capdesign.py)
-xug1 v1 n_ug1 s1 vss sg13_lv_nmos w=0.3u l=0.13u ; unity gain in reset and CDS phase; both ends near vcm when on
-xcn1 a1 v1 t_cn1 t_cn1b vdd vss tgate ; CA to output; off in reset and in the CDS phase
+xug1 v1 n_ug1 s1 vss sg13_lv_nmos w=0.5u l=0.13u ; unity gain in reset and CDS phase; both ends near vcm when on. 0.5u, sized to its dummy: most of its charge leaves through the OTA's output, not onto s1, so the dummy must be under half of it, and the dummy is already the kit's narrowest NMOS
+xug1d s1 n_ug1b s1 vss sg13_lv_nmos w=0.15u l=0.13u ; dummy, 0.3 of xug1 with its ends on s1 and the complement gate: takes back xug1's charge on s1 as OTA1 leaves unity gain; the pair leaves +0.03 mV a clock in BQ1 at tt, slow_cold and fast_hot alike (doc/design.md, Biquad)
+xcn1 a1 v1 t_cn1 t_cn1b vdd vss tgate wn={wcn1n} wp={wcn1p} ; CA to output; off in reset and from p1e's fall to p1's rise in analyzer mode. Widths (wcn1n, wcn1p) 0.6u/0.75u: 137 kOhm at vag and slow_cold against the default tgate's 250 kOhm, for the analyzer loop's margin (the default gave 55.5 deg, four times the default 68.9 deg; this size is not yet run on the stability bench); NMOS-heavy because the two devices' charges on a1 cancel near wp/wn = 1.25 over the corners; no dummy on a1: a half-width one took back two to five times cn1's charge there (notes/analyzer-charge-per-clock.md)
 xrv1 a1 vag t_rv1 t_rv1b vdd vss tgate ; reset: CA charged between s1 (vcm) and vag
 xrp1 a1 vpre t_rp1 t_rp1b vdd vss tgate ; reset of the generator: CA charged to vpre, v1 starts near the amplitude
 xr1v r1 n_r1v vcm vss sg13_lv_nmos w=0.3u l=0.13u ; shared right plate of the integrator-1 branches to vcm (early phase)

@@ -5,12 +5,12 @@
 *         other phase rises a gap later;
 *   p1e, p2e rise with p1, p2 (same gate input, same instant) and fall at the clk edge, a lead
 *         before p1, p2 (bottom-plate sampling);
-*   cmpclk = NOR(p1e, p2e): high from an early phase's fall to the other phase's rise, for
-*         lead + gap (the comparator's decision window).
+*   cmpclk = NOR(p1, p2e): high from p1's fall to p2's rise (the gap: A's threshold decision) and
+*         from p2e's fall to p1's rise (lead + gap: G's sign decision).
 *
 * Structure: two delayed copies of clk, d1 (by the lead) and d2 (by lead + gap), then one gate each:
 *   p1 = NOR(d1b, d2b) = d1 & d2,  p2 = NOR(d1, d2),  p1e = NOR(clkb, d2b) = clk & d2,
-*   p2e = NOR(clk, d2),  cmpclk = NOR(p1e, p2e).
+*   p2e = NOR(clk, d2),  cmpclk = NOR(p1, p2e).
 * p1 and p1e (p2 and p2e) rise through the same input (d2b, d2) of equal gates: together.
 * Each delay is one slow node into one regenerative stage: a kit rppd resistor charges a MIM cap
 * from a fast inverter edge, and a six-transistor Schmitt trigger turns the RC ramp into one fast
@@ -25,8 +25,8 @@
 *
 * Sized from what the delays protect: at fast_hot the lead is about 4 ns (>= 3 ns: the logic's
 * outputs of one phase edge each pass one kit inverter; their skew is bounded by the flow to a third
-* of the lead) and the gap about 6.7 ns (>= 5 ns, with mismatch); at slow_cold lead + gap, the
-* comparator's window, is about 24 ns (>= 15 ns). The figures are printed by benches/clkgen.sp.
+* of the lead) and the gap about 6.7 ns (>= 5 ns, with mismatch); at slow_cold the gap, the
+* threshold decision's window, is about 14 ns. The figures are printed by benches/clkgen.sp.
 * Devices: 38 MOS, 2 rppd, 8 cap_cmim (2 timing, 6 on the Schmitt triggers' nodes), 13 cparasitic wire
 * loads. Gates are minimum length; each
 * output gate drives one kit inverter (or NAND input) and about 10 fF of wiring.
@@ -84,10 +84,11 @@ xe2n1 p2e clk vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as p1
 xe2n2 p2e d2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; as p1
 xe2p1 e2x clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as p1
 xe2p2 p2e d2 e2x vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; as p1: rises with p2
-* --- cmpclk = NOR(p1e, p2e)
-xcmn1 cmpclk p1e vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum: one NAND input and about 10 fF
+* --- cmpclk = NOR(p1, p2e): rises at p1's fall, a lead after p1e's, so that CA's switch (opened at
+* p1e's fall through the decode) opens before the mux lets go of A.v1 (doc/design.md, Comparator path)
+xcmn1 cmpclk p1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum: one NAND input and about 10 fF
 xcmn2 cmpclk p2e vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ; minimum
-xcmp1 cmx p1e vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; series pair, 4x
+xcmp1 cmx p1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; series pair, 4x
 xcmp2 cmpclk p2e cmx vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; series pair
 * --- wire loads on the inner nodes of the series PMOS pairs. With both devices off such a node is
 * joined only by off devices (PSP adds no gmin) and its junctions, well under 1 fF; without these

@@ -1,38 +1,4 @@
-* comparator: PMOS-input StrongARM latch with its clock gate, and an SR latch.
-*
-* q = 1 when inp > inn. The StrongARM evaluates while cmpclk and cen are both high (ckb = NAND
-* low) and is reset otherwise: tail off, outp and outn at vss (dp and dn follow them down through
-* the latch PMOS); no static current. With cen = 0 ckb stays high, no inner node moves and q
-* holds: no dynamic current inside.
-* The SR latch holds the decision while the StrongARM resets; the logic samples q at p2 rise
-* (A's threshold decision, after p1e fell) and at p1 rise (G's sign decision, after p2e fell).
-*
-* Why PMOS input: inp and inn sit at vag = VDD/2. The kit's PMOS has the smaller mismatch
-* (delvto 2.2 mV um against the NMOS's 3.9), so 10 um2 per device gives 1.0 mV sigma for the pair
-* where an NMOS pair needs about 30 um2, and it runs in moderate inversion at VDD/2, so the channel
-* charge that the pair takes from its inputs when the tail opens (the kickback) is some 3-5x
-* smaller than an NMOS pair's of the same offset. An NMOS pair would be faster at slow_cold.
-* Evaluation: the tail lifts ts to vdd; the input pair charges dp and dn; once one of them passes
-* |Vtp| above its output, its latch PMOS charges outp or outn, and the NMOS cross pair regenerates.
-* The side with the larger current (the lower input) wins: outn rises when inp > inn.
-* Kickback (notes/comparator-kickback.md): when the tail opens, ts rises 0.3-0.5 V and the pair's
-* gates follow it through Cgs (about 100 fF) until their channel charge (10-40 fC) has come in.
-* Both inputs are held through the decision: inp on cmp_in (the mux opens its channel as cmpclk
-* rises), inn on innl behind a copy of a mux switch that opens at the same time; each gate has
-* 100 fF of cap_cmim of its own; the tail opens four inverter delays after cmpclk rises, once both
-* switches are open. The kick then moves the two held nodes nearly alike and none of it reaches the
-* biquads' v1 nodes or vag; cmp_in also carries the three channels' junctions, which leaves a
-* systematic offset of about 4.6 mV at tt (comp_offset), cancelled in A's threshold by the trip step. Before
-* the hold, the far ends took the kick: an integrator's output against vag's 16 pF gave a systematic
-* offset of a few mV, and the analyzer's state took a tenth of each kick (notes/
-* analyzer-comparator-kickback.md).
-* Load on cmp_in: about 130 fF (the 100 fF cap, 10 fF of wire, the switches' junctions); each
-* change of mux channel moves that times the two v1 nodes' difference (up to 50 fC at 0.4 V) into
-* the v1 switched in, at the start of its phase.
-* SR latch: two cross-coupled inverters; outn high pulls qb low (q = 1), outp high pulls q low.
-* The set devices overpower the inverters' long PMOS; both outputs low (reset) hold.
-* Sizes are checked by benches/comp_offset.sp (offset sigma at tt, decision time at each corner).
-* Devices: 29 MOS (27 and a tgate), two cap_cmim and eight cparasitic wire loads.
+* comparator: PMOS-input StrongARM latch with its clock gate, input holds and an SR latch.
 .subckt comparator vdd vss inp inn cmpclk cen q qb
 * ---- clock delay: cmpclk through four inverters, so that the mux and inn's switch open first
 xd1p ck1 cmpclk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum inverter: a gate delay with its 5 fF load
@@ -69,11 +35,19 @@ xin1 q qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; latch inverter to q
 xip1 q qb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ; long: loses to xs2 at once; still lifts q and an inv_1 input within the window
 xin2 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; latch inverter to qb
 xip2 qb q vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ; long: loses to xs1
-* ---- kickback match on inn (see the header)
-xtinn inn innl ck1 ck2 vdd vss tgate wn=2.4u wp=4.8u lnm=0.26u lpm=0.26u ; a copy of a mux3 switch, open while cmpclk is high as the mux channel is: both inputs held alike
+* ---- kickback match on inn (doc/design.md, Comparator path)
+xtinn inn innl ck1 ck2 vdd vss tgate ; a copy of a mux3 channel (the default tgate), open while cmpclk is high as the channel is: both inputs held alike, and its charge on innl matches the channel's on cmp_in
 xcli inp vss cap_cmim w=8.11u l=8.11u ; 100 fF at the gate: the kick's charge comes from here first, so the gates move little and the switches' mismatch matters little
 xcln innl vss cap_cmim w=8.11u l=8.11u ; 100 fF, matched to xcli
-xwinn innl vss cparasitic c=13f ; as cmp_in: 10 fF of wire and the junctions of the mux's two open switches
+xwinn innl vss cparasitic c=11f ; as cmp_in: 10 fF of wire and the junctions of the mux's two open default switches (about 0.5 fF each)
+* ---- wiring estimates on the StrongARM's inner nodes, which float while it resets or decides: a few
+* um of wire each beyond the devices' own junctions; the pairs carry equal loads so as not to add offset
+xwts ts vss cparasitic c=2f ; tail node: the tail's drain and the pair's sources, a short run
+xwdp dp vss cparasitic c=2f ; input-pair drain to its latch PMOS, a short run
+xwdn dn vss cparasitic c=2f ; as dp
+xwop outp vss cparasitic c=2f ; latch output: four gates, the reset drain and the SR latch's set device
+xwon outn vss cparasitic c=2f ; as outp
+xwckb ckb vss cparasitic c=3f ; the clock gate's output to the tail and two reset gates
 * ---- wiring estimate on the NAND's stack node (alone well under 1 fF; see notes/clkgen-timestep-stall.md)
 xwgx gx vss cparasitic c=1f ; kit wire load
 * ---- wiring estimates on the SR latch's outputs: q runs to the logic. The latch is regenerative like

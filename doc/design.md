@@ -23,8 +23,11 @@ vag − vcm when its output is at vag.
 clk is 128 kHz, 50% duty. φ1 (p1) is the clk-high phase and φ2 (p2) the clk-low phase, each inside
 its half with a non-overlap gap at both ends. The early phases p1e and p2e rise with p1 and p2 and
 fall at the clock edge, a lead before them (bottom-plate sampling: switches on a summing node or on
-vcm open first). cmpclk = NOR(p1e, p2e): the comparator evaluates from the fall of an early phase
-to the rise of the other phase (lead + gap), and resets while either early phase is high.
+vcm open first). cmpclk = NOR(p1, p2e): the comparator evaluates A's threshold from the fall of p1
+to the rise of p2 (the gap) and G's sign from the fall of p2e to the rise of p1 (lead + gap), and
+resets while p1 or p2e is high. A's threshold is taken at p1's fall, a lead after p1e's fall, at
+which the decode opens CA's switch in analyzer mode: the order of the two follows from the clock
+(Comparator path).
 
 ```
 clk   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________/‾‾‾‾‾
@@ -32,7 +35,7 @@ p1    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾�
 p1e   __/‾‾‾‾‾‾‾‾‾‾‾‾\_________________________/‾‾
 p2    ___________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______
 p2e   ___________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
-cmpclk‾‾\___________/‾‾‾‾\________________/‾‾‾‾\__
+cmpclk‾‾\_____________/‾‾\________________/‾‾‾‾\__
 ```
 
 Inside clkgen, d1 is clk delayed by the lead and d2 is d1 delayed by the gap, each a kit rppd
@@ -40,7 +43,8 @@ resistor charging a 100 fF MIM cap into a Schmitt trigger; p1 = d1 & d2, p2 = !d
 p1e = clk & d2, p2e = !clk & !d2, each one gate. Lead and gap (benches/clkgen.sp, tight
 tolerances): 4.0 and 6.7 ns at fast_hot, 5.9 and 9.5 ns at tt, 8.7 and 14 ns at slow_cold. The
 gap protects the drivers' skew (every switch net leaves the logic at one instant and passes one kit
-inverter) and, with the lead, the comparator's decision window.
+inverter) and is the threshold decision's window; the lead puts CA's switch before the mux channel
+in the analyzer and, with the gap, is the sign decision's window.
 
 The logic's clock is lclk = clk & !p2, made inside the logic: it rises when p2 falls (clk already
 high), so the controller's registers and every output change in the gap before p1.
@@ -70,10 +74,37 @@ Branches of integrator 1. Their right plates share node r1, switched to vcm (r1v
 - Analyzer bank Cbk, between nodes sb (to s1 or vcm) and ab (to a1 or vag).
 Branch of integrator 2: C21, left l_21: from v1 in φ1, vag in φ2; right r2 to vcm (r2v) or s2 (r2s).
 
-Analyzer mode uses correlated double sampling: r1 stays on s1, OTA1 is in unity gain during φ2
-(ug1) while a1 floats, and CA (with the bank) reconnects to v1 in φ1 (cn1). The sampled charge is
-taken against the OTA's own input level, so its offset does not accumulate. A.v1 is therefore valid
-in φ1 and the gap after it, where the comparator reads it.
+Analyzer mode uses correlated double sampling while the analyzer runs (run = 1): r1 stays on s1,
+OTA1 is in unity gain during φ2e (ug1) while a1 floats, and CA (with the bank) reconnects to v1 from
+the rise of φ1 to the fall of φ1e (cn1). The sampled charge is taken against the OTA's own input
+level, so its offset does not accumulate. A.v1 is valid in φ1; it is read at φ1's fall, a lead after
+cn1 opened (Comparator path).
+
+From φ1e's fall to φ2e's rise both cn1 and ug1 are open and OTA1 runs open loop. This is harmless:
+s1's island (CA's and the bank's top plates, Cin's right plate through r1s, the OTA's gate) is
+joined to nothing driven, so its charge, which is the integrator's state, is conserved; a1 floats
+with CA; v1 is then only the OTA's output node, whose charge does not enter the state (ug1 resets
+it at φ2e's rise). What lands on v1 in that window (the mux channel's charge at φ1's fall, the
+input plate's switch at φ1's fall) therefore stays out of CA; what lands on s1 or a1 does not, and
+that is what the dummies below take back. The comparator reads v1 as OTA1 left it at φ1e's fall
+plus its open-loop drift over one lead, the same each clock, which the trip step cancels.
+
+While the analyzer holds (run = 0 in analyzer mode: the trip done, settle), nothing switches on s1
+or a1: cn1 stays on, ug1 off, the input plate at vag, so A is an idle integrator and keeps its
+state; A's mux channel is not opened either (Comparator path). runl, the run bit registered at the
+rise of p1, starts and stops CDS at a rise of p1: run changes at lclk, in the gap after p2, where
+cn1 and ug1 are both open; with run itself cn1 would close in that gap on the way out, and on the
+way in open there and close again at p1's rise (a glitch on a1). With runl the hold begins as an
+ordinary φ1 (cn1 closes at p1's rise) and ends the same way.
+
+The analyzer's own charge per clock (architecture, The analyzer's own charge per clock) comes from
+charge left on s1 (ug1 leaving unity gain) and on a1 (cn1 opening), the two floating plates of the
+state. Each has a half-size dummy with the complement gate and both ends on that node: xug1d on s1
+(gate n_ug1b, a logic output of its own through one kit inverter) and xcn1d on a1 (a half-width
+tgate with its gates swapped). cn1's width is the parameter pair wcn1n, wcn1p of both biquads (the
+phase-margin row at slow_cold wants it wide, the charge narrow); its default and the reason are in
+the netlists. The bench `analyzer` prints δ, r, δ/r against its budget and the order of cn1 and
+the channel for each biquad as analyzer.
 
 ## Control nets (the logic's switch decode, rtl/sw_decode.sv, one instance per biquad)
 
@@ -86,14 +117,14 @@ scripts/gen_logic_io.py; the outputs leave d_cosim in vectors of at most 32 bits
 
 Modes: F = 00 filter, O = 01 oscillator, A = 10 analyzer, R = 11 reset. Re is R as the register
 holds it (changes at lclk, in the gap after p2); Rl is R registered at the rise of p1. RR = Re & Rl,
-NR = !Re & !Rl. A mode change thus opens the reset switches in the gap after p2 and reconnects the
+NR = !Re & !Rl; runl is run registered at the rise of p1 (Biquad). A mode change thus opens the reset switches in the gap after p2 and reconnects the
 capacitors at the next rise of p1, never both on. `t_` nets drive transmission gates (name and
 nameb); `n_` nets drive NMOS-only switches on nodes near vcm.
 
 | net | on when | switch |
 |---|---|---|
-| n_ug1 | RR, or A & p2e | OTA1 unity gain, v1–s1 |
-| t_cn1 | NR & (F or O), or NR & A & p1 | a1–v1 |
+| n_ug1 | RR, or A & runl & p2e | OTA1 unity gain, v1–s1; its complement n_ug1b drives the dummy on s1 |
+| t_cn1 | NR & (F or O), or NR & A & (p1e or !runl) | a1–v1 (and, gates swapped, the dummy on a1) |
 | t_rv1 | RR & !pre | a1–vag |
 | t_rp1 | RR & pre | a1–vpre |
 | n_r1v | (F or O) & p2e, or R | r1–vcm |
@@ -122,25 +153,74 @@ gap where both are low.
 
 ## Comparator path
 
-mux3 is three transmission gates onto cmp_in; their enables come from the logic (rtl/bist_top.sv):
-v1 of the analyzer A from p1 rise to p2 rise (pa = p1 | !clk & !p2), v1 of the generator G from p2
-rise to p1 rise; idle (phase index 00) none. Each channel is also gated by cmpclk inside mux3 (kit
-NOR2 and NAND2): it opens as cmpclk rises, and the comparator's copy switch on inn opens with it,
-so the StrongARM, whose clock is four inverters later, decides on samples held on matched 100 fF
-caps and its kickback stays off the biquads' v1 nodes and vag (notes/analyzer-comparator-kickback.md).
-Phase p: G = BQp, A = the biquad two after it in the
-ring (phase 1: G = BQ1, A = BQ3; phase 2: G = BQ2, A = BQ1; phase 3: G = BQ3, A = BQ2). The
-StrongARM compares cmp_in with vag while cmpclk and cen are high; an SR latch holds the decision
-(q = 1: cmp_in above vag). The logic captures q at the rise of p2 as thr (A's decision, made after
-p1e fell, while A.v1 holds the integrator's state under CDS) and at the rise of p1 as sgn (G's
-decision, made after p2e fell). The controller reads both at lclk, in the gap after p2: thr from
-this clock's phi1, sgn from the clock before (one clock late). cen = 0 holds the comparator in
-reset (filter mode).
+**Channels and their order.** mux3 is three transmission gates onto cmp_in; their enables come from
+the logic (rtl/mux_decode.sv): v1 of the analyzer A from p1 rise to p2 rise, and only while A runs
+(run = 1; the controller reads A's threshold decision only then, rtl/bist_ctrl.sv), v1 of the
+generator G from p2 rise to p1 rise; idle (phase index 00) none. Phase p: G = BQp, A = the biquad
+two after it in the ring (phase 1: G = BQ1, A = BQ3; phase 2: G = BQ2, A = BQ1; phase 3: G = BQ3,
+A = BQ2). Each channel is also gated by cmpclk inside mux3: g = en & !cmpclk from one kit NOR2 (en's
+complement, cmpclk) and gb = !g from one kit NAND2 (en, !cmpclk), so it opens as cmpclk rises: A's at
+p1's fall, G's at p2e's fall. CA's switch (cn1) opens at p1e's fall, a lead earlier: the decode's
+path to cn1 (input bridge, d_cosim, output bridge, one kit inverter) is 1.2-1.7 ns against clkgen's
+NOR and mux3's gate for the channel, and the lead is 4.0 ns at fast_hot, so the channel always lets
+go of A.v1 after CA has left it; its charge then lands on v1 alone, which ug1 resets at p2e's rise,
+not in CA and the bank (Biquad). The flow bounds t_cn1's delay below the lead. The bench `analyzer`
+prints the time between the two gates' crossings. When a channel's enable changes at a phase rise,
+the logic's new enables arrive a few ns after cmpclk has fallen (the late phases reach the logic
+3 ns after the early ones), so the old channel conducts again for those few ns: A's channel while
+OTA1 is in unity gain (the charge goes to its output, not into CA), G's at the start of G's φ1
+(onto G's output node).
+
+**Hold and kickback.** The StrongARM's clock is cmpclk four inverters later, so both its inputs are
+held when its tail opens: inp on cmp_in (100 fF of cap_cmim, 10 fF of wire and the channels'
+junctions), inn on innl behind a copy of a mux channel (xtinn, gated by the first two of those
+inverters) with a matched 100 fF. When the tail opens, ts rises 0.3-0.5 V and the input pair's gates
+follow it through Cgs until their channel charge (10-40 fC) has come in; the kick then moves the two
+held nodes nearly alike and none of it reaches the biquads' v1 nodes or vag. Before the hold the far
+ends took it, and CDS froze a tenth of each kick into A's state: A drifted 6 mV a clock whatever its
+input (notes/analyzer-comparator-kickback.md). Each change of mux channel moves cmp_in's charge
+(about 130 fF times the two v1 nodes' difference, up to 50 fC at 0.4 V) into the v1 switched in, at
+the start of its phase, into the output node of an OTA in closed loop.
+
+**Switch sizes.** With the hold the kick no longer passes a channel during the decision, so a channel
+only has to settle cmp_in within a phase (130 fF through about 250 kOhm at vag and slow_cold: 33 ns
+of a 3.9 us phase) and is the default (smallest) tgate; the comparator's inn copy is the same. A
+larger channel leaves more charge and junction on A.v1 and cmp_in; the earlier 2.4/4.8 um, 0.26 um
+long channel, sized when the kick passed it, put about 1.8 fC on A.v1 each clock
+(notes/mux-switch-size.md). The two held inputs differ by the two switches' charge at opening; its
+mismatch is part of the offset that comp_offset measures.
+
+**StrongARM and latch.** q = 1 when inp > inn. The StrongARM evaluates while cmpclk and cen are both
+high (ckb = NAND low) and is reset otherwise: tail off, outp and outn at vss (dp and dn follow them
+down through the latch PMOS); no static current. With cen = 0 ckb stays high, no inner node moves and
+q holds (filter mode). PMOS input: inp and inn sit at vag = VDD/2; the kit's PMOS has the smaller
+mismatch (delvto 2.2 mV um against the NMOS's 3.9), so 10 um2 per device gives 1.0 mV sigma for the
+pair where an NMOS pair needs about 30 um2, and in moderate inversion at VDD/2 its channel charge
+(the kick) is some 3-5x smaller than an NMOS pair's of the same offset; an NMOS pair would be faster
+at slow_cold. Evaluation: the tail lifts ts to vdd; the input pair charges dp and dn; once one of
+them passes |Vtp| above its output, its latch PMOS charges outp or outn, and the NMOS cross pair
+regenerates; the side with the larger current (the lower input) wins: outn rises when inp > inn.
+The SR latch (two cross-coupled inverters with long PMOS, overpowered by the set devices) holds the
+decision while the StrongARM resets. Estimated wire loads sit on every inner node that floats while
+it resets or decides (ts, dp, dn, outp, outn, ckb, the NAND's stack node, the clock delay's nodes,
+q and qb), equal on the two sides of each pair: PSP has no voltage limiting, and a regenerative node
+with no capacitance lets Newton's iterates run away inside a long step (shared experience of the
+clock generator's Schmitt triggers, notes/clkgen-schmitt-newton.md).
+
+**Decisions and capture.** A's decision is made in the gap after p1 (p1's fall to p2's rise: 6.7 ns
+at fast_hot, 14 ns at slow_cold) on A.v1 as sampled at p1's fall, and must resolve within it at
+slow_cold; G's is made from p2e's fall to p1's rise (lead + gap). The logic captures q at the rise of
+p2 as thr and at the rise of p1 as sgn; the controller reads both at lclk, in the gap after p2: thr
+from this clock's φ1, sgn from the clock before (one clock late). cen = 0 holds the comparator in
+reset (filter mode). comp_offset measures the offset, the decision time against the gap, and the
+kick on A.v1 and vag, with the comparator fed by a real analyzer (BQ3 in CDS with its switches, bias,
+clkgen and the logic's decode) rather than a source through a resistor, which absorbed a kick within
+20 ns where the real A.v1 freezes it within 6 ns.
 
 ## Logic interface (rtl/bist_top.sv around rtl/bist_ctrl.sv, via d_cosim)
 
 Inputs: clk, rst_n, sen, sdi, start, q (comparator), p1 p2 p1e p2e (clkgen). Outputs, each through
-one kit inverter: the 37 switch nets of each biquad, cen, the mux enables en1..en3 with their
+one kit inverter: the 38 switch nets of each biquad (with n_ug1b), cen, the mux enables en1..en3 with their
 complements, the input selection t_sin (filter input), t_slb (loop-back BQ3.v2 → BQ1's input in
 phases 2 and 3), t_spk (BQ1's input at vag in phase 1), each with its complement, and the pins sdo,
 done, pass. Registers change on lclk; the switch decode and the mux enables are combinational in
