@@ -41,13 +41,15 @@ xcli inp vss cap_cmim w=8.11u l=8.11u ; 100 fF at the gate: the kick's charge co
 xcln innl vss cap_cmim w=8.11u l=8.11u ; 100 fF, matched to xcli
 xwinn innl vss cparasitic c=11f ; as cmp_in: 10 fF of wire and the junctions of the mux's two open default switches (about 0.5 fF each)
 * ---- wiring estimates on the StrongARM's inner nodes, which float while it resets or decides: a few
-* um of wire each beyond the devices' own junctions; the pairs carry equal loads so as not to add offset
-xwts ts vss cparasitic c=2f ; tail node: the tail's drain and the pair's sources, a short run
-xwdp dp vss cparasitic c=2f ; input-pair drain to its latch PMOS, a short run
-xwdn dn vss cparasitic c=2f ; as dp
-xwop outp vss cparasitic c=2f ; latch output: four gates, the reset drain and the SR latch's set device
-xwon outn vss cparasitic c=2f ; as outp
-xwckb ckb vss cparasitic c=3f ; the clock gate's output to the tail and two reset gates
+* um of wire each beyond the devices' own junctions, equal on both sides of each pair; 5 fF as on the
+* other small logic nodes: with 2 fF the analyzer bench at fast_hot stopped with 'timestep too small'
+* where Newton's iterates at outp and outn ran to -4 and 23 V (notes/comparator-inner-loads.md)
+xwts ts vss cparasitic c=5f ; tail node: the tail's drain and the pair's sources, a short run
+xwdp dp vss cparasitic c=5f ; input-pair drain to its latch PMOS, a short run
+xwdn dn vss cparasitic c=5f ; as dp
+xwop outp vss cparasitic c=5f ; latch output: four gates, the reset drain and the SR latch's set device
+xwon outn vss cparasitic c=5f ; as outp
+xwckb ckb vss cparasitic c=5f ; the clock gate's output to the tail and two reset gates
 * ---- wiring estimate on the NAND's stack node (alone well under 1 fF; see notes/clkgen-timestep-stall.md)
 xwgx gx vss cparasitic c=1f ; kit wire load
 * ---- wiring estimates on the SR latch's outputs: q runs to the logic. The latch is regenerative like

@@ -99,12 +99,21 @@ ordinary φ1 (cn1 closes at p1's rise) and ends the same way.
 
 The analyzer's own charge per clock (architecture, The analyzer's own charge per clock) comes from
 charge left on s1 (ug1 leaving unity gain) and on a1 (cn1 opening), the two floating plates of the
-state. Each has a half-size dummy with the complement gate and both ends on that node: xug1d on s1
-(gate n_ug1b, a logic output of its own through one kit inverter) and xcn1d on a1 (a half-width
-tgate with its gates swapped). cn1's width is the parameter pair wcn1n, wcn1p of both biquads (the
-phase-margin row at slow_cold wants it wide, the charge narrow); its default and the reason are in
-the netlists. The bench `analyzer` prints δ, r, δ/r against its budget and the order of cn1 and
-the channel for each biquad as analyzer.
+state; the mux channel no longer adds to it (above). Both switches turn off with their far end on
+v1, the OTA's output, which takes most of their channel charge, so a half-size dummy (which puts
+all of its charge on its own node) takes back two to five times what the switch leaves there. So:
+- ug1 has a dummy on s1 (xug1d, gate n_ug1b, a logic output of its own through one kit inverter)
+  that is the kit's narrowest NMOS, and ug1 is sized to it (0.5u against 0.15u); the pair leaves a
+  small charge that stays the same over the corners, since both devices work at vcm with the full
+  gate swing.
+- cn1 has no dummy. Its two devices leave charges of opposite sign on a1 (the NMOS's falls with
+  its width, the PMOS's rises), and at wp/wn near 1.25 they nearly cancel at every corner. Its
+  width is the parameter pair wcn1n, wcn1p of both biquads: the analyzer loop's phase margin at
+  slow_cold wants it wide (its on-resistance is in series with CA and the bank), the charge wants
+  it narrow, since the residual over the corners grows with the width. The default and its reason
+  are in the netlists; the table of δ against the width is in notes/analyzer-charge-per-clock.md.
+The bench `analyzer` prints δ, r, δ/r against its budget, A's drift while it holds, and the order
+of cn1 and the channel for each biquad as analyzer.
 
 ## Control nets (the logic's switch decode, rtl/sw_decode.sv, one instance per biquad)
 
