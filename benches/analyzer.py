@@ -81,7 +81,7 @@ def edge_breakpoints(last):
     return lines + ["+ )", "rbkpt bkpt 0 1k"]
 
 
-def deck(k, vdd, reltol):
+def deck(k, vdd):
     cell, caps = BIQUADS[k]
     phase, gen = PHASE_OF[k], GEN_OF[k]
     sel1, sel0 = (phase >> 1) & 1, phase & 1
@@ -94,8 +94,6 @@ def deck(k, vdd, reltol):
     for path in ("spice/biquad_lq.spice", "spice/biquad_hq.spice", "spice/swdrv.spice", "benches/ana_logic.inc"):
         lines.append(f'.include "{ngrun.resolved(path)}"')
     lines.append(".option klu rshunt=1e12")
-    if reltol:
-        lines.append(f".option reltol={reltol}")
     lines += [
         "vdd vdd 0 {vdd}",
         "iref vdd iref_pin dc 200n",
@@ -152,8 +150,8 @@ def ngrun_list(words, width=96):
     return lines + [cur]
 
 
-def measure_one(k, vdd, reltol):
-    _, cpu = ngrun.run(f"analyzer{k}", deck(k, vdd, reltol), [f"ana{k}.txt"])
+def measure_one(k, vdd):
+    _, cpu = ngrun.run(f"analyzer{k}", deck(k, vdd), [f"ana{k}.txt"])
     times, (v1, vag, cn1, chan) = measure.read_table(os.path.join(ngrun.env("SIGNOFF_DIR"), f"ana{k}.txt"), 4)
     first = RESET + 1                      # the first analyzer clock
     mids = [rise(first + j) + TCLK / 4 for j in range(SKIP, RUN)]
@@ -175,13 +173,12 @@ def measure_one(k, vdd, reltol):
 
 
 def main(argv):
-    reltol = os.environ.get("ANALYZER_RELTOL")   # the convergence study only; the bench never sets it
     which = [int(a) for a in argv] or [1, 2, 3]
     vdd = float(ngrun.env("SIGNOFF_VDD"))
     for k in which:
         if k not in BIQUADS:
             raise ngrun.RunError(f"no biquad {k}")
-        for name, value in measure_one(k, vdd, reltol).items():
+        for name, value in measure_one(k, vdd).items():
             print(f"bq{k}_{name} = {value:.4f}")
     return 0
 

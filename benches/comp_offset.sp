@@ -6,9 +6,9 @@ comp_offset: comparator offset and decision time behind mux3, fed by a real anal
 * G's channel carries vpre (vag + 150 mV, the generator near its peak), so every G decision reads 1
 * and every A decision below the threshold toggles the comparator's state; channel 2 carries vag.
 * The tester drives A's input (a source referenced to vag through a 10 kOhm kit resistor, the pin's
-* 1 pF): +300 mV for one clock after reset (A steps down about 6 mV), then -50 mV, so that A.v1
-* ramps up about 1 mV a clock (Cin / (CA + Cbk) = 0.0199) across the threshold, from about -5.5 to
-* +6.5 mV. The step is read, not assumed: the offset is the mean of the two readings about the flip,
+* 1 pF): +500 mV for one clock after reset (A steps down about 10 mV), then -50 mV, so that A.v1
+* ramps up about 1 mV a clock (Cin / (CA + Cbk) = 0.0199) across the threshold, from about -7 to
+* +8 mV. The step is read, not assumed: the offset is the mean of the two readings about the flip,
 * within half a step (1 mV steps add about 0.3 mV rms of reading error in quadrature to a sample's
 * offset, which can only raise the sigma); a run costs about 10 CPU s a clock at reltol 1e-4.
 * Figures:
@@ -26,7 +26,7 @@ comp_offset: comparator offset and decision time behind mux3, fed by a real anal
 * at its first step prints 1e6 for every figure and says why.
 * Tolerance: reltol 1e-4 and the default chgtol (1e-14) over the configuration's looser setting
 * (notes/comparator-reltol.md).
-* Length: 2 clocks of reset, 1 to start, 1 down, 13 up, 1 more (18 clocks).
+* Length: 2 clocks of reset, 1 to start, 1 down, 15 up, 1 more (20 clocks).
 .option reltol=1e-4 chgtol=1e-14
 .option klu rshunt=1e12
 .include ../spice/tgate.spice
@@ -35,7 +35,7 @@ comp_offset: comparator offset and decision time behind mux3, fed by a real anal
 .include ../spice/biquad_hq.spice
 .include ../spice/swdrv.spice
 .include ana_logic.inc
-.param tclk0=4u tck=7.8125u nreset=2 ndown=1 nramp=13
+.param tclk0=4u tck=7.8125u nreset=2 ndown=1 nramp=15
 .param tmode={tclk0 + (nreset + 1)*tck - tck/4}
 .param tup={tclk0 + (nreset + 1 + ndown)*tck - tck/4}
 .param tstop={tclk0 + (nreset + 1 + ndown + nramp + 1)*tck}
@@ -76,7 +76,7 @@ xlog vdd 0 rst_n p1 p2 p1e p2e m1 m0 run sel1 sel0 n_ug1 n_ug1b t_cn1 t_cn1b t_r
 + t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b t_rv2 t_rv2b n_r2v
 + n_r2s cen en1 en1b en2 en2b en3 en3b ana_logic
 * A's input: the tester's source referenced to vag through a kit resistor, with the pin's capacitance
-vin in_src vag pwl(0 0.3 {tup} 0.3 {tup + 2n} -0.05)
+vin in_src vag pwl(0 0.5 {tup} 0.5 {tup + 2n} -0.05)
 xrin ain in_src 0 rppd w=0.5u l=19u b=0
 xcinp ain 0 cap_cmim w=25.8u l=25.8u
 xbq vdd 0 ain vag v13 va2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 n_ug1b t_cn1 t_cn1b t_rv1 ; A: BQ3 in analyzer mode
@@ -98,8 +98,8 @@ xlqb qbl qb vdd 0 sg13g2_inv_1
 .save v(v13) v(vag) v(cmpclk) v(q) v(qb) v(p2) v(vdd) v(ptck) v(ptc0) v(pn0) v(pnr) v(pts)
 .control
 set noaskquit
-* tstop = tclk0 + 18 tck (the .param above; the control section reads it back after the run)
-tran 20n 144.625u 0 50n
+* tstop = tclk0 + 20 tck (the .param above; the control section reads it back after the run)
+tran 20n 160.25u 0 50n
 let tck = v(ptck)[0]
 let tc0 = v(ptc0)[0]
 let n0 = v(pn0)[0]

@@ -85,8 +85,8 @@ s1's island (CA's and the bank's top plates, Cin's right plate through r1s, the 
 joined to nothing driven, so its charge, which is the integrator's state, is conserved; a1 floats
 with CA; v1 is then only the OTA's output node, whose charge does not enter the state (ug1 resets
 it at φ2e's rise). What lands on v1 in that window (the mux channel's charge at φ1's fall, the
-input plate's switch at φ1's fall) therefore stays out of CA; what lands on s1 or a1 does not, and
-that is what the dummies below take back. The comparator reads v1 as OTA1 left it at φ1e's fall
+input plate's switch at φ1's fall) therefore stays out of CA; what lands on s1 or a1 does not (the
+analyzer's own charge, below). The comparator reads v1 as OTA1 left it at φ1e's fall
 plus its open-loop drift over one lead, the same each clock, which the trip step cancels.
 
 While the analyzer holds (run = 0 in analyzer mode: the trip done, settle), nothing switches on s1
@@ -106,11 +106,12 @@ all of its charge on its own node) takes back two to five times what the switch 
   that is the kit's narrowest NMOS, and ug1 is sized to it (0.5u against 0.15u); the pair leaves a
   small charge that stays the same over the corners, since both devices work at vcm with the full
   gate swing.
-- cn1 has no dummy. Its two devices leave charges of opposite sign on a1 (the NMOS's falls with
-  its width, the PMOS's rises), and at wp/wn near 1.25 they nearly cancel at every corner. Its
+- cn1 has no dummy. Its two devices leave charges of opposite sign on a1 (the NMOS's negative, the
+  PMOS's positive, each growing with its width); they cancel at wp/wn of about 1.3 at slow_cold,
+  1.4 at tt and 1.5 at fast_hot, so the residual over the corners grows with the width. Its
   width is the parameter pair wcn1n, wcn1p of both biquads: the analyzer loop's phase margin at
   slow_cold wants it wide (its on-resistance is in series with CA and the bank), the charge wants
-  it narrow, since the residual over the corners grows with the width. The default and its reason
+  it narrow. The default and its reason
   are in the netlists; the table of δ against the width is in notes/analyzer-charge-per-clock.md.
 The bench `analyzer` prints δ, r, δ/r against its budget, A's drift while it holds, and the order
 of cn1 and the channel for each biquad as analyzer.
@@ -229,8 +230,8 @@ clkgen and the logic's decode) rather than a source through a resistor, which ab
 ## Logic interface (rtl/bist_top.sv around rtl/bist_ctrl.sv, via d_cosim)
 
 Inputs: clk, rst_n, sen, sdi, start, q (comparator), p1 p2 p1e p2e (clkgen). Outputs, each through
-one kit inverter: the 38 switch nets of each biquad (with n_ug1b), cen, the mux enables en1..en3 with their
-complements, the input selection t_sin (filter input), t_slb (loop-back BQ3.v2 → BQ1's input in
+one kit inverter: the 38 switch nets of each biquad (n_ug1b included), cen, the mux enables
+en1..en3 with their complements, the input selection t_sin (filter input), t_slb (loop-back BQ3.v2 → BQ1's input in
 phases 2 and 3), t_spk (BQ1's input at vag in phase 1), each with its complement, and the pins sdo,
 done, pass. Registers change on lclk; the switch decode and the mux enables are combinational in
 the phases. Before the logic's first evaluation d_cosim's outputs are all 0: each output bridge's
