@@ -48,13 +48,30 @@ Fix (the netlists): ug1 0.5u with its 0.15u dummy on s1 (the kit's narrowest NMO
 output of its own through one kit inverter); cn1 0.6u/0.75u with no dummy. Candidates, δ in BQ1
 (mV a clock; tt / slow_cold / fast_hot): ug1 0.45u with cn1 0.6/0.8: +0.003 / +0.021 / -0.034;
 ug1 0.45u with 0.9/1.2: -0.003 / +0.022 / -0.061; ug1 0.5u with 0.6/0.75: +0.009 / +0.021 / stopped
-with 'timestep too small' at 102 us in the scratch copy. The bench's figures at the three corners
-are in the README and the datasheet's runs.
+with 'timestep too small' at 102 us in the scratch copy (notes/comparator-inner-loads.md).
+
+The bench with the chosen switches (signoff sim analyzer; slow_cold 2026-12-23 23:59-00:04 UTC with
+2 fF on the StrongARM's inner nodes, fast_hot 2026-12-24 00:05-00:10 and tt 00:11-00:18 with 5 fF),
+δ/r in % against the budget:
+
+| analyzer | tt | slow_cold | fast_hot | budget |
+|---|---|---|---|---|
+| BQ1 (phase 2) | +0.74 | +1.64 | -1.77 | 2.14 |
+| BQ2 (phase 3) | +1.01 | +1.93 | -1.94 | 1.38 |
+| BQ3 (phase 1) | +1.92 | +2.06 | -0.34 | 1.14 |
+
+cn1's gate crosses mid-supply before the channel's by 4.56 ns at tt, 8.70 at slow_cold, 2.52 at
+fast_hot. Convergence (BQ1, tt, scripts/study.sh with chgtol 1e-14): δ = 0.0093 mV a clock at the
+configuration's reltol 1e-3 (the bench), 0.0103 at 1e-4 (2026-12-24 00:11-00:18 UTC).
 
 ## Not met
 
-A cn1 wide enough for the margin (137 kOhm here) leaves 0.02-0.03 mV a clock over the corners,
-about 2 % of r: within BQ1's budget, not BQ2's or BQ3's (1.4 %, 1.1 %). Meeting those needs the
+A cn1 wide enough for the margin (137 kOhm here) leaves up to about 2 % of r over the corners:
+within BQ1's budget at all three, BQ2's at tt only, BQ3's at fast_hot only. Recorded attempts:
+(1) half-size dummies on s1 and a1 (the plan): -7.2 / -6.9 / -6.2 % at tt (bench, 2026-12-23 23:16
+UTC, default cn1); (2) a dummy of a sixth of cn1 on a1: nulls tt, +7.7 % at slow_cold (4x cn1,
+scratch); (3) no dummy on a1, cn1's ratio and ug1's width balanced over the corners: the table
+above, whose worst figure is 2.06 % (BQ3, slow_cold) against 1.14 %. Meeting those needs the
 residual under 0.014 mV a clock at every corner, which on these runs only a cn1 of about the
 default conductance gives (0.3/0.6: +0.002 at tt, +0.011 at slow_cold, with the ug1 pair of then),
 at 250 kOhm and 55.5 deg. Means left: a larger analyzer sampling charge (δ/r falls with Cin), or a
