@@ -36,10 +36,10 @@ xip1 q qb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ; long: loses to xs2 at once; st
 xin2 qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; latch inverter to qb
 xip2 qb q vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 ; long: loses to xs1
 * ---- kickback match on inn (doc/design.md, Comparator path)
-xtinn inn innl ck1 ck2 vdd vss tgate wn=2.4u wp=4.8u lnm=0.26u lpm=0.26u ; a copy of a mux3 channel, open while cmpclk is high as the channel is: both inputs held alike, and its charge on innl matches the channel's on cmp_in
+xtinn inn innl ck1 ck2 vdd vss tgate ; a copy of a mux3 channel (the default tgate), open while cmpclk is high as the channel is: both inputs held alike, and its charge on innl matches the channel's on cmp_in
 xcli inp vss cap_cmim w=8.11u l=8.11u ; 100 fF at the gate: the kick's charge comes from here first, so the gates move little and the switches' mismatch matters little
 xcln innl vss cap_cmim w=8.11u l=8.11u ; 100 fF, matched to xcli
-xwinn innl vss cparasitic c=13f ; as cmp_in: 10 fF of wire and the junctions of the mux's two open switches
+xwinn innl vss cparasitic c=11f ; as cmp_in: 10 fF of wire and the junctions of the mux's two open default switches (about 0.5 fF each)
 * ---- wiring estimates on the StrongARM's inner nodes, which float while it resets or decides: a few
 * um of wire each beyond the devices' own junctions, equal on both sides of each pair; 5 fF as on the
 * other small logic nodes: with 2 fF the analyzer bench at fast_hot stopped with 'timestep too small'
