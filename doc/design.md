@@ -192,13 +192,14 @@ input (notes/analyzer-comparator-kickback.md). Each change of mux channel moves 
 (about 130 fF times the two v1 nodes' difference, up to 50 fC at 0.4 V) into the v1 switched in, at
 the start of its phase, into the output node of an OTA in closed loop.
 
-**Switch sizes.** With the hold the kick no longer passes a channel during the decision, so a channel
-only has to settle cmp_in within a phase (130 fF through about 250 kOhm at vag and slow_cold: 33 ns
-of a 3.9 us phase) and is the default (smallest) tgate; the comparator's inn copy is the same. A
-larger channel leaves more charge and junction on A.v1 and cmp_in; the earlier 2.4/4.8 um, 0.26 um
-long channel, sized when the kick passed it, put about 1.8 fC on A.v1 each clock
-(notes/mux-switch-size.md). The two held inputs differ by the two switches' charge at opening; its
-mismatch is part of the offset that comp_offset measures.
+**Switch sizes.** A channel only has to settle cmp_in within a phase (130 fF: 33 ns through the
+default tgate's 250 kOhm at vag and slow_cold); its size is set by the offset. A's channel now opens
+onto the analyzer's output while OTA1 is open loop (CA has left v1), a high impedance, while the
+inn copy opens onto vag, which its decoupling holds: the channel's charge then splits mostly onto
+cmp_in and the copy's mostly onto vag, and the difference, which follows the OTA's output impedance,
+is an offset. So both are the default (smallest) tgate. The 4x, twice-as-long switch of the
+earlier hold moved A.v1 by 45 mV at its opening and put 4 of 6 samples' offsets beyond ±7 mV
+(notes/comparator-open-loop-source.md); the offset with the default switches is comp_offset's.
 
 **StrongARM and latch.** q = 1 when inp > inn. The StrongARM evaluates while cmpclk and cen are both
 high (ckb = NAND low) and is reset otherwise: tail off, outp and outn at vss (dp and dn follow them

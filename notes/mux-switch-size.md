@@ -10,11 +10,12 @@ Fix: 4x the default conductance, drawn at 0.26u (wn 2.4u, wp 4.8u): 1.16 mV over
 comparator's 100 fF gate caps, 1.54 mV over 30 samples in the final design. Larger switches would
 add junction capacitance to cmp_in and channel charge injected at each change into the v1 nodes.
 
-## Back to the default size (after the hold)
+## The default size again (after the hold and the new order)
 
 Once each channel opens before the comparator decides (the hold), the kick no longer passes a
-channel, and the 4x channel's own charge became the larger harm: it opened onto A.v1 while CA was
-still on v1 and left about 1.8 fC in the analyzer's state each clock (0.75 mV a clock in BQ1,
-notes/analyzer-charge-per-clock.md). The channels and the comparator's inn copy are the default
-tgate again; A's channel now opens a lead after CA's switch, onto v1 alone. The comparator's offset
-with the default switches is comp_offset's figure (README).
+channel during the decision, and the 4x channel's own charge was the larger harm to the analyzer: it
+opened onto A.v1 while CA was still on v1 and left about 1.8 fC in the state each clock (0.75 mV a
+clock in BQ1, notes/analyzer-charge-per-clock.md). With A's channel opening a lead after CA's switch
+that charge stays out of the state, but it now lands on the analyzer's open-loop output, and the
+offset follows (notes/comparator-open-loop-source.md): the channels and the comparator's inn copy
+are the default tgate.
