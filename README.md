@@ -50,7 +50,8 @@ is a single ngspice run made while designing, not a bench of this tree.
 | gain at 1 kHz, relative to DC | -3.048 dB (tt), -3.080 (slow_cold), -3.010 (fast_hot); DC gain 0.9996, 0.9989, 0.9998 | -3.0 ± 0.6 dB (BQ3 extracted: not drawn yet, so schematic) | signoff sim gain, 2026-12-23 08:34-09:07 UTC |
 | largest OTA output excursion, 150 mV in | 189.2 / 189.7 / 190.3 mV (tt / slow_cold / fast_hot) | ≤ 200 mV | the same runs |
 | filter-mode supply current, tt | 6.61 uA | ≤ 12 uA | signoff sim idd, 08:34-08:41 UTC |
-| phase counts | phase 2 at tt: count 1 (A drifts up about 1 mV a clock while it holds; cause open); phases 1 and 3 stop at clocks 201 and 221 | 32-224 at tt, ±10 % | signoff sim phase1..3 at tt, 2026-12-23 15:33-16:05 UTC (signoff/pending) |
+| phase counts | phase 2 at tt: count 1 (A moved about 1 mV a clock, running and holding: the analyzer's own charge, since reworked, see the next row; the phases are not rerun since); phases 1 and 3 stop at clocks 201 and 221 | 32-224 at tt, ±10 % | signoff sim phase1..3 at tt, 2026-12-23 15:33-16:05 UTC (signoff/pending) |
+| analyzer's own step a clock, δ/r (BQ1 / BQ2 / BQ3 as analyzer) | +0.74 / +1.01 / +1.92 % (tt); +1.64 / +1.93 / +2.06 % (slow_cold); -1.77 / -1.94 / -0.34 % (fast_hot); cn1 opens 4.56 / 8.70 / 2.52 ns before A's channel; held A moves under 0.08 mV a clock | 2.14 / 1.38 / 1.14 % (architecture; not met for BQ2 and BQ3, notes/analyzer-charge-per-clock.md) | signoff sim analyzer: tt 2026-12-24 00:11-00:18 UTC, fast_hot 00:05-00:10, slow_cold 2026-12-23 23:59-00:04 (with 2 fF on the StrongARM's inner nodes, since 5 fF) |
 | oscillator peak (half-peak farthest from 150 mV), drift | 140.08 / 139.86 / 141.02 mV at tt (osc1/2/3); 126.95 (osc1, slow_cold); 154.99 / 154.90 / 155.95 at fast_hot; drift 0.107-0.886 %; 1002-1017 Hz | 100-200 mV, < 3 % | signoff sim osc1..3, 09:52-10:05 UTC; osc2 and osc3 at slow_cold stop with 'timestep too small' (signoff/pending) |
 | least phase margin, OTA loops and reference buffers | 73.6-75.3 deg | ≥ 60 deg | signoff sim stability at three corners, 2026-12-23 06:30 UTC (the loops around ideal networks; the real networks come with the corners work) |
 | comparator offset sigma, 30 samples, tt | 1.21 mV (mean 4.65 mV), with the mux holding through the decision | ≤ 2 mV | signoff sim comp_offset at tt, 2026-12-23 15:13-15:30 UTC |

@@ -215,8 +215,8 @@ The SR latch (two cross-coupled inverters with long PMOS, overpowered by the set
 decision while the StrongARM resets. Estimated wire loads sit on every inner node that floats while
 it resets or decides (ts, dp, dn, outp, outn, ckb, the NAND's stack node, the clock delay's nodes,
 q and qb), equal on the two sides of each pair: PSP has no voltage limiting, and a regenerative node
-with no capacitance lets Newton's iterates run away inside a long step (shared experience of the
-clock generator's Schmitt triggers, notes/clkgen-schmitt-newton.md).
+with no capacitance lets Newton's iterates run away inside a long step; with 2 fF there a run at
+fast_hot stopped (notes/comparator-inner-loads.md), so each has 5 fF.
 
 **Decisions and capture.** A's decision is made in the gap after p1 (p1's fall to p2's rise: 6.7 ns
 at fast_hot, 14 ns at slow_cold) on A.v1 as sampled at p1's fall, and must resolve within it at
