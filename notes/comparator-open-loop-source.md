@@ -21,7 +21,8 @@ closed loop, a low impedance like vag's, and the two matched.
 
 ## Fix
 
-The default (smallest) tgate in the channels and the inn copy. The 30-sample figure with them is in
-the README. Not tried yet: a matched high impedance behind the inn copy, or bottom-plate sampling
+The default (smallest) tgate in the channels and the inn copy: sigma 1.91 mV over 30 samples (offsets
+-3.51 to +3.90 mV; signoff sim comp_offset at tt, 2026-12-24 00:35-01:10 UTC), within the row's
+2 mV but with little margin. Not tried yet: a matched high impedance behind the inn copy, or bottom-plate sampling
 of the hold caps, which would take the sample at a ground-side switch's opening whatever the
 channel's far side.
