@@ -7,7 +7,7 @@ xg2 g2 en2b cmpclk vdd vss sg13g2_nor2_1 ; as channel 1
 xh2 g2b en2 ckn vdd vss sg13g2_nand2_1 ; as channel 1
 xg3 g3 en3b cmpclk vdd vss sg13g2_nor2_1 ; as channel 1
 xh3 g3b en3 ckn vdd vss sg13g2_nand2_1 ; as channel 1
-xt1 v11 cmp_in g1 g1b vdd vss tgate ; BQ1.v1 onto cmp_in. The default (smallest) tgate: the hold keeps the comparator's kick off the biquads, so the size only has to settle cmp_in (about 130 fF, 250 kOhm at slow_cold: 33 ns) within a phase, and a smaller channel leaves less charge and junction on A.v1 and cmp_in (doc/design.md, Comparator path)
+xt1 v11 cmp_in g1 g1b vdd vss tgate ; BQ1.v1 onto cmp_in. The default (smallest) tgate: it opens onto the analyzer's open-loop output, and its charge there, unmatched by the inn copy's on vag, is offset: 1.91 mV sigma with this size, 4 of 6 samples beyond +-7 mV at 4x (comp_offset at tt; doc/design.md, Comparator path)
 xt2 v12 cmp_in g2 g2b vdd vss tgate ; BQ2.v1 onto cmp_in; as xt1
 xt3 v13 cmp_in g3 g3b vdd vss tgate ; BQ3.v1 onto cmp_in; as xt1
 * wiring estimates on the local gate nets: 5 fF, as on the clock generator's small logic nodes; with
