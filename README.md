@@ -55,7 +55,7 @@ is a single ngspice run made while designing, not a bench of this tree.
 | oscillator peak (half-peak farthest from 150 mV), drift | 140.08 / 139.86 / 141.02 mV at tt (osc1/2/3); 126.95 (osc1, slow_cold); 154.99 / 154.90 / 155.95 at fast_hot; drift 0.107-0.886 %; 1002-1017 Hz | 100-200 mV, < 3 % | signoff sim osc1..3, 09:52-10:05 UTC; osc2 and osc3 at slow_cold stop with 'timestep too small' (signoff/pending) |
 | least phase margin, OTA loops and reference buffers | 73.6-75.3 deg | ≥ 60 deg | signoff sim stability at three corners, 2026-12-23 06:30 UTC (the loops around ideal networks; the real networks come with the corners work) |
 | comparator offset sigma, 30 samples, tt | 1.91 mV (offsets -3.51 to +3.90 mV), fed by a real analyzer (BQ3 in CDS), default-size channels, A sampled at p1's fall | ≤ 2 mV | signoff sim comp_offset at tt, 2026-12-24 00:35-01:10 UTC |
-| comparator decision at the flip (input within one 1 mV step) | 5.54-6.75 ns in a window (p1's fall to p2's rise) of 8.8-10.0 ns over the 30 samples at tt; slow_cold: see below | within the gap | signoff sim comp_offset at tt, 2026-12-24 00:35-01:10 UTC |
+| comparator decision at the flip (input within one 1 mV step) | 5.54-6.75 ns in a window (p1's fall to p2's rise) of 8.8-10.0 ns over the 30 samples at tt; 10.4 ns in 14.3 ns at slow_cold (nominal, 2026-12-24 01:17-01:21 UTC) | within the gap | signoff sim comp_offset at tt, 2026-12-24 00:35-01:10 UTC |
 | clock generator gap / lead | 6.61 / 4.07 ns at fast_hot; 14.96 / 9.54 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, 08:31 UTC |
 | integrated output noise (estimate from .noise) | 565 / 633 / 574 uV rms | ≤ 400 (stretch) | signoff sim noise, 04:29 UTC |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
