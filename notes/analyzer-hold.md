@@ -20,4 +20,8 @@ while A runs (rtl/mux_decode.sv): the controller reads the threshold only then.
 
 The bench analyzer holds A for 12 clocks after its 30 running clocks and prints the drift fitted
 over the last 7 (hold_mv_per_clock). A steps by under 1 mV as CDS stops (its output then carries the
-OTA's own settling) and settles within a few clocks.
+OTA's own settling) and settles within a few clocks. Held drift, BQ1 / BQ2 / BQ3 (mV a clock):
+-0.007 / -0.005 / -0.006 at tt, -0.012 / -0.008 / -0.009 at slow_cold, -0.050 / -0.076 / -0.070
+at fast_hot (signoff sim analyzer, the runs of notes/analyzer-charge-per-clock.md); at fast_hot
+(70 C) the remaining drift is likely the floating summing node's junction leakage, not a switch,
+and is not isolated.
