@@ -62,7 +62,9 @@ The bench with the chosen switches (signoff sim analyzer; slow_cold 2026-12-23 2
 
 cn1's gate crosses mid-supply before the channel's by 4.56 ns at tt, 8.70 at slow_cold, 2.52 at
 fast_hot. Convergence (BQ1, tt, scripts/study.sh with chgtol 1e-14): δ = 0.0093 mV a clock at the
-configuration's reltol 1e-3 (the bench), 0.0103 at 1e-4 (2026-12-24 00:11-00:18 UTC).
+configuration's reltol 1e-3 (the bench), 0.0103 at 1e-4 (2026-12-24 00:11-00:18 UTC), 0.0101 at
+1e-5 (01:17-01:28 UTC, 12.9 CPU s a clock): the figure is converged at 1e-4 and within 0.001 mV a
+clock at the bench's 1e-3 (the old fast kick of the channel onto a held A.v1 is gone).
 
 ## Not met
 
