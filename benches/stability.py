@@ -100,13 +100,15 @@ def decode_source(path=os.path.join(ROOT, "rtl", "sw_decode.sv")):
 
 def decode(mode, phase, source=None, **state):
     """Every control net of one biquad (n_*, t_* and each t_ complement as t_*b) in the middle of a
-    phase (1 or 2) of a mode (fil, osc, ana, rst), held long enough that rl equals the mode's reset."""
+    phase (1 or 2) of a mode (fil, osc, ana, rst), held long enough that the registers rl and runl
+    equal the mode's reset and run."""
     assigns, outputs = source or decode_source()
     env = dict(ANA_STATE)
     env.update(state)
     env.update(PHASES[phase])
     env["mode"] = MODES[mode]
     env["rl"] = int(MODES[mode] == 0b11)
+    env["runl"] = env["run"]
     for name, expr in assigns:
         env[name] = int(bool(eval(expr, {"__builtins__": {}}, env)))  # noqa: S307 (own RTL text)
     nets = {}
