@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""analyzer: each biquad as the analyzer, alone, with its real neighbours (the analyzer's own charge).
-
-Usage: analyzer.py [BQ ...] (default 1 2 3). One run a biquad: bias, clkgen, the logic's switch decode
-and mux enables (rtl/ana_wrap.v through benches/ana_logic.inc: d_cosim, bridges, one kit inverter a
-net), the biquad, mux3 with its channels toggling as in use (A's channel while A runs, G's channel on
-vpre, vag + 150 mV, the generator near its peak), the comparator against vag. The analyzer's input
-and auxiliary input sit at vag. Reset (mode 11) for four clocks, then analyzer mode with run = 1 for
-RUN clocks (as a ramp with no input), then run = 0 for HOLD clocks.
-Prints, for each biquad k as analyzer:
-  bqk_delta_mv_per_clock   A.v1's change a clock at mid-phi1, fitted over the run clocks after SKIP
-  bqk_ramp_mv_per_clock    r = Cin / (CA + Cbk) * (2/pi) * 140 mV (the generators' tt peak)
-  bqk_delta_over_ramp_pct  and bqk_budget_pct = 5 N / (128 + N), N the typical count of the phase
-                           that the biquad analyzes (rtl/bist_bands.svh)
-  bqk_hold_mv_per_clock    A.v1's change a clock at mid-phi1 while it holds (run = 0), fitted over
-                           the hold clocks after HSKIP (A steps by under 1 mV as CDS stops, and
-                           settles within a few clocks)
-  bqk_t_cn1_to_channel_ns  the least, over the run clocks, of the time from CA's switch gate (t_cn1)
-                           to A's mux channel gate (its NMOS gate) falling through vdd/2; positive when
-                           CA's switch opens first
-  bqk_cpu_s_per_clock
-"""
+"""analyzer: each biquad as the analyzer, alone, with its real neighbours."""
 import os
 import re
 import sys

@@ -1,16 +1,4 @@
 bias_ref: bias block alone: reference levels, supply current and the references' recovery from kicks
-* A bench source puts 200 nA into iref. Four 0.8 pF cap_cmim kick caps, each precharged through a kit
-* transmission gate (NMOS w=1u, PMOS w=2u, l=0.13u) and then switched onto a reference by a second
-* one; the gates are driven with 5 ns edges, the two gates of a cap never on together (100 ns gap).
-*   A: charged to vcm, onto vag at 20.1 us  (the other reference: vag kicked down)   kick_vag_mv
-*   B: charged to vag, onto vcm at 40.1 us  (the other reference: vcm kicked up)     kick_vcm_mv
-*   C: charged to vpre, onto vag at 60.1 us (vag kicked up: the buffer's sink side) kick_vag_up_mv
-*   D: charged to vss, onto vcm at 80.1 us  (vcm kicked down: the buffer's source side) kick_vcm_dn_mv
-* Each kick figure is the reference's error 3.9 us (half a clock) after the switch closes, against
-* its level just before, in mV. Levels and supply current are taken over 10-19 us, before any kick.
-* Prints vag_mv, vag_err_mv (vag - vdd/2), vcm_mv, vpre_mv (vpre - vag), vlimneg_mv (vag minus the NMOS
-* replica's source), idd_bias_ua (iref included), the four kick figures, and dip_vag_mv (kick A's
-* largest excursion).
 .include ../spice/bias.spice
 
 vdd vdd 0 {vdd}

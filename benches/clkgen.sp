@@ -1,27 +1,4 @@
 clkgen: non-overlap gaps, early leads, comparator windows, supply current and simulation cost
-* clk (128 kHz, 50 %) from a source with 1 ns edges through a kit buffer (sg13g2_buf_1). clkgen
-* drives what it drives in the IP: p1 p2 p1e p2e each go to one logic input pin (a kit sg13g2_inv_1
-* input and 10 fF of wiring), cmpclk to one NAND input of the comparator (a kit sg13g2_nand2_1
-* input, its other input high, and 10 fF). clkgen has its own supply (vddk); the buffer and the
-* loads share vdd.
-* Start: from the operating point (clk low; the Schmitt triggers' inputs sit at a rail, so it is
-* unique); clk starts at 1 us. A supply ramp from 0 (uic) made the solver's iterates run away in the
-* loads' gates at 0.6 V (slow_cold, notes/clkgen-schmitt-newton.md). Two runs: the edges are
-* measured at reltol 1e-4 and the default chgtol (1e-14), tight enough for ns; the points a clock are
-* counted in a second run at the whole IP's settings (the configuration's gear, reltol 1e-3 and
-* chgtol 1e-13, which move these edges by about 1 ns). KLU in both; maximum step 500 ns.
-* Steady window: the four whole clocks from 1 us + 2 tck; the edges are measured in the clock that
-* starts at 1 us + 3 tck. Thresholds at VDD/2. If the transient stops before its end, or an edge
-* is not found, every figure prints 1e6.
-* Figures:
-*   gap12_ns      p1 falling to the first of p2, p2e rising
-*   gap21_ns      p2 falling to the first of p1, p1e rising
-*   early1_ns     p1e falling to p1 falling; early2_ns the same for phase 2
-*   cmp_win1_ns   cmpclk rising (after p1e falls) to p2 rising: the threshold decision's window
-*   cmp_win2_ns   cmpclk rising (after p2e falls) to p1 rising: the sign decision's window
-*   p2f_ns        clk rising to p2 falling (when the logic's clock clk & !p2 rises)
-*   idd_ua        clkgen's average supply current over the steady window, its loads' charge included
-*   points_per_clock  accepted time points a clock in the steady window (simulation cost)
 .include ../spice/clkgen.spice
 .param tck=7.8125u
 vdd vdd 0 dc {vdd}

@@ -1,32 +1,4 @@
 comp_offset: comparator offset and decision time behind mux3, fed by a real analyzer in use
-* Phase 1's comparator path (G = BQ1 on channel 1, A = BQ3 on channel 3), one mismatch sample a run
-* (signoff draws it with --samples). A is biquad_hq in analyzer mode with its bias, clkgen, the
-* logic's switch decode and mux enables (benches/ana_logic.inc: d_cosim, bridges, one kit inverter
-* a net): CDS, CA and the bank with their switches, A's channel opened at p1's fall, as in use.
-* G's channel carries vpre (vag + 150 mV, the generator near its peak), so every G decision reads 1
-* and every A decision below the threshold toggles the comparator's state; channel 2 carries vag.
-* The tester drives A's input (a source referenced to vag through a 10 kOhm kit resistor, the pin's
-* 1 pF): +500 mV for one clock after reset (A steps down about 10 mV), then -50 mV, so that A.v1
-* ramps up about 1 mV a clock (Cin / (CA + Cbk) = 0.0199) across the threshold, from about -7 to
-* +8 mV. The step is read, not assumed: the offset is the mean of the two readings about the flip,
-* within half a step (1 mV steps add about 0.3 mV rms of reading error in quadrature to a sample's
-* offset, which can only raise the sigma); a run costs about 10 CPU s a clock at reltol 1e-4.
-* Figures:
-*   offset_mv    A.v1 - vag where the threshold decision flips: the mean of A.v1 - vag at the
-*                channel's opening (cmpclk rising after p1 falls) of the last decision that reads 0
-*                and the first that reads 1
-*   resolve_ns   cmpclk rise (half vdd) to q within 10 % of vss and qb within 10 % of vdd (the later),
-*                at the last A decision that reads 0 (its input within one step of the threshold)
-*   window_ns    cmpclk rise to p2 rise at that decision: the gap in which it must resolve
-*   g_errors     G decisions that did not read 1 over the ramp (0 expected)
-*   kick_v1_mv   peak-to-peak of A's v1 over the flip's decision window (cmpclk rise to p2 rise)
-*   kick_vag_mv  peak-to-peak of vag over the same window
-* q is read at a quarter period after each channel change (the logic samples it at the change;
-* the SR latch holds it). A run that does not reach its end, finds no flip within the ramp, or flips
-* at its first step prints 1e6 for every figure and says why.
-* Tolerance: reltol 1e-4 and the default chgtol (1e-14) over the configuration's looser setting
-* (notes/comparator-reltol.md).
-* Length: 2 clocks of reset, 1 to start, 1 down, 15 up, 1 more (20 clocks).
 .option reltol=1e-4 chgtol=1e-14
 .option klu rshunt=1e12
 .include ../spice/tgate.spice

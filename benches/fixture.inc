@@ -1,9 +1,4 @@
-* fixture.inc: the surroundings of the whole IP in every whole-IP bench (architecture, Bench sources).
-* The including deck sets .param tclk0 (first clock rise), and drives in_src, rst_src, sen_src,
-* sdi_src and start_src. Supply from {vdd}; iref 200 nA into the pin; clk through a kit buffer;
-* the input through a 10 kohm kit resistor, its source referenced to the IP's vag pin by the deck;
-* out loaded by the next stage's sampler (kit-transistor TG and 1 pF cap_cmim, closed in clk low);
-* the iref and in pins have 1 pF of pin and pad capacitance each.
+* fixture: the surroundings of the IP in every whole-IP bench
 vdd vdd 0 {vdd}
 iref vdd iref_pin dc 200n
 * the clock: every edge written out (first rise at 4 us: tclk0 must be 4u; notes/whole-ip-clock-breakpoints.md)

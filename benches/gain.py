@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""gain: the whole IP in filter mode, gain at 1.00 kHz relative to DC (architecture, gain).
-
-The integrator states start where the ideal charge equations (scripts/scmodel.py) put them in
-periodic steady state, relative to the vag and vcm that a short first run measures at this corner;
-the bench then runs two 1 kHz periods (256 clocks) with 150 mV peak at the input, and a +150 mV and a
--150 mV DC run of 8 clocks each from their DC states. The output (BQ3.v2, held in phi1) is sampled
-in the middle of each phi1. Prints gain_1k_db (the 1 kHz tone of the 256 samples against half the DC
-pair's difference), swing_mv (largest distance of any OTA output from VDD/2 in the three runs),
-dc_gain (the DC pair's output over input), vag_mv, and cpu_s_per_clock of the 1 kHz run.
-"""
+"""gain: the whole IP in filter mode, gain at 1.00 kHz relative to DC."""
 import os
 import sys
 

@@ -1,10 +1,4 @@
 limiter I-V: one clamp pair at the replica's gate bias
-* The limiter (spice/limiter.spice) with its gates on the bias block's vlimp and vlimn (as in
-* oscillator mode), node x held at vag, and v1 swept in DC from vag - 250 mV to vag + 250 mV.
-* Prints the current that the pair passes from v1 to x at v1 = vpre (top clamp) and at
-* v1 = 2 vag - vpre (bottom clamp), the effective slope of each (mV per e-fold over the 30 mV
-* below that point), and vlim_mv = vpre - vag; writes the whole curve to limiter_iv.txt for
-* scripts/oscdesign.py. Bench sources only: supply, iref, and the v1 and x sources.
 .include ../spice/limiter.spice
 vdd vdd 0 {vdd}
 iref vdd iref_pin dc 200n

@@ -1,42 +1,4 @@
 noise: integrated output noise of the filter at out, an estimate from .noise and kT/C
-* WHAT IS ESTIMATED. The rms noise at out (BQ3.v2) in filter mode, 0 to fs/2 = 64 kHz, input at
-* rest. ngspice has no periodic noise analysis and its devices are silent in a transient, so the
-* switched-capacitor noise is assembled from two parts, per integrator i (two per biquad):
-*  (a) sampling-phase kT/C, by formula: each capacitor that a switch opens on in the phase before
-*      the charge transfer leaves charge noise of variance kT*C; per clock and integrator
-*      qa^2 = kT*sum(C): Cin + C12 + CQ + Cn for integrator 1 (they sample with r1 at vcm in phi2),
-*      C21 for integrator 2 (it samples v1 in phi1).
-*  (b) transfer-phase noise, from .noise: the whole cascade frozen in the integrator's transfer
-*      phase (phi1 for integrator 1, phi2 for integrator 2; filter mode), every device noisy (OTAs,
-*      switches, reference buffers, bias, rhigh string); vs^2 = the summing node's (s1 or s2) noise
-*      integrated from 1 Hz to 1 GHz, the variance that the branch switch samples when it opens (its
-*      bandwidth is some 100 MHz). It leaves on the branch capacitors the charge qb^2 = vs^2 * Ct^2,
-*      Ct = Cin + C12 + CQ + Cn (their right plates on s1 in phi1) or C21 (on s2 in phi2).
-*  Each integrator's charge noise per clock, qa^2 + qb^2, is a white sequence: spread evenly over
-*  0 to fs/2 (all wideband noise folds into that band), shaped to out by the designed transfer
-*  functions (doc/design.md, Biquad: (1+d) v1[n] = v1[n-1] - a v2[n-1] + c u[n-1],
-*  v2[n] = v2[n-1] + b v1[n]): a charge q into s1 acts as an input u = q/Cin, a charge q into s2
-*  moves v2 by (1 + d - 1/z) q / (CB * Den), Den = (1 + d - 1/z)(1 - 1/z) + a b / z; then through the
-*  following biquads. vn_out^2 = sum over integrators of (qa^2 + qb^2) * mean over 0..fs/2 of |H|^2.
-*  Flicker noise is folded as if it were white: an estimate, not a periodic noise analysis.
-* Frozen states: the control nets are plain ports of the biquads, driven here from DC levels at
-* vdd or 0 (legal for a frozen-state .noise estimate; the IP drives them through kit inverters).
-* Operating point: an SC integrator has no DC path, so a 10 GOhm SPICE resistor with noisy=0, in
-* series with a DC source of vag - vcm (5/24 vdd), stands across each CA (s1 to a1) and CB (s2 to
-* a2), in this bench only. It holds each OTA output at vag and its summing node at vcm, adds no
-* noise, and its corner (1/(2 pi R CA), 40-80 Hz) lies below the band but for the flicker region.
-* The open switches' leakage (ug1 from v1 to s1) still pulls the outputs from vag: 20 mV at tt and
-* slow_cold, 80 mV at fast_hot, inside the OTA's linear range (printed as vop_*). BQ3's inner nodes
-* are xbq3.s1 etc. (ngspice's names for biquad_hq's inner instance). The input is tied to vag (a
-* quiet source: the filter's own noise is estimated); out carries the next stage's sampler (kit
-* tgate and 1 pF cap_cmim, on in phi2; 10 GOhm noisy=0 to vag holds it in phi1).
-* kT and the cap corner are measured, not assumed: an rhigh resistor into an ideal 1 pF gives
-* kT = vn^2 * 1 pF, and into a 1.002 pF cap_cmim (w = l = 25.8 um) that cap at this corner
-* (C = kT / vn^2); all capacitances of the formula scale by C / 1.002 pF. That run is also the
-* check that the kit's resistors make noise: outside 3.0-6.0 zJ (the corners span 3.77-4.74) the
-* deck prints 1e6 for every figure and says why.
-* No KLU (it breaks .noise). Figures: vn_out_uv, and its parts vn_ktc_uv (a) and vn_tr_uv (b);
-* vs_uv_bi, the summing-node noise of biquad b's integrator i; vn_bbii_uv, each integrator's share at out.
 .include ../spice/tgate.spice
 .include ../spice/ota.spice
 .include ../spice/limiter.spice

@@ -1,11 +1,4 @@
 * osc2: BQ2 (Q = 0.71) alone in oscillator mode, from reset with the generator precharge
-* (architecture, Oscillator and osc1..3). Cn and Cx are the oscillator-mode values of
-* scripts/oscdesign.py (one Cn in all three biquads, so that one limiter replica serves all three).
-* benches/osc_post.py prints peak_mv (the half-peak of v1 about vag, farthest from 150 mV, over every
-* period from 0.5 ms after reset), drift_pct (largest change of a half-peak between consecutive
-* periods), freq_hz, release_mv (v1 - vag in the first phi1 after reset) against vpre_mv, the clamp
-* charge of the last whole period's halves (q_clamp_fc, from node x across Cx) against the negative
-* resistor's feed (q_feed_fc = Cn fclk times the integral of v1 - vag over a half), and cpu_s_per_clock.
 .param tclk0 = 4u
 .param cn_osc = 2.3f cx_osc = 460f
 .csparam cn_osc = {cn_osc}

@@ -1,13 +1,4 @@
-* osc_common.inc: one biquad in oscillator mode with its bias, clock generator, switch decode and
-* drivers (architecture, Benches: osc1..3). The including deck instantiates the biquad as xbq with in
-* and aux at vag, outputs v1 and v2, control nets as named below, and sets .param tclk0.
-* The switch decode is the logic's own (rtl/sw_decode.sv through rtl/osc_wrap.v, d_cosim), its
-* mode register on the logic's clock; it enters the analog through one kit inverter a net (swdrv).
-* Mode: reset (11, pre = 1: v1 precharged to vpre) until the fifth clock rise, then oscillator (01).
-* The bench's mode levels change in phi2 before that rise, through kit buffers; the logic registers
-* them when p2 falls, in the gap before p1.
-* Integrators preset at rest (.ic): an SC integrator has no DC path (notes/whole-ip-operating-point.md).
-* KLU and a 1 Tohm shunt on every node, as every whole-IP bench (notes/whole-ip-timestep-rshunt.md)
+* osc_common: one biquad in oscillator mode with its real neighbours (osc1..3)
 .option klu rshunt=1e12
 vdd vdd 0 {vdd}
 iref vdd iref_pin dc 200n

@@ -1,13 +1,4 @@
 ota_ac: OTA open-loop gain, unity-gain frequency, phase margin, output range, supply, settling
-* The OTA is biased by the bias block from a bench 200 nA. inp sits at vcm. Each open-loop copy closes
-* its DC loop through a 1e12 H inductor from a bench level shifter (inn <- out - (vag - vcm) - vofs), so
-* its output sits at vag + vofs whatever its offset, and the AC drive enters inn through 1 F: the
-* loop is open above ~1e-7 Hz. Loads: 0.2 pF output load + 0.1 pF summing node (unity-gain phase).
-* Prints dc_gain_db (at vag), gain_lo_db / gain_hi_db (at vag -/+ 250 mV: the linear output range),
-* dc_gain_min_db, ugf_hz, pm_ol_deg (unity feedback into 0.3 pF), idd_ua, and two settling errors:
-* settle_int_pct (integrator into its largest load: CA + bank 2.8 pF, 0.3 pF input, 0.2 pF load) and
-* settle_ug_pct (unity gain into 1.8 pF: reset with CA 1.3 pF on the summing node), both 3.5 us after
-* an ideal 5 ns step.
 .include ../spice/bias.spice
 .include ../spice/ota.spice
 

@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""phase1..3: the whole IP with its logic (d_cosim) running one test phase (architecture, phaseN).
-
-Usage: phase.py N. The tester's side is plain sources through kit buffers: reset released, the
-8-bit configuration shifted in on sdi while sen is high, a start pulse, and sen high again from the
-start on, so that the count, loaded into the shift register when done rises, leaves on sdo in the
-eight clocks from there (MSB first). The run stops ten clocks after done rises (ngspice's stop
-when), or at the bound LAST clocks, which fails.
-Prints count, count_dev_pct (against the typical count stored with the controller's band,
-rtl/bist_bands.svh), done_clock, the peaks that show the analyzer and the device under test stay
-linear (a_peak_mv: A.v1 from vag from the release of reset to done; t_v1_peak_mv, t_v2_peak_mv:
-T's outputs over the same time), the state at the release of reset (g_release_mv: G.v1 - vag
-against vpre_mv = vpre - vag; a_release_mv: A.v1 - vag), and cpu_s_per_clock.
-
-For the cost and convergence study only (notes/sim-cost-per-clock.md; the signoff benches set
-neither): FUMEFILTER_SEGMENT=N runs N clocks from the clock that sees start (reset, then the trip)
-and prints that segment's figures instead (segment()); FUMEFILTER_BKPTS=K[:S] puts K forced
-breakpoints S ns apart after each clock edge instead of none (S defaults to 3).
-"""
+"""phase1..3: the whole IP with its logic (d_cosim) running one test phase."""
 import os
 import re
 import sys

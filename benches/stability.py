@@ -1,40 +1,5 @@
 #!/usr/bin/env python3
-"""stability: loop gain and phase margin of every feedback amplifier of fumefilter in its own network.
-
-Each OTA loop is broken inside the biquad's own netlist: the bench reads spice/biquad_lq.spice and
-spice/biquad_hq.spice and writes into $SIGNOFF_DIR a copy of each in which exactly one OTA's inverting
-input is moved from its summing node to a break node `brk` (the copy fails if that connection is not
-found exactly once); brk and both summing nodes become ports of the copy. Every other device is the
-product's own: capacitors, switches, limiter. The control nets sit at the levels that the switch decode
-(rtl/sw_decode.sv, read and evaluated here) gives in the middle of the loop's phase, each from a kit
-inverter; BQ1's and BQ2's capacitor values are read from spice/fumefilter.spice.
-
-Tian's two-injection method, exact for a bilateral break: a voltage source vi between y (the summing
-node, the network's side) and x (brk, the OTA's gate), v(x) = v(y) + vi, and a current source ii into x.
-Run 1 drives vi (AC 1): Tv = -v(y)/v(x). Run 2 drives ii (AC 1): Ti = i(vi)/(1 - i(vi)).
-T = (Tv*Ti - 1)/(Tv + Ti + 2); the margin is 180 deg + arg T (phase followed from the sweep's start)
-where |T| falls through 1, the least over every unity crossing.
-
-The DC point of an SC integrator needs a DC path: a bench level shifter (v1 - vag + vcm) feeds each
-summing node whose OTA has only capacitors around it through 1 GOhm (pole near 1 kHz, three decades
-under the crossovers). Each loop has its own bias block (200 nA into iref) so no two injections meet.
-Loads as in the IP: v1 carries 10 fF of wire, its mux3 channel onto cmp_in with the comparator and
-its 10 fF of wire (channel conducting where the logic enables it: A's in phi1, G's in phi2), and the
-aux branch of the biquad before it in the ring (tgate to Cin = 25 fF, parked at vag: it samples only
-while that analyzer ramps); v2 carries 10 fF of wire and the next biquad's input branch (tgate to
-Cin, on in phi2 in filter and oscillator modes as when the next biquad samples it, else parked).
-The biquad's in and aux are at vag (their sources are closed-loop OTA outputs).
-
-The reference buffers (bias_vagbuf, bias_vcmbuf) are broken at their feedback input, with their 16 pF
-decoupling and 10 fF of wire, their input through the string tap's own resistance and 2 pF filter.
-
-Prints pm_LOOP_deg and fc_LOOP_hz for each loop (LOOP: bqN_ and the mode and OTA: fil1, fil2, osc1,
-osc2, ana1 integrating; cds1 (OTA1 in the analyzer's phi2), ana2 and rst1, rst2 in unity gain; hfil1,
-hfil2, hosc1, hosc2 holding their state; and vag, vcm), and pm_min_deg over them all: a holding OTA closes a loop too, and its margin is
-judged with the rest. Any missing figure fails the bench. FUMEFILTER_CN1_SCALE (a study's runs only, never signoff's) widens CA's switch cn1 by
-that factor over the default tgate in the copies, and FUMEFILTER_LOOPS restricts the loops to those
-named (comma-separated); neither is set by the configuration.
-"""
+"""stability: phase margin of every feedback amplifier of fumefilter, in its own network."""
 import cmath
 import math
 import os

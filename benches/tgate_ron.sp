@@ -1,8 +1,4 @@
 tgate on-resistance at vag and vcm
-* The default-size tgate, fully on (en = vdd, enb = vss), carries a 10 mV difference centred on
-* the level under test (one op, no switching); the on-resistance is that difference over the current. vag = VDD/2 is
-* where body effect leaves the least overdrive on both devices; vcm (0.35 V) is the summing-node
-* reference, mostly on the NMOS side. The figures are read at every corner; slow_cold is the worst.
 .include ../spice/tgate.spice
 .param vd=10m
 vdd vdd 0 {vdd}

@@ -1,27 +1,4 @@
-// bist_ctrl: one test phase of the fumefilter self-test (first cut).
-//
-// One clock domain (clk, rising edge); rst_n resets every register asynchronously.
-// Every output is a register: it changes at clk rise, inside the non-overlap gap before p1.
-//
-// Configuration, shifted in on sdi while sen is high, MSB first:
-//   [7:6] phase index (01, 10, 11), [5:4] BQ3 mode, [3:2] BQ2 mode, [1:0] BQ1 mode.
-//   Modes: 00 filter, 01 oscillator, 10 analyzer, 11 reset.
-// After a phase the 8-bit count is loaded into the same shift register and leaves on sdo,
-// MSB first, while sen is high (sdo shows the MSB before the first shift).
-//
-// A rising edge on start runs one phase:
-//   reset     all modes 11, pre on the biquad configured as oscillator (G), tin = 1,
-//             lb = 1 in phases 2 and 3, sel = phase index, cen = 1
-//   trip      configured modes, run = 1, aux = 1; first dpol = !dsign (A ramps away from
-//             its threshold) until thr reads 0 on two consecutive clocks and 4 more clocks,
-//             then dpol = dsign until thr reads 1; then run = 0
-//   settle    wait for a rising change of dsign, then S whole G periods
-//   integrate run = 1, aux = 0, dpol = dsign, one G period, rising change to rising change
-//   ramp      run = 1, aux = 1, dpol = dsign; count clocks until thr reads 1 (saturates at 255)
-//   done      count stored, all modes 00, tin = lb = run = cen = 0, done = 1 until the next start
-// dsign is sgn debounced: it changes after two consecutive equal readings that differ from it.
-// A G period outside PER_MIN..PER_MAX clocks or a step past its bound stores count 0.
-// pass stays 0: the band compare comes with the full sequencer.
+// bist_ctrl: the controller of one test phase of the fumefilter self-test (first cut).
 
 module bist_ctrl (
     input  logic clk,

@@ -1,16 +1,4 @@
-* bias: references and biases of fumefilter, fed by 200 nA flowing into iref (no self-biased loop).
-* Units: NMOS current unit w=1.5u l=12u per finger = 0.1 uA; PMOS current unit w=1u l=4u per
-* finger = 0.1 uA. Ratios are made with fingers of one width (the kit's narrow-width effect makes
-* a w=6u device carry 2.5x a w=3u one), never with w alone.
-* Supply, iref included: 2.1 uA at tt (1.9 slow_cold, 2.3 fast_hot): iref 0.2, mirror branches ~0.45,
-* string 0.18, limiter replicas and their follower 0.05, two buffers ~1.3.
-*
-* Resistor string (rhigh, unit r = 250 kOhm): vdd -9r- vpre_t -3r- vag_t -3r- vneg_t -2r- vcm_t -7r- vss.
-* The limiter replica draws I0 from vpre_t and returns it into vneg_t, symmetrically about vag_t, so
-* vag_t stays at vdd/2 and Vlim = vpre - vag = 3r*(I_string - I0) = 0.125*vdd - 9.4 mV.
-* vcm_t = 7/24 vdd (0.35 V at 1.2 V). A ratio of one resistor type sets every level: rhigh moves
-* -25/+25 % over its corners and -2300 ppm/K, which would move a resistor-times-current Vlim from 100
-* to 200 mV; the ratio does not move.
+* bias: references and OTA biases of fumefilter, from 200 nA into iref
 
 .subckt bias vdd vss iref vbp vbn vcp vcn vcm vag vpre vlimp vlimn
 * ---- current mirror from iref ----

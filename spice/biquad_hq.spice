@@ -1,7 +1,4 @@
-* biquad_hq: BQ3, the high-Q (Q = 1.93, rho = 1.2) biquad of fumefilter: the block that is drawn,
-* extracted and compared by LVS, so a netlist of its own devices. Its topology and switches are
-* biquad_lq's (doc/design.md, Biquad and Control nets); its capacitors are BQ3's from
-* scripts/capdesign.py, as parameter defaults (the oscillator benches may override cn and cx).
+* biquad_hq: BQ3, the high-Q biquad, with its own devices
 .subckt biquad_hq vdd vss in aux v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 n_ug1b t_cn1 t_cn1b
 + t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg
 + t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b

@@ -1,11 +1,4 @@
-* biquad_lq: one stray-insensitive two-integrator SC biquad of fumefilter, with every mode switch
-* (doc/design.md, Biquad and Control nets). BQ1 and BQ2 are this circuit with their own capacitor
-* values (parameters, from scripts/capdesign.py); biquad_hq (BQ3) is the same circuit with BQ3's values.
-*   integrator 1: OTA1, output v1, summing node s1, CA from s1 to a1; transfers in phi1.
-*   integrator 2: OTA2, output v2, summing node s2, CB from s2 to a2; transfers in phi2.
-* Capacitors: cap_cmim, top plate (PLUS) on the summing-node side, bottom plate on the driven side.
-* Their sizes solve C = 1.5 fF/um2 * w * l + 0.04 fF/um * 2 (w + l), the kit model's area and edge.
-* Switches: tgate (transmission gates) on nodes that swing about vag; single NMOS on nodes at vcm.
+* biquad_lq: two-integrator SC biquad with every mode switch (BQ1, BQ2)
 .subckt biquad_lq vdd vss in aux v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 n_ug1b t_cn1 t_cn1b
 + t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg
 + t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b

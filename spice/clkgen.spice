@@ -1,35 +1,4 @@
-* clkgen: two non-overlapping phases, early phases and the comparator clock, from clk.
-*
-* clk is 128 kHz, 50 % duty (kit buffer). Outputs:
-*   p1  = the clk-high phase, p2 = the clk-low phase; each falls a lead after its clk edge and the
-*         other phase rises a gap later;
-*   p1e, p2e rise with p1, p2 (same gate input, same instant) and fall at the clk edge, a lead
-*         before p1, p2 (bottom-plate sampling);
-*   cmpclk = NOR(p1, p2e): high from p1's fall to p2's rise (the gap: A's threshold decision) and
-*         from p2e's fall to p1's rise (lead + gap: G's sign decision).
-*
-* Structure: two delayed copies of clk, d1 (by the lead) and d2 (by lead + gap), then one gate each:
-*   p1 = NOR(d1b, d2b) = d1 & d2,  p2 = NOR(d1, d2),  p1e = NOR(clkb, d2b) = clk & d2,
-*   p2e = NOR(clk, d2),  cmpclk = NOR(p1, p2e).
-* p1 and p1e (p2 and p2e) rise through the same input (d2b, d2) of equal gates: together.
-* Each delay is one slow node into one regenerative stage: a kit rppd resistor charges a MIM cap
-* from a fast inverter edge, and a six-transistor Schmitt trigger turns the RC ramp into one fast
-* edge. The gap delay is driven by the lead delay's output (a chain), so the gap is a delay of its
-* own and does not depend on the lead. rppd (+-10 %, +170 ppm/K) and MIM (+-10 %) move little;
-* the Schmitt thresholds move with the process (0.56 VDD at fast_hot, 0.68 VDD at slow_cold for
-* the rising one), so slow_cold delays are about 2x fast_hot's, in the direction the slower
-* comparator and drivers need. There is no state besides the two Schmitt triggers, whose inputs sit
-* at a rail in DC: the operating point is unique.
-* p2 falls a lead after clk rises, so the logic's clock (clk & !p2) rises after clk, and its
-* outputs change in the gap before p1; p1 falls a lead after clk falls.
-*
-* Sized from what the delays protect: at fast_hot the lead is about 4 ns (>= 3 ns: the logic's
-* outputs of one phase edge each pass one kit inverter; their skew is bounded by the flow to a third
-* of the lead) and the gap about 6.7 ns (>= 5 ns, with mismatch); at slow_cold the gap, the
-* threshold decision's window, is about 14 ns. The figures are printed by benches/clkgen.sp.
-* Devices: 38 MOS, 2 rppd, 8 cap_cmim (2 timing, 6 on the Schmitt triggers' nodes), 16 cparasitic wire
-* loads. Gates are minimum length; each
-* output gate drives one kit inverter (or NAND input) and about 10 fF of wiring.
+* clkgen: two non-overlapping phases, early phases and the comparator clock, from clk
 .subckt clkgen vdd vss clk p1 p2 p1e p2e cmpclk
 * --- clkb: drives the lead delay's resistor and p1e's gate
 xcbn clkb clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; 2x: on-resistance (a few kOhm) small against the 25 kOhm of r1

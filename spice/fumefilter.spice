@@ -1,11 +1,4 @@
-* fumefilter: the whole IP, parent level (.included by the benches).
-* Sixth-order SC Butterworth low-pass, 1.00 kHz from 128 kHz, with reuse-based BIST: in test mode one
-* biquad generates, the next is under test and the third analyzes (doc/design.md). Holds the
-* loop-back switch (BQ3.v2 to BQ1's input in phases 2 and 3), the input disconnect, and estimated
-* wire loads (kit cparasitic) on the nets that run between blocks. Every switch control net comes
-* from the logic (switch decode) through one kit inverter (bist_logic).
-* Pins: in is the filter input, out the filter output (BQ3.v2), vag the signal ground that the
-* application references its signal to; iref takes 200 nA from outside.
+* fumefilter: the whole IP, parent level
 .subckt fumefilter vdd vss iref clk in out vag rst_n sdi sen sdo start done pass
 xbias vdd vss iref vbp vbn vcp vcn vcm vag vpre vlimp vlimn bias ; references and OTA biases
 xclk vdd vss clk p1 p2 p1e p2e cmpclk clkgen ; two-phase non-overlapping clock, early phases, comparator clock

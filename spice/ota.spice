@@ -1,12 +1,4 @@
-* ota: weak-inversion PMOS-input folded-cascode OTA, single-ended output.
-* Inputs near vcm (0.35 V), output at vag (VDD/2), linear over vag +-250 mV at 1.08 V.
-* Currents from the bias block's units (NMOS w=1.5u l=12u and PMOS w=1u l=4u per finger = 0.1 uA):
-* nominal tail 0.5 uA, each NMOS sink 0.4 uA (0.48 and 0.37 at tt), each output branch ~0.13 uA; supply 0.73 uA at tt (0.68-0.79).
-* The kit's NMOS has an Early voltage of only ~1.5-2 V in weak inversion at any length (PMOS is
-* 10x better), so the NMOS side sets the gain: the branch current is kept small against the input
-* current (gm_in / I_sink as large as the budget allows) and the NMOS cascode is 3 um long.
-* vbp: tail gate; vbn: sink gates; vcp, vcn: cascode gates (sink Vds 0.15-0.18 V, mirror Vsd ~0.18 V).
-* Input offset: 1.7 mV sigma at tt over 30 mismatch samples of the kit's mismatch models (one run, op).
+* ota: weak-inversion PMOS-input folded-cascode OTA, single-ended output
 .subckt ota vdd vss inp inn out vbp vbn vcp vcn
 xmtail cs vbp vdd vdd sg13_lv_pmos w=5u l=4u ng=5 ; 0.5 uA: 5 PMOS units
 xmp1 f1 inp cs cs sg13_lv_pmos w=8u l=2u ng=2 ; non-inverting input into the mirror side; gm/Id ~ 27, 16 um2: 0.8 mV offset sigma for the pair

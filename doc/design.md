@@ -49,6 +49,26 @@ gap protects the drivers' skew (every switch net leaves the logic at one instant
 inverter) and is the threshold decision's window; the lead puts CA's switch before the mux channel
 in the analyzer and, with the gap, is the sign decision's window.
 
+clk reaches clkgen through a kit buffer. p1 falls a lead after clk falls and p2 a lead after clk
+rises; the other phase rises a gap later. With d1b, d2b and clkb the complements, the gates are
+NORs: p1 = NOR(d1b, d2b), p2 = NOR(d1, d2), p1e = NOR(clkb, d2b), p2e = NOR(clk, d2) and
+cmpclk = NOR(p1, p2e). p1 and p1e (p2 and p2e) rise through the same input (d2b, d2) of equal
+gates, so together. Each delay is one slow node into one regenerative stage: a fast inverter edge
+drives the resistor, and a six-transistor Schmitt trigger turns the RC ramp into one fast edge. The
+gap delay is driven by the lead delay's output (a chain: d2 is clk delayed by lead + gap), so the
+gap is a delay of its own and does not depend on the lead. rppd (±10 %, +170 ppm/K) and MIM
+(±10 %) move little; the Schmitt triggers' thresholds move with the process (the rising one at
+0.56 VDD at fast_hot and 0.68 VDD at slow_cold; scratch runs of the clock generator, 2026-12-23,
+notes/clkgen-schmitt-early-trip.md), so slow_cold's delays are about twice fast_hot's, in the
+direction that the slower comparator and drivers need. The only state is in the two Schmitt
+triggers, whose inputs sit at a rail in DC: the operating point is unique. The delays are sized
+from what they protect: at fast_hot the lead is at least 3 ns (the logic's outputs of one phase
+edge each pass one kit inverter, and the flow bounds their skew to a third of the lead) and the
+gap at least 5 ns with mismatch; at slow_cold the gap is the threshold decision's window. The
+block has 38 MOS, 2 rppd, 8 cap_cmim (2 timing, 6 on the Schmitt triggers' nodes) and 16
+cparasitic wire loads; its gates are minimum length, and each output gate drives one kit inverter
+(or NAND input) and about 10 fF of wiring.
+
 The logic's clock is lclk = clk & !p2, made inside the logic: it rises when p2 falls (clk already
 high), so the controller's registers and every output change in the gap before p1.
 
@@ -66,6 +86,15 @@ DC gain c/a = 1 (Cin = C12). The poles are placed at exp(s T) of the Butterworth
 (scripts/capdesign.py). Dynamic-range scaling sets |v1/v2| at f0 = ρ: ρ1 = 2.2, ρ2 = 2.57, ρ3 = 1.2,
 so that a 200 mV generator keeps the biquad under test within vag ± 200 mV and the three typical
 counts stay clear of the ramp's stalls.
+
+biquad_lq is one such biquad with every mode switch; BQ1 and BQ2 are this circuit with their own
+capacitor values, passed as parameters (scripts/capdesign.py). biquad_hq (BQ3, Q = 1.93) has the
+same topology and switches, with BQ3's capacitors as parameter defaults (the oscillator benches may
+override Cn and Cx); it is a netlist of its own devices because it is the block that is drawn,
+extracted and compared by LVS. The capacitors are cap_cmim with the top plate (PLUS) on the
+summing-node side and the bottom plate on the driven side; their sizes solve
+C = 1.5 fF/um² · w · l + 0.04 fF/um · 2 (w + l), the kit model's area and edge terms. Switches on
+nodes that swing about vag are transmission gates (tgate); those on nodes at vcm are single NMOS.
 
 Branches of integrator 1. Their right plates share node r1, switched to vcm (r1v) or to s1 (r1s):
 - Cin, left plate l_in: from `in` (previous biquad's v2), `aux` (next biquad's v1, the ramp) or vag.
@@ -241,8 +270,8 @@ done, pass. Registers change on lclk; the switch decode and the mux enables are 
 the phases. Before the logic's first evaluation d_cosim's outputs are all 0: each output bridge's
 polarity makes that the filter-mode phi2 state at the operating point (scripts/gen_logic_io.py).
 
-Configuration, shifted in on sdi while sen is high, MSB first: [7:6] phase index, [5:4] BQ3 mode,
-[3:2] BQ2 mode, [1:0] BQ1 mode. While idle the biquads are in filter mode with tin = lb = 0.
+Configuration, shifted in on sdi while sen is high, MSB first: [7:6] phase index (01, 10, 11),
+[5:4] BQ3 mode, [3:2] BQ2 mode, [1:0] BQ1 mode. While idle the biquads are in filter mode with tin = lb = 0.
 A start runs one test phase: reset (4 clocks, all modes R, pre on G) → trip (A ramps away from the
 threshold with dpol inverted until thr reads 0 twice and 4 clocks more, then toward it until thr
 reads 1; then holds, run = 0) → settle (the first rising sign change of G, then S whole G periods)
@@ -251,7 +280,15 @@ next) → ramp (aux = 1, counter +1 each clock until thr reads 1, saturating at 
 counts after two equal decisions; every G period in settle and integrate must be 128 ± 13 clocks,
 and each step has a clock bound; a violation stores the reserved count 0. When the phase ends done
 rises and the count is loaded into the shift register, which shifts it out on sdo (MSB first) while
-sen is high. The band compare and pass come with the full sequencer; until then pass stays low.
+sen is high; sdo shows the MSB before the first shift. The band compare and pass come with the full
+sequencer; until then pass stays low.
+
+The controller (rtl/bist_ctrl.sv) has one clock domain, the rising edge of lclk; rst_n resets every
+register asynchronously. Every output is a register, so it changes inside the gap before p1. A
+rising edge on start begins a phase. Besides the modes, reset sets tin = 1, lb = 1 in phases 2 and
+3, sel = the phase index and cen = 1; trip runs the configured modes with run = 1 and aux = 1; the
+ramp keeps run = 1 with dpol = the debounced sign. When the phase ends all modes return to 00 with
+tin = lb = run = cen = 0, and done stays 1 until the next start.
 
 S = 0: the integration starts at the first rising sign change after the trip, about 0.75 ms after
 the release of reset (G starts at its positive peak). The DUT (Q up to 1.93, envelope time
@@ -265,3 +302,348 @@ pass is high only if all three counts lie in their bands; sdo then returns the t
 first, each MSB first. A part whose fault shows in phase 1 alone (BQ2's damping capacitor 50% high:
 BQ2 is generator and analyzer in phases 2 and 3, with its damping off) must read pass low; the
 logic's bench holds that case.
+
+## Blocks
+
+### OTA (ota)
+
+A weak-inversion folded cascode with a PMOS input pair and a single-ended output. Its inputs sit
+near vcm (0.35 V) and its output at vag; it is linear over vag ± 250 mV at 1.08 V. Its currents come
+from the bias block's units (References and biases, below): nominally 0.5 uA in the tail and 0.4 uA
+in each NMOS sink (0.48 and 0.37 uA at tt, operating point, 2026-12-22), about 0.13 uA in each output
+branch. The kit's NMOS has an Early voltage of only about 1.5-2 V in weak inversion at any length
+(the PMOS's is ten times better), so the NMOS side sets the gain: the branch current is kept small
+against the input current (gm_in / I_sink as large as the budget allows) and the NMOS cascode is
+3 um long. vbp biases the tail, vbn the sinks, vcp and vcn the cascodes, which leave the sinks
+0.15-0.18 V of Vds and the PMOS mirror about 0.18 V of Vsd. Supply 0.73 uA at tt, 0.68-0.79 uA over
+the corners (bench ota_ac, signoff sim at each corner, 2026-12-22); input offset 1.7 mV sigma at tt
+over 30 samples of the kit's mismatch models (one op run, 2026-12-22).
+
+### References and biases (bias)
+
+The bias block takes 200 nA into iref and has no self-biased loop. Its current units are an NMOS of
+w = 1.5 um, l = 12 um and a PMOS of w = 1 um, l = 4 um, each 0.1 uA a finger. Ratios are made with
+fingers of one width, never with w alone: the kit's narrow-width effect makes a w = 6 um device
+carry 2.5 times a w = 3 um one. Supply, iref included: 2.1 uA at tt, 1.9 at slow_cold, 2.3 at
+fast_hot (bench bias_ref, signoff sim at each corner, 2026-12-22), of which iref 0.2, the mirror
+branches about 0.45, the string 0.18, the limiter replicas and their follower 0.05 and the two
+buffers about 1.3.
+
+Every level comes from one string of 24 rhigh units (r = 250 kOhm): vdd -9r- vpre -3r- vag_t -3r-
+vneg -2r- vcm_t -7r- vss. The limiter replica draws I0 from vpre and returns it into vneg,
+symmetrically about vag_t, so vag_t stays at vdd/2 and Vlim = vpre − vag = 3r (I_string − I0) =
+0.125 vdd − 9.4 mV; vcm_t = 7/24 vdd (0.35 V at 1.2 V). A ratio of one resistor type sets every
+level: rhigh moves −25/+25 % over its corners and −2300 ppm/K, which would move a
+resistor-times-current Vlim from 100 to 200 mV; the ratio does not move.
+
+### Amplitude limiter (limiter)
+
+The oscillator's amplitude limiter (architecture, Oscillator): a PMOS clamp (top) and an NMOS clamp
+(bottom) from the biquad's v1 to node x, which Cx couples into the first integrator's summing node.
+Each clamp is one finger of its replica in the bias block (160 fingers carrying I0 = 12.5 nA, source
+at vpre or at vag − Vlim), so it carries I0/160 ≈ 78 pA where v1 stands Vlim from vag. Its gate and
+bulk are fixed and v1 moves its source, so in weak inversion the current grows e-fold every Ut
+(26 mV at 27 C), not every n·Ut (26.3-26.6 mV at tt: bench limiter_iv, 2026-12-23 04:34 UTC), and
+the amplitude sits a few mV from Vlim (scripts/oscdesign.py). Cx carries no DC, so x settles where
+the two clamps pass equal charge; the reverse conduction of the stronger one (x toward its side)
+balances a mismatch of the two within a few tens of mV of x.
+
+### Transmission gate (tgate)
+
+The switch of every SC branch, the mux and the references: an NMOS and a PMOS between a and b,
+conducting while en is high (enb low). It is sized per use through its parameters; the default is
+the small switch of the 25-50 fF branch caps. The channel lengths are the parameters lnm and lpm,
+since ngspice reads a parameter named ln as its logarithm function. The bodies go to the rails (no
+well of its own), so body effect is part of the on-resistance, which the bench tgate_ron reads at
+vag and vcm; slow_cold, where body effect narrows the overlap of the two devices, is the worst.
+
+### Top level (fumefilter)
+
+The parent level, included by the whole-IP benches: a sixth-order SC Butterworth low-pass, 1.00 kHz
+from 128 kHz, whose biquads are reused in test mode (one generates, the next is under test, the third
+analyzes). Besides the blocks it holds the loop-back switch (BQ3.v2 to BQ1's input in phases 2 and
+3), the input disconnect, and estimated wire loads (kit cparasitic) on the nets that run between
+blocks. Pins: in is the filter input, out the filter output (BQ3.v2), vag the signal ground to which
+the application references its signal; iref takes 200 nA from outside.
+
+## Benches
+
+### Whole-IP fixture
+
+Every whole-IP bench places the IP in one fixture (architecture, Bench sources). The deck sets the
+first clock rise (tclk0) and drives the input, rst_n, sen, sdi and start from sources of its own.
+The fixture supplies vdd, puts 200 nA into the iref pin, and drives clk and the logic's inputs
+through kit buffers and the input through a 10 kOhm kit resistor, whose source the deck references
+to the IP's vag pin. out is loaded by the next stage's sampler (a kit-transistor transmission gate
+and 1 pF of cap_cmim, closed while clk is low). The iref and in pins have 1 pF of pin and pad
+capacitance each.
+
+### gain
+
+The whole IP in filter mode (architecture, gain). The integrator states start where the ideal charge
+equations (scripts/scmodel.py) put them in periodic steady state, relative to the vag and vcm that a
+short first run measures at the corner; the bench then runs two 1 kHz periods (256 clocks) with
+150 mV peak at the input, and a +150 mV and a −150 mV DC run of 8 clocks each from their DC states.
+The output (BQ3.v2, held in φ1) is sampled in the middle of each φ1. It prints gain_1k_db (the 1 kHz
+tone of the 256 samples against half the DC pair's difference), swing_mv (the largest distance of
+any OTA output from VDD/2 in the three runs), dc_gain (the DC pair's output over input), vag_mv, and
+cpu_s_per_clock of the 1 kHz run.
+
+### phase1..3
+
+`benches/phase.py N` runs test phase N (architecture, phaseN): the whole IP with its logic through
+d_cosim. The tester's side is plain sources through kit buffers: reset released, the 8-bit
+configuration shifted in on sdi while sen is high, a start pulse, and sen high again from the start
+on, so that the count, loaded into the shift register when done rises, leaves on sdo in the eight
+clocks from there (MSB first). The run stops ten clocks after done rises (ngspice's stop when), or at
+the bound LAST clocks, which fails. It prints count; count_dev_pct, against the typical count stored
+with the controller's band (rtl/bist_bands.svh); done_clock; the peaks that show that the analyzer
+and the device under test stay linear (a_peak_mv: A.v1 from vag, from the release of reset to done;
+t_v1_peak_mv, t_v2_peak_mv: T's outputs over the same time); the state at the release of reset
+(g_release_mv: G.v1 − vag, against vpre_mv = vpre − vag; a_release_mv: A.v1 − vag); and
+cpu_s_per_clock. Two environment variables serve the cost and convergence study only
+(notes/sim-cost-per-clock.md) and are set by no signoff bench: FUMEFILTER_SEGMENT=N runs N clocks
+from the clock that sees start (reset, then the trip) and prints that segment's figures instead;
+FUMEFILTER_BKPTS=K[:S] puts K forced breakpoints S ns apart after each clock edge instead of none
+(S defaults to 3).
+
+### noise
+
+An estimate of the rms noise at out (BQ3.v2) in filter mode, 0 to fs/2 = 64 kHz, with the input at
+rest. ngspice has no periodic noise analysis and its devices are silent in a transient, so the
+switched-capacitor noise is assembled from two parts per integrator (two a biquad):
+
+- (a) Sampling-phase kT/C, by formula. Each capacitor that a switch opens on in the phase before the
+  charge transfer leaves charge noise of variance kT·C, so per clock and integrator qa² = kT·ΣC, over
+  Cin + C12 + CQ + Cn for integrator 1 (they sample with r1 at vcm in φ2) and C21 for integrator 2
+  (it samples v1 in φ1).
+- (b) Transfer-phase noise, from .noise. The whole cascade is frozen in the integrator's transfer
+  phase (φ1 for integrator 1, φ2 for integrator 2; filter mode), every device noisy (OTAs, switches,
+  reference buffers, bias, rhigh string). vs², the summing node's (s1 or s2) noise integrated from
+  1 Hz to 1 GHz, is the variance that the branch switch samples when it opens (its bandwidth is some
+  100 MHz); it leaves on the branch capacitors the charge qb² = vs² · Ct², with Ct = Cin + C12 + CQ +
+  Cn (their right plates on s1 in φ1) or C21 (on s2 in φ2).
+
+Each integrator's charge noise per clock, qa² + qb², is a white sequence, spread evenly over 0 to
+fs/2 (all wideband noise folds into that band) and shaped to out by the designed transfer functions
+(Biquad): a charge q into s1 acts as an input u = q/Cin; a charge q into s2 moves v2 by
+(1 + d − 1/z) q / (CB · Den), Den = (1 + d − 1/z)(1 − 1/z) + a b / z; then through the following
+biquads. vn_out² = Σ over the integrators of (qa² + qb²) · the mean over 0..fs/2 of |H|². Flicker
+noise is folded as if it were white: an estimate, not a periodic noise analysis.
+
+In the frozen states the control nets are plain ports of the biquads, driven from DC levels at vdd
+or 0 (legal for a frozen-state .noise estimate; the IP drives them through kit inverters). An SC
+integrator has no DC path, so for the operating point a 10 GOhm SPICE resistor with noisy=0, in
+series with a DC source of vag − vcm (5/24 vdd), stands across each CA (s1 to a1) and CB (s2 to a2),
+in this bench only (notes/noise-operating-point.md): it holds each OTA output at vag and its summing
+node at vcm, adds no noise, and its corner (1/(2π R CA), 40-80 Hz) lies below the band but for the
+flicker region. The open switches' leakage (ug1 from v1 to s1) still pulls the outputs from vag, by
+20 mV at tt and slow_cold and 80 mV at fast_hot (bench noise, 2026-12-23), inside the OTA's linear
+range; the bench prints that operating point as vop_*. BQ3's inner nodes are xbq3.s1 and so on,
+ngspice's names for biquad_hq's inner instances. The input is tied to vag, a quiet source, so that
+the filter's own noise is estimated; out carries the next stage's sampler (a kit tgate and 1 pF of
+cap_cmim, on in φ2; 10 GOhm with noisy=0 to vag holds it in φ1). No KLU: it breaks .noise.
+
+kT and the cap corner are measured, not assumed: an rhigh resistor into an ideal 1 pF gives
+kT = vn² · 1 pF, and into a 1.002 pF cap_cmim (w = l = 25.8 um) that cap at the corner
+(C = kT / vn²); all capacitances of the formula scale by C / 1.002 pF. That run is also the check
+that the kit's resistors make noise: outside 3.0-6.0 zJ (kT is 3.77 zJ at 0 C and 4.74 zJ at 70 C)
+the bench prints 1e6 for every figure and says why. Figures: vn_out_uv and its parts vn_ktc_uv (a)
+and vn_tr_uv (b); vs_uv_bi, the summing-node noise of biquad b's integrator i; vn_bbii_uv, each
+integrator's share at out; and dcgain, kt_zj and cu_ff (the unit cap at the corner).
+
+### stability
+
+Each OTA loop is broken inside the biquad's own netlist: the bench reads spice/biquad_lq.spice and
+spice/biquad_hq.spice and writes into its run folder a copy of each in which exactly one OTA's
+inverting input is moved from its summing node to a break node brk (the copy fails if that
+connection is not found exactly once); brk and both summing nodes become ports of the copy. Every
+other device is the product's own: capacitors, switches, limiter. The control nets sit at the levels
+that the switch decode (rtl/sw_decode.sv, read and evaluated by the bench) gives in the middle of
+the loop's phase, each from a kit inverter; BQ1's and BQ2's capacitor values are read from
+spice/fumefilter.spice.
+
+The loop gain comes from Tian's two-injection method, exact for a bilateral break: a voltage source
+vi between y (the summing node, the network's side) and x (brk, the OTA's gate), v(x) = v(y) + vi,
+and a current source ii into x. Run 1 drives vi (AC 1): Tv = −v(y)/v(x). Run 2 drives ii (AC 1):
+Ti = i(vi)/(1 − i(vi)). T = (Tv·Ti − 1)/(Tv + Ti + 2); the margin is 180° + arg T (the phase
+followed from the sweep's start) where |T| falls through 1, the least over every unity crossing.
+
+The DC point of an SC integrator needs a DC path: a bench level shifter (v1 − vag + vcm) feeds each
+summing node whose OTA has only capacitors around it through 1 GOhm (a pole near 1 kHz, three
+decades under the crossovers). Each loop has its own bias block (200 nA into iref), so no two
+injections meet. The loads are the IP's: v1 carries 10 fF of wire, its mux3 channel onto cmp_in with
+the comparator and its 10 fF of wire (the channel conducting where the logic enables it: A's in φ1,
+G's in φ2), and the aux branch of the biquad before it in the ring (a tgate to Cin = 25 fF, parked
+at vag: it samples only while that analyzer ramps); v2 carries 10 fF of wire and the next biquad's
+input branch (a tgate to Cin, on in φ2 in filter and oscillator modes as when the next biquad
+samples it, else parked). The biquad's in and aux are at vag (their sources are closed-loop OTA
+outputs). The reference buffers (bias_vagbuf, bias_vcmbuf) are broken at their feedback input, with
+their 16 pF decoupling and 10 fF of wire, and their input through the string tap's own resistance
+and 2 pF filter.
+
+It prints pm_LOOP_deg and fc_LOOP_hz for each loop, LOOP being bqN_ with the mode and OTA (fil1,
+fil2, osc1, osc2 and ana1 integrating; cds1, OTA1 in the analyzer's φ2, and ana2, rst1 and rst2 in
+unity gain; hfil1, hfil2, hosc1 and hosc2 holding their state) or vag and vcm, and pm_min_deg over
+them all: a holding OTA closes a loop too, and its margin is judged with the rest. Any missing
+figure fails the bench. Two environment variables serve studies only and are set by no signoff
+bench: FUMEFILTER_CN1_SCALE widens CA's switch cn1 by that factor over the default tgate in the
+copies, and FUMEFILTER_LOOPS restricts the loops to those named (comma-separated).
+
+### analyzer
+
+`benches/analyzer.py [BQ ...]` (default 1 2 3) runs each biquad as the analyzer, one run a biquad,
+with its real neighbours: bias, clkgen, the logic's switch decode and mux enables (rtl/ana_wrap.v
+through benches/ana_logic.inc: d_cosim, bridges, one kit inverter a net), the biquad, mux3 with its
+channels toggling as in use (A's channel while A runs; G's channel on vpre, vag + 150 mV, the
+generator near its peak), and the comparator against vag. The analyzer's input and auxiliary input
+sit at vag. Reset (mode 11) for four clocks, then analyzer mode with run = 1 for RUN clocks (a ramp
+with no input), then run = 0 for HOLD clocks. For each biquad k as analyzer it prints:
+
+- bqk_delta_mv_per_clock: A.v1's change a clock at mid-φ1, fitted over the run clocks after SKIP;
+- bqk_ramp_mv_per_clock: r = Cin / (CA + Cbk) · (2/π) · 140 mV (the generators' tt peak);
+- bqk_delta_over_ramp_pct, and bqk_budget_pct = 5 N / (128 + N), N the typical count of the phase
+  that the biquad analyzes (rtl/bist_bands.svh);
+- bqk_hold_mv_per_clock: A.v1's change a clock at mid-φ1 while it holds (run = 0), fitted over the
+  hold clocks after HSKIP (A steps by under 1 mV as CDS stops, and settles within a few clocks:
+  bench analyzer, 2026-12-23);
+- bqk_t_cn1_to_channel_ns: the least, over the run clocks, of the time from CA's switch gate (t_cn1)
+  to A's mux channel gate (its NMOS gate) falling through vdd/2; positive when CA's switch opens
+  first;
+- bqk_cpu_s_per_clock.
+
+### comp_offset
+
+Phase 1's comparator path (G = BQ1 on channel 1, A = BQ3 on channel 3), one mismatch sample a run
+(signoff draws it with --samples), fed by a real analyzer (Comparator path). A is biquad_hq in
+analyzer mode with its bias, clkgen, and the logic's switch decode and mux enables
+(benches/ana_logic.inc: d_cosim, bridges, one kit inverter a net): CDS, CA and the bank with their
+switches, and A's channel opened at p1's fall, as in use. G's channel carries vpre (vag + 150 mV, the
+generator near its peak), so every G decision reads 1 and every A decision below the threshold
+toggles the comparator's state; channel 2 carries vag. The tester drives A's input from a source
+referenced to vag through a 10 kOhm kit resistor, with the pin's 1 pF: +500 mV for one clock after
+reset (A steps down about 10 mV), then −50 mV, so that A.v1 ramps up about 1 mV a clock
+(Cin / (CA + Cbk) = 0.0199) across the threshold, from about −7 to +8 mV. The step is read, not
+assumed: the offset is the mean of the two readings about the flip, within half a step (1 mV steps
+add about 0.3 mV rms of reading error in quadrature to a sample's offset, which can only raise the
+sigma). The run is 20 clocks: 2 of reset, 1 to start, 1 down, 15 up and 1 more; it costs about
+10 CPU s a clock at reltol 1e-4 (comp_offset at tt, 2026-12-23). The bench sets reltol 1e-4 and the
+default chgtol (1e-14) over the configuration's looser setting: a StrongARM deciding on 0.5 mV of a
+600 mV input lies below a relative tolerance of 1e-3 (notes/comparator-reltol.md).
+
+Figures:
+
+- offset_mv: A.v1 − vag where the threshold decision flips, the mean of A.v1 − vag at the channel's
+  opening (cmpclk rising after p1 falls) of the last decision that reads 0 and the first that
+  reads 1;
+- resolve_ns: cmpclk rise (half vdd) to q within 10 % of vss and qb within 10 % of vdd (the later),
+  at the last A decision that reads 0 (its input within one step of the threshold);
+- window_ns: cmpclk rise to p2 rise at that decision, the gap in which it must resolve;
+- g_errors: G decisions that did not read 1 over the ramp (0 expected);
+- kick_v1_mv: peak-to-peak of A's v1 over the flip's decision window (cmpclk rise to p2 rise);
+- kick_vag_mv: peak-to-peak of vag over the same window.
+
+q is read a quarter period after each channel change (the logic samples it at the change; the SR
+latch holds it). A run that does not reach its end, finds no flip within the ramp, or flips at its
+first step prints 1e6 for every figure and says why.
+
+### osc1..3
+
+osc1, osc2 and osc3 run BQ1 (Q = 0.52), BQ2 (Q = 0.71) and BQ3 (Q = 1.93) alone in oscillator
+mode, from reset with the generator precharge (architecture, Oscillator and osc1..3). Cn and Cx are
+the oscillator-mode values of scripts/oscdesign.py (one Cn in all three biquads, so that one limiter
+replica serves all three). The three share their surroundings (benches/osc_common.inc; architecture,
+Benches: osc1..3): the biquad's bias, clock generator, switch decode and drivers. Each deck
+instantiates its biquad as xbq with in and aux at vag and outputs v1 and v2, and sets the first
+clock rise (tclk0). The switch decode is the logic's own (rtl/sw_decode.sv through rtl/osc_wrap.v,
+d_cosim), its mode register on the logic's clock, and enters the analog through one kit inverter a
+net (swdrv). The mode is reset (11, pre = 1: v1 precharged to vpre) until the fifth clock rise, then
+oscillator (01); the bench's mode levels change in φ2 before that rise, through kit buffers, and the
+logic registers them when p2 falls, in the gap before p1. The integrators are preset at rest (.ic),
+since an SC integrator has no DC path (notes/whole-ip-operating-point.md), and the decks use KLU and
+a 1 TOhm shunt on every node, as every whole-IP bench (notes/whole-ip-timestep-rshunt.md).
+
+benches/osc_post.py prints peak_mv (the half-peak of v1 about vag farthest from 150 mV, over every
+period from 0.5 ms after reset), drift_pct (the largest change of a half-peak between consecutive
+periods), freq_hz, release_mv (v1 − vag in the first φ1 after reset) against vpre_mv, the clamp
+charge of the last whole period's halves (q_clamp_fc, from node x across Cx) against the negative
+resistor's feed (q_feed_fc = Cn · fclk times the integral of v1 − vag over a half), and
+cpu_s_per_clock.
+
+### clkgen
+
+clk (128 kHz, 50 %) comes from a source with 1 ns edges through a kit buffer (sg13g2_buf_1).
+clkgen drives what it drives in the IP: p1, p2, p1e and p2e each one logic input pin (a kit
+sg13g2_inv_1 input and 10 fF of wiring), cmpclk one NAND input of the comparator (a kit
+sg13g2_nand2_1 input, its other input high, and 10 fF). clkgen has its own supply (vddk); the buffer
+and the loads share vdd. The run starts from the operating point (clk low; the Schmitt triggers'
+inputs sit at a rail, so it is unique), and clk starts at 1 us; a supply ramp from 0 V let the
+solver's iterates run away in the loads' gates (notes/clkgen-schmitt-newton.md). Of two runs, one
+counts the points a clock at the whole IP's settings (the configuration's gear, reltol 1e-3 and
+chgtol 1e-13, which move these edges by about 1 ns: the clock generator at both settings,
+2026-12-23), the other measures the edges at reltol 1e-4 and the default chgtol (1e-14), tight
+enough for nanoseconds; KLU in both, maximum step 500 ns. The steady window is the four whole clocks
+from 1 us + 2 tck; the edges are measured in the clock that starts at 1 us + 3 tck, at thresholds of
+VDD/2. If the transient stops before its end, or an edge is not found, every figure prints 1e6.
+
+Figures: gap12_ns (p1 falling to the first of p2 and p2e rising), gap21_ns (p2 falling to the first
+of p1 and p1e rising), early1_ns (p1e falling to p1 falling) and early2_ns (the same for phase 2),
+cmp_win1_ns (cmpclk rising after clk falls, at p1's fall, to p2 rising: the threshold decision's
+window), cmp_win2_ns (cmpclk rising after clk rises, at p2e's fall, to p1 rising: the sign
+decision's window), p2f_ns (clk
+rising to p2 falling, where the logic's clock rises), idd_ua (clkgen's average supply current over
+the steady window, its loads' charge included) and points_per_clock (accepted time points a clock
+in the steady window: the simulation cost).
+
+### ota_ac
+
+The OTA is biased by the bias block from a bench 200 nA, with inp at vcm. Each open-loop copy closes
+its DC loop through a 1e12 H inductor from a bench level shifter (inn ← out − (vag − vcm) − vofs),
+so its output sits at vag + vofs whatever its offset, and the AC drive enters inn through 1 F: the
+loop is open above about 1e-7 Hz. The copies have vofs = 0, −250 mV and +250 mV; each is loaded with
+0.3 pF, a 0.2 pF output load and 0.1 pF of summing node (the unity-gain phase). It prints dc_gain_db
+(at vag), gain_lo_db and gain_hi_db (at vag −/+ 250 mV: the linear output range), dc_gain_min_db
+(the least of the three), ugf_hz, pm_ol_deg (unity feedback into 0.3 pF), idd_ua (the copy at vag),
+and two settling errors, 3.5 us after an ideal 5 ns step, against the final value: settle_int_pct
+(an integrator into its largest load: CA and the bank, 2.8 pF of feedback, 0.3 pF of input, 0.2 pF
+of load) and settle_ug_pct (unity gain into 1.8 pF: reset, with CA's 1.3 pF on the summing node).
+
+### bias_ref
+
+A bench source puts 200 nA into iref. Four 0.8 pF cap_cmim kick caps are each precharged through a
+kit transmission gate (NMOS w = 1 um, PMOS w = 2 um, l = 0.13 um) and then switched onto a reference
+by a second one; the gates are driven with 5 ns edges, the two gates of a cap never on together
+(100 ns gap):
+
+| kick | charged to | switched onto, at | what it tests | figure |
+|---|---|---|---|---|
+| A | vcm | vag, 20.1 us | vag kicked down | kick_vag_mv |
+| B | vag | vcm, 40.1 us | vcm kicked up | kick_vcm_mv |
+| C | vpre | vag, 60.1 us | vag kicked up: the buffer's sink side | kick_vag_up_mv |
+| D | vss | vcm, 80.1 us | vcm kicked down: the buffer's source side | kick_vcm_dn_mv |
+
+Each kick figure is the reference's error 3.9 us (half a clock) after the switch closes, against its
+level just before, in mV. Levels and supply current are taken over 10-19 us, before any kick. It
+prints vag_mv, vag_err_mv (vag − vdd/2), vcm_mv, vpre_mv (vpre − vag), vlimneg_mv (vag minus the
+NMOS replica's source), idd_bias_ua (iref included), the four kick figures, and dip_vag_mv (kick
+A's largest excursion).
+
+### limiter_iv
+
+One clamp pair at the replica's gate bias: the limiter with its gates on the bias block's vlimp and
+vlimn (as in oscillator mode), node x held at vag, and v1 swept in DC from vag − 250 mV to
+vag + 250 mV; bench sources only (supply, iref, and the v1 and x sources). It prints the current that
+the pair passes from v1 to x at v1 = vpre (top clamp, i_top_pa) and at v1 = 2 vag − vpre (bottom
+clamp, i_bot_pa), the effective slope of each (ut_top_mv, ut_bot_mv: mV per e-fold over the 30 mV
+below that point), and vlim_mv = vpre − vag, and writes the whole curve to limiter_iv.txt for
+scripts/oscdesign.py.
+
+### tgate_ron
+
+The tgate, fully on (en = vdd, enb = vss), carries a 10 mV difference centred on the level under
+test (one op, no switching); the on-resistance is that difference over the current. It prints
+ron_vag_kohm, the default size at vag = VDD/2, where body effect leaves the least overdrive on both
+devices; ron_vcm_kohm at vcm (0.35 V), the summing-node reference, mostly on the NMOS side;
+ron_top_kohm at vag + 250 mV, the top of the signal range; and ron_vag_x4_kohm, four times the
+default widths at vag, the size for the largest (1.3 pF) caps. The figures are read at every
+corner; slow_cold is the worst.

@@ -7,5 +7,6 @@ that relative tolerance: benches/comp_offset.sp at tt, no mismatch, read an offs
 chgtol 1e-13 alone moved it by 0.5 mV).
 
 Fix: benches/comp_offset.sp sets `.option reltol=1e-4 chgtol=1e-14` over the configuration's
-setting, with the reason in its header. The whole-IP phase benches still run the comparator at
-1e-3: near its threshold their decisions are not to be trusted to a few mV.
+setting, with the reason in the design text (Benches, comp_offset). The whole-IP phase benches
+still run the comparator at 1e-3: near its threshold their decisions are not to be trusted to a
+few mV.
