@@ -9,7 +9,7 @@ xo1 vdd vss vcm s1 v1 vbp vbn vcp vcn ota ; OTA1, non-inverting input at vcm
 xca s1 a1 cap_cmim w={(sqrt(0.0256+6e15*ca)-0.16)/3e6} l={(sqrt(0.0256+6e15*ca)-0.16)/3e6} ; CA = cu/a: sets a = C12/CA (capdesign.py)
 xug1 v1 n_ug1 s1 vss sg13_lv_nmos w=0.5u l=0.13u ; unity gain in reset and CDS phase; both ends near vcm when on. 0.5u, sized to its dummy: most of its charge leaves through the OTA's output, not onto s1, so the dummy must be under half of it, and the dummy is already the kit's narrowest NMOS
 xug1d s1 n_ug1b s1 vss sg13_lv_nmos w=0.15u l=0.13u ; dummy, 0.3 of xug1 with its ends on s1 and the complement gate: takes back xug1's charge on s1 as OTA1 leaves unity gain; the pair leaves +0.03 mV a clock in BQ1 at tt, slow_cold and fast_hot alike (doc/design.md, Biquad)
-xcn1 a1 v1 t_cn1 t_cn1b vdd vss tgate wn={wcn1n} wp={wcn1p} ; CA to output; off in reset and from p1e's fall to p1's rise in analyzer mode. Widths (wcn1n, wcn1p) 0.6u/0.75u: 137 kOhm at vag and slow_cold against the default tgate's 250 kOhm, for the analyzer loop's margin (the default gave 55.5 deg, four times the default 68.9 deg; this size is not yet run on the stability bench); NMOS-heavy because the two devices' charges on a1 cancel near wp/wn = 1.25 over the corners; no dummy on a1: a half-width one took back two to five times cn1's charge there (notes/analyzer-charge-per-clock.md)
+xcn1 a1 v1 t_cn1 t_cn1b vdd vss tgate wn={wcn1n} wp={wcn1p} ; CA to output; off in reset and from p1e's fall to p1's rise in analyzer mode. Widths (wcn1n, wcn1p) 0.6u/0.75u: 137 kOhm at vag and slow_cold against the default tgate's 250 kOhm, for the analyzer loop's margin (the stability bench gives A\'s loop its margin with it: notes/stability-cn1-table.md); NMOS-heavy because the two devices' charges on a1 cancel near wp/wn = 1.25 over the corners; no dummy on a1: a half-width one took back two to five times cn1's charge there (notes/analyzer-charge-per-clock.md)
 xrv1 a1 vag t_rv1 t_rv1b vdd vss tgate ; reset: CA charged between s1 (vcm) and vag
 xrp1 a1 vpre t_rp1 t_rp1b vdd vss tgate ; reset of the generator: CA charged to vpre, v1 starts near the amplitude
 xr1v r1 n_r1v vcm vss sg13_lv_nmos w=0.3u l=0.13u ; shared right plate of the integrator-1 branches to vcm (early phase)
@@ -37,9 +37,9 @@ xglpo gp t_lim vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; else PMOS clamp gate to vdd
 xgln gn vlimn t_lim t_limb vdd vss tgate ; NMOS clamp gate to the replica bias in oscillator mode
 xglno gn t_limb vss vss sg13_lv_nmos w=0.3u l=0.13u ; else NMOS clamp gate to vss: clamp off
 xcbk sb ab cap_cmim w={(sqrt(0.0256+6e15*cbk)-0.16)/3e6} l={(sqrt(0.0256+6e15*cbk)-0.16)/3e6} ; analyzer bank: keeps A.v1 within vag +-200 mV over one period
-xbks sb t_bk s1 vss sg13_lv_nmos w=1.2u l=0.13u ; bank to s1 in analyzer mode; 4x: static within the mode, on s1 at vcm (gate drive ~0.7 V): +0.3-0.6 deg in A's loop at slow_cold over 1x (xbka 16x, cn1 2x), wider only adds junction to s1 (stability, scratch 2026-12-23)
+xbks sb t_bk s1 vss sg13_lv_nmos w=0.3u l=0.13u ; bank to s1 in analyzer mode; minimum: with it at 4x and xbka at 16x A drifted -0.21 mV a clock at fast_hot against -0.05 (the wider devices' leakage onto the analyzer's floating nodes; analyzer bench, BQ1, scratch 2026-12-24 01:45-01:52 UTC), for 0.8-3 deg of A's margin at slow_cold that it does not need (notes/analyzer-charge-per-clock.md)
 xbkp sb t_bkb vcm vss sg13_lv_nmos w=0.3u l=0.13u ; bank parked at vcm otherwise (same charge as CA in reset); minimum: off in analyzer mode, where its junction only loads sb, and parking is static
-xbka ab a1 t_bk t_bkb vdd vss tgate wn=4.8u wp=9.6u ; bank bottom plate to a1 in analyzer mode; 16x the default: static within the mode, in series with the bank and cn1 in A's integrating loop: at slow_cold with cn1 at 2x, 65.4 deg at 1x, 66.2 at 4x, 68.0 at 16x (BQ1; stability, scratch 2026-12-23)
+xbka ab a1 t_bk t_bkb vdd vss tgate ; bank bottom plate to a1 in analyzer mode; the default tgate, as xbks
 xbkv ab vag t_bkb t_bk vdd vss tgate ; bank bottom plate parked at vag; default size: off in analyzer mode, where its junction only loads ab, and parking is static
 * ---- integrator 2 ----
 xo2 vdd vss vcm s2 v2 vbp vbn vcp vcn ota ; OTA2
