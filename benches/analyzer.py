@@ -8,6 +8,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import anameas  # noqa: E402
 import measure  # noqa: E402
+import netlist  # noqa: E402
 import ngrun  # noqa: E402
 from ngrun import TCLK  # noqa: E402
 
@@ -18,13 +19,6 @@ HOLD = 12               # clocks with run = 0
 HSKIP = 5               # hold clocks left out of its fit (A settles from CDS to an idle integrator)
 SKIP = 6                # run clocks left out of the fit (the OTA's settling after reset)
 PEAK = 0.140            # the generators' peak at tt (osc1..3)
-GATE = {"cu": 25e-15}
-# capacitor values: BQ1 and BQ2 are biquad_lq with spice/fumefilter.spice's values, BQ3 is biquad_hq
-BIQUADS = {
-    1: ("biquad_lq", {"ca": 220.74e-15, "cb": 1120.45e-15, "cq": 21.96e-15, "cbk": 1545.18e-15}),
-    2: ("biquad_lq", {"ca": 191.41e-15, "cb": 1308.89e-15, "cq": 13.76e-15, "cbk": 957.05e-15}),
-    3: ("biquad_hq", {"ca": 419.13e-15, "cb": 611.15e-15, "cq": 10.79e-15, "cbk": 838.26e-15}),
-}
 # the phase in which biquad k analyzes (phase p: G = BQp, A = the biquad two after it), its G
 PHASE_OF = {3: 1, 1: 2, 2: 3}
 GEN_OF = {3: 1, 1: 2, 2: 3}
@@ -62,7 +56,7 @@ def edge_breakpoints(last):
 
 
 def deck(k, vdd):
-    cell, caps = BIQUADS[k]
+    cell, caps = netlist.biquad_caps(ngrun.ROOT, k)
     phase, gen = PHASE_OF[k], GEN_OF[k]
     sel1, sel0 = (phase >> 1) & 1, phase & 1
     tmode = rise(RESET + 1) - TCLK / 4          # in phi2 before the first analyzer clock
@@ -143,11 +137,12 @@ def measure_one(k, vdd):
     # CA's switch and A's channel around the fall of p1 (clk falls at TCLK/2, p1 a lead later)
     windows = [(rise(first + j) + TCLK / 4, rise(first + j) + TCLK / 2 + 60e-9) for j in range(1, RUN)]
     leads = anameas.lead_times(times, cn1, chan, vdd / 2, windows)
-    _, caps = BIQUADS[k]
-    r = anameas.ramp_step(GATE["cu"], caps["ca"], caps["cbk"], PEAK)
+    _, caps = netlist.biquad_caps(ngrun.ROOT, k)
+    r = anameas.ramp_step(caps["cu"], caps["ca"], caps["cbk"], PEAK)
     clocks = (times[-1] - TCLK0) / TCLK
     return {"delta_mv_per_clock": delta * 1e3, "ramp_mv_per_clock": r * 1e3,
             "delta_over_ramp_pct": 100 * delta / r, "budget_pct": anameas.budget_pct(typical(PHASE_OF[k])),
+            "count_shift_pct": anameas.count_shift_pct(delta, r, typical(PHASE_OF[k])),
             "hold_mv_per_clock": hold * 1e3, "t_cn1_to_channel_ns": min(leads) * 1e9,
             "cpu_s_per_clock": cpu / clocks}
 
@@ -156,7 +151,7 @@ def main(argv):
     which = [int(a) for a in argv] or [1, 2, 3]
     vdd = float(ngrun.env("SIGNOFF_VDD"))
     for k in which:
-        if k not in BIQUADS:
+        if k not in (1, 2, 3):
             raise ngrun.RunError(f"no biquad {k}")
         for name, value in measure_one(k, vdd).items():
             print(f"bq{k}_{name} = {value:.4f}")

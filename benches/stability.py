@@ -11,6 +11,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import ngrun  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from netlist import instance_params, joined, param_value, subckt  # noqa: E402,F401
 
 AC = "ac dec 40 100 300meg"
 # the cells that the decks instantiate (signoff gives them in $SIGNOFF_NETLIST)
@@ -96,32 +97,6 @@ def control_level(port, nets):
 
 
 # ---------------------------------------------------------------- the netlist copies
-def joined(lines):
-    """SPICE lines with '+' continuations joined (comments kept only on the first line)."""
-    out = []
-    for line in lines:
-        if line.startswith("+") and out:
-            out[-1] = out[-1].split(";")[0].rstrip() + " " + line[1:].strip()
-        else:
-            out.append(line.rstrip("\n"))
-    return out
-
-
-def subckt(text, name):
-    """(ports, params, body lines) of subcircuit `name` in a netlist's text."""
-    lines = joined(text.splitlines())
-    start = [k for k, l in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", l, re.I)]
-    if len(start) != 1:
-        raise MeasureError(f"subckt {name} found {len(start)} times")
-    end = [k for k in range(start[0], len(lines)) if re.match(rf"\.ends\b", lines[k], re.I)]
-    if not end:
-        raise MeasureError(f"subckt {name} has no .ends")
-    words = lines[start[0]].split(";")[0].split()[2:]
-    ports = [w for w in words if "=" not in w]
-    params = [w for w in words if "=" in w]
-    return ports, params, lines[start[0] + 1:end[0]]
-
-
 def break_copy(text, name, ota, cn1_scale=None):
     """A copy of subckt `name` named NAME_bOTA with OTA `ota`'s inverting input on node brk, and
     brk, s1, s2 as its first ports. With cn1_scale, CA's switch cn1 is that many default tgates wide."""
@@ -148,27 +123,6 @@ def break_copy(text, name, ota, cn1_scale=None):
             raise MeasureError(f"{name}: {extra} is already a port")
     head = f".subckt {name}_b{ota} brk s1 s2 " + " ".join(ports) + " " + " ".join(params)
     return ports, params, "\n".join([head] + body + [f".ends {name}_b{ota}"])
-
-
-def instance_params(text, inst):
-    """The name=value parameters of instance `inst` in a netlist's text."""
-    lines = [l for l in joined(text.splitlines()) if re.match(rf"{inst}\s", l, re.I)]
-    if len(lines) != 1:
-        raise MeasureError(f"instance {inst} found {len(lines)} times")
-    return [w for w in lines[0].split(";")[0].split() if "=" in w]
-
-
-def param_value(params, key):
-    """A parameter in SPICE units (f, p, n, u, m, k) as a float."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    for word in params:
-        k, v = word.split("=", 1)
-        if k.lower() == key:
-            m = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", v.strip().lower())
-            if not m:
-                raise MeasureError(f"parameter {word} is not a number")
-            return float(m.group(1)) * scale.get(m.group(2), 1.0)
-    raise MeasureError(f"no parameter {key}")
 
 
 # ---------------------------------------------------------------- the measurement

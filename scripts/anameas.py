@@ -34,6 +34,14 @@ def budget_pct(count):
     return 100 * 0.05 * count / (128 + count)
 
 
+def count_shift_pct(delta, ramp, count):
+    """How far, in percent of a typical count N, a constant step delta a clock moves it against the
+    ramp's step r: the step adds over the 128 + N clocks of integrate and ramp, |delta/r| (128 + N) / N."""
+    if count <= 0 or ramp <= 0:
+        raise MeasureError("the typical count and the ramp step must be positive")
+    return 100 * abs(delta / ramp) * (128 + count) / count
+
+
 def falling_crossing(times, values, level, start, stop):
     """The first time in [start, stop] at which values fall through level (linear interpolation)."""
     for j in range(1, len(times)):

@@ -46,3 +46,16 @@ def test_lead_sign_and_missing_edge():
     assert swapped[0] == pytest.approx(-4e-9, abs=1e-10)
     with pytest.raises(MeasureError):
         anameas.lead_times(times, cn1, [1.2] * 200, 0.6, [(0.0, 19e-9)])
+
+
+def test_count_shift():
+    # 1 % of the ramp a clock over 128 + 96 clocks is 2.33 % of 96; the sign of delta does not matter
+    assert anameas.count_shift_pct(0.01, 1.0, 96) == pytest.approx(100 * 0.01 * 224 / 96)
+    assert anameas.count_shift_pct(-0.01, 1.0, 96) == pytest.approx(2.3333, abs=1e-4)
+    # at the budget the shift is 5 %, for any count
+    for n in (38, 49, 96):
+        assert anameas.count_shift_pct(anameas.budget_pct(n) / 100, 1.0, n) == pytest.approx(5.0)
+    with pytest.raises(anameas.MeasureError):
+        anameas.count_shift_pct(0.01, 0.0, 96)
+    with pytest.raises(anameas.MeasureError):
+        anameas.count_shift_pct(0.01, 1.0, 0)
