@@ -49,6 +49,24 @@ it grows over the hold in every run, from about 0.95 to 1.05 mV a clock. CPU tim
 8 % with the machine's load: the same 50 ns run with 10 fF instead of 3 fF on the OTA's nodes
 (scratch, 00:25-00:29) took 4.12 s a clock for the same 267 points and 4.57 iterations a point.
 
+## The segment again, with the analyzer idle while it holds
+
+With the analyzer's clock-ordered switches, its idle hold, the OTAs' 0.15 pF compensation and the
+bank's minimum switches (scratch runs through scripts/study.sh, 2026-12-24 01:54-02:15 UTC, sharing
+8 cores with a whole signoff run; chgtol 1e-13, 50 ns, no breakpoints):
+
+| reltol | CPU s a clock | points a clock | iterations a point | trip ends (clock) | trip level (mV) | hold step (mV a clock) |
+|---|---|---|---|---|---|---|
+| 1e-3 | 4.04 | 267 | 4.51 | 21 | 0.62 | 0.0033 |
+| 1e-5 | 12.66 | 847 | 4.84 | 25 | 2.44 | 0.0037 |
+
+The hold step (A's own charge while it holds) now agrees at 1e-3 with the 1e-5 run, within 0.0004 mV
+a clock (0.03 % of a ramp step). The trip does not: it ends four clocks later at 1e-5, 1.8 mV
+further from the threshold, because its end rests on threshold decisions within a few mV, which
+reltol 1e-3 resolves to a few mV only (notes/comparator-reltol.md). That moves a count by about one
+or two; the phase runs' convergence check of the count itself comes with the count runs. The cost
+aim of 3 CPU s a clock stays missed: best 3.81 (above), 4.04 here on a loaded machine.
+
 ## Where the iterations go (100 ns, reltol 1e-3: 1,349 Newton iterations a clock)
 
 A scratch shim counting the kit PSP's evaluations of one device per time point (a copy of
