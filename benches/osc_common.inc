@@ -59,9 +59,10 @@ xl1 v1 0 cap_cmim w=4.08u l=4.08u
 xl2 v2 0 cap_cmim w=4.08u l=4.08u
 .ic v(v1)={vdd/2} v(xbq.a1)={vdd/2} v(xbq.s1)={7*vdd/24} v(v2)={vdd/2} v(xbq.a2)={vdd/2} v(xbq.s2)={7*vdd/24}
 .save v(v1) v(vag) v(vpre)
-* maximum step 500 ns, as the whole IP's: osc1 at tt gave the same peak (140.08 mV against 140.09)
-* and drift (0.141 %) as at 100 ns, at 0.74 CPU s a clock against 0.96 (notes/sim-cost-per-clock.md)
+* maximum step 100 ns: at 500 ns osc1 (fast_hot), osc2 and osc3 (tt) stopped some 200 ns into reset,
+* where the compensated OTAs end their slew (notes/ota-compensation.md); at 100 ns osc1 at tt gave the
+* same peak and drift as at 500 ns (notes/sim-cost-per-clock.md)
 .control
-tran 20n 4.7m 0 500n
+tran 20n 4.7m 0 100n
 wrdata osc.txt v(v1) v(vag) v(vpre)
 .endc

@@ -47,31 +47,33 @@ is a single ngspice run made while designing, not a bench of this tree.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| gain at 1 kHz, relative to DC | -3.048 dB (tt), -3.080 (slow_cold), -3.010 (fast_hot); DC gain 0.9996, 0.9989, 0.9998 | -3.0 ± 0.6 dB (BQ3 extracted: not drawn yet, so schematic) | signoff sim gain, 2026-12-23 08:34-09:07 UTC |
-| largest OTA output excursion, 150 mV in | 189.2 / 189.7 / 190.3 mV (tt / slow_cold / fast_hot) | ≤ 200 mV | the same runs |
-| filter-mode supply current, tt | 6.61 uA | ≤ 12 uA | signoff sim idd, 08:34-08:41 UTC |
-| phase counts | phase 2 at tt: count 1 (A moved about 1 mV a clock, running and holding: the analyzer's own charge, since reworked, see the next row; the phases are not rerun since); phases 1 and 3 stop at clocks 201 and 221 | 32-224 at tt, ±10 % | signoff sim phase1..3 at tt, 2026-12-23 15:33-16:05 UTC (signoff/pending) |
-| analyzer's own step a clock, δ/r (BQ1 / BQ2 / BQ3 as analyzer) | +0.74 / +1.01 / +1.92 % (tt); +1.64 / +1.93 / +2.06 % (slow_cold); -1.77 / -1.94 / -0.34 % (fast_hot); cn1 opens 4.56 / 8.70 / 2.52 ns before A's channel; held A moves under 0.08 mV a clock | 2.14 / 1.38 / 1.14 % (architecture; not met for BQ2 and BQ3, notes/analyzer-charge-per-clock.md) | signoff sim analyzer: tt 2026-12-24 00:11-00:18 UTC, fast_hot 00:05-00:10, slow_cold 2026-12-23 23:59-00:04 (with 2 fF on the StrongARM's inner nodes, since 5 fF) |
-| oscillator peak (half-peak farthest from 150 mV), drift | 140.08 / 139.86 / 141.02 mV at tt (osc1/2/3); 126.95 (osc1, slow_cold); 154.99 / 154.90 / 155.95 at fast_hot; drift 0.107-0.886 %; 1002-1017 Hz | 100-200 mV, < 3 % | signoff sim osc1..3, 09:52-10:05 UTC; osc2 and osc3 at slow_cold stop with 'timestep too small' (signoff/pending) |
-| least phase margin, OTA loops and reference buffers | 73.6-75.3 deg | ≥ 60 deg | signoff sim stability at three corners, 2026-12-23 06:30 UTC (the loops around ideal networks; the real networks come with the corners work) |
-| comparator offset sigma, 30 samples, tt | 1.91 mV (offsets -3.51 to +3.90 mV), fed by a real analyzer (BQ3 in CDS), default-size channels, A sampled at p1's fall | ≤ 2 mV | signoff sim comp_offset at tt, 2026-12-24 00:35-01:10 UTC |
-| comparator decision at the flip (input within one 1 mV step) | 5.54-6.75 ns in a window (p1's fall to p2's rise) of 8.8-10.0 ns over the 30 samples at tt; 10.4 ns in 14.3 ns at slow_cold (nominal, 2026-12-24 01:17-01:21 UTC) | within the gap | signoff sim comp_offset at tt, 2026-12-24 00:35-01:10 UTC |
-| clock generator gap / lead | 6.61 / 4.07 ns at fast_hot; 14.96 / 9.54 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, 08:31 UTC |
-| integrated output noise (estimate from .noise) | 565 / 633 / 574 uV rms | ≤ 400 (stretch) | signoff sim noise, 04:29 UTC |
+| gain at 1 kHz, relative to DC | -3.132 dB (tt), -3.071 (slow_cold), -3.018 (fast_hot) | -3.0 ± 0.6 dB (BQ3 extracted: not drawn yet, so schematic) | signoff run, 2026-12-24 01:50-02:28 UTC ("the working-tree run" below) |
+| largest OTA output excursion, 150 mV in | 176.33-176.44 mV over the three corners | ≤ 200 mV | the working-tree run |
+| filter-mode supply current, tt | 6.63 uA | ≤ 12 uA | the working-tree run |
+| least phase margin: every OTA loop broken inside its biquad's own network (39 loops: integrating, unity-gain and holding), the two reference buffers | 65.80 deg (tt), 60.31 (slow_cold: BQ3's first OTA holding in filter mode), 66.16 (fast_hot) | ≥ 60 deg | the working-tree run |
+| comparator offset sigma, 30 samples, tt, fed by a real analyzer (BQ3 in CDS), A sampled at p1's fall | 1.24 mV | ≤ 2 mV | the working-tree run |
+| analyzer's own step a clock as a share of the typical count it moves, BQ1 / BQ2 / BQ3 as analyzer | 7.3 / 10.4 / 8.9 % (tt), 3.5 / 6.2 / 8.1 % (slow_cold), 20.4 / 32.2 / 32.3 % (fast_hot); CA's switch opens 4.5 / 8.6 / 2.4 ns before A's channel; a held A moves 0.005-0.076 mV a clock | ≤ 5 % (architecture's budget; signoff/pending) | the working-tree run; before the OTAs' output compensation 1.7 / 3.7 / 8.4 % at tt (signoff sim analyzer, 2026-12-24 00:11-00:18 UTC; notes/analyzer-charge-per-clock.md) |
+| oscillator peak (half-peak farthest from 150 mV), drift | 140.29 mV, 0.134 % (osc1, tt); 127.04 / 126.89 / 127.69 mV at slow_cold; 155.72 / 156.53 mV at fast_hot (osc2, osc3); drift at most 0.673 % | 100-200 mV, < 3 % | the working-tree run at a 500 ns maximum step, where osc1 at fast_hot and osc2 and osc3 at tt stopped; the benches now take 100 ns (notes/ota-compensation.md); the CI run below has all nine |
+| phase counts | none valid yet (signoff/pending) | 32-224 at tt, ±10 % | |
+| integrated output noise (estimate from .noise) | 438 / 522 / 421 uV rms (tt / slow_cold / fast_hot) | ≤ 400 (stretch) | the working-tree run |
+| clock generator gap / lead | 9.66 / 6.02 ns at tt; 6.60 / 4.01 at fast_hot; 15.08 / 9.68 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, tt 2026-12-24 01:34 UTC, fast_hot and slow_cold 2026-12-23 (before the comparator's clock moved to p1's fall; the phases did not move) |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
 
-**Simulation cost.** The gain bench's 258-clock run costs 2.49 CPU s a simulated clock at tt, 122
-accepted points a clock (signoff sim on a loaded machine, 08:34-08:50 UTC), against the 2 s budget:
-missed after four recorded attempts (notes/sim-cost-per-clock.md). One biquad in oscillator mode with
-its clock generator and drivers costs 0.66-0.92 s a clock against 0.5. Test mode now costs about 4 CPU s a
-clock (6.7 on a loaded machine) at a 50 ns maximum step, against 60-160 before: Newton had stalled on
-current unknowns near zero (notes/test-mode-newton-abstol.md), mended with abstol 1e-9. The first
-phase runs then showed two design failures, both mended: the comparator's kickback drove the
-analyzer 6 mV a clock (the mux now holds the sample through the decision;
-notes/analyzer-comparator-kickback.md), and switch edges were lost at the logic when two phase
-inputs arrived within 1 ns (notes/logic-cosim-event-spacing.md). Phase 2 now ends at tt (count 1,
-above); phases 1 and 3 and osc3 at tt still stop where an OTA's iterates run away within a long
-step (notes/test-mode-edge-breakpoints.md); the phase benches are bounded at 4 minutes in CI.
+"The working-tree run" is `signoff run signoff/fumefilter.toml` on this tree before its last
+changes (the oscillator benches' maximum step, the phase benches' bounds), 2026-12-24 01:50-02:28 UTC.
+
+**Simulation cost.** Filter mode: the gain bench costs 2.14 / 2.12 / 2.18 CPU s a simulated clock
+(tt / slow_cold / fast_hot), against the 2 s budget; one biquad in oscillator mode 0.67-0.79 s
+against 0.5 (the working-tree run, at 500 ns). Test mode: a 40-clock segment of phase 2 at tt costs
+3.81 CPU s a clock at best (267 accepted points a clock, 50 ns maximum step, no forced
+breakpoints), against the 3 s aim: missed after four recorded attempts; longer steps cost more
+iterations a point, and 500 ns stops (notes/sim-cost-per-clock.md). The analyzer's held step agrees
+between reltol 1e-3 and 1e-5; the trip's end does not (four clocks, 1.8 mV). The analyzer bench
+costs 1.9-2.4 s a clock. The OTAs' output compensation, which the phase-margin row needs
+(notes/stability-real-networks.md), lengthens their slew in reset and stopped three oscillator runs
+at 500 ns, so the oscillator benches take 100 ns (notes/ota-compensation.md); it also moved the
+analyzer's own step out of its budget. The lasting fix for both is in the OTA (a higher
+folding-node pole), open.
 
 doc/design_review.rst is the project's design-review table (R1-R20, C1, C2); doc/datasheet.md the
 block figures; notes/ the design failures met, each with its cause and fix.
@@ -85,7 +87,9 @@ the pending list; it is not a sign-off).
 
 - `make demo` — the main job: the filter at typical (gain at 1 kHz) and one test phase's count,
   with a PNG of the phase's waveforms (G.v1, T.v2, A.v1, done and the count's bits on sdo) in
-  build/demo/. Its gain run ends (about 15 minutes); its phase run ends for phase 2 only (above).
+  build/demo/. Its gain run ends (about 10 minutes at 2.1 CPU s a clock); its phase run (phase 1, up to
+  420 clocks at about 4 CPU s a clock) has not been run with this tree, and no phase count is valid
+  yet (signoff/pending): where the phase run stops, the demo stops with its error and no PNG.
 - `make test` — everything CI checks, and what `.ci/run` calls: the logic built from source, the unit
   tests of the project's measurement and design code, then `signoff run`, whole, on each
   configuration in `signoff/`, and the pending list printed. SIGNOFF FAIL or ERROR fails it.
