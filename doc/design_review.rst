@@ -1,8 +1,8 @@
 fumefilter: design-review table
 ===============================
 
-One row per finding of the design reviews (R1-R20: "fumefilter: design review of the
-architecture", both rounds) and per case of the review of the first cut's plan (C1, C2). Each row
+One row per finding of the design reviews (R1-R24, R26-R29 and R32: "fumefilter: design review of the
+architecture", four rounds; R25, R30, R31 and R33 come with the test phases' counts) and per case of the review of the first cut's plan (C1, C2). Each row
 gives the failing case, its severity, the fix in the design (or the reason for none), and the test
 or run that covers it with its result now. Runs named "signoff run" are
 ``signoff run signoff/fumefilter.toml`` in this repository; "signoff sim BENCH at CORNER" is one
@@ -172,3 +172,71 @@ comes from the model, which is not built yet. "Not yet" says why.
      - rule for the full sequencer written in doc/design.md (Logic interface)
      - a logic bench case with a fault seen in phase 1 alone
      - not built: one start runs one phase (signoff/pending, sequencer)
+   * - R21
+     - the mux channel, opening onto A.v1 while CA is still on v1, freezes its charge into A's state (about 0.75 mV a clock in BQ1)
+     - serious
+     - cmpclk = NOR(p1, p2e): A's channel opens at p1's fall, a lead after CA's switch (cn1) opens at
+       p1e's fall, so its charge lands on the open-loop output and not in CA; default-size channel and
+       inn copy switch (doc/design.md, Comparator path)
+     - analyzer bench (delta and count_shift_pct, each biquad as analyzer, three corners); comp_offset
+     - the share of a typical count that A's own step moves, BQ1 / BQ2 / BQ3: 7.3 / 10.4 / 8.9 % at tt, 3.5 / 6.2 / 8.1 % at slow_cold, 20.4 / 32.2 / 32.3 % at fast_hot, against 5 %: missed since the OTAs' 0.15 pF output compensation (R23); before it 1.7 / 3.7 / 8.4 % at tt after three recorded attempts (notes/analyzer-charge-per-clock.md); the working-tree run (signoff run, 2026-12-24 01:50-02:28 UTC); signoff/pending
+   * - R22
+     - the summing-node switch's and CA's switch's charge add every clock; A drifts while it holds
+     - serious
+     - ug1 0.5u with a 0.15u dummy on s1 driven by its complement (n_ug1b, one kit inverter); no
+       dummy on a1 (a half-width one took back two to five times cn1's charge:
+       notes/analyzer-charge-per-clock.md); A idle while it holds: CDS and A's channel only while run is
+       registered (runl, rtl/sw_decode.sv, rtl/mux_decode.sv; notes/analyzer-hold.md)
+     - analyzer bench (hold_mv_per_clock); the phase 2 segment's hold step
+     - phase 2's 40-clock segment at tt: A moves 0.0033 mV a clock while it holds at reltol 1e-3 and 0.0037 at 1e-5 (scratch, 2026-12-24 01:54-02:15 UTC), against about 1 mV before; the analyzer bench's hold figures: -0.006 / -0.005 (tt), -0.012 / -0.006 (slow_cold), -0.050 / -0.076 mV a clock (fast_hot), BQ1 / BQ2, the working-tree run (signoff run, 2026-12-24 01:50-02:28 UTC)
+   * - R23
+     - the switches in series with CA, CB and the bank break the 60 deg row at slow_cold
+     - serious
+     - CB's switch 32x the default tgate (static within a mode); cn1 0.6u/0.75u; the bank's switches
+       back to minimum (wider ones leaked onto the analyzer's floating nodes at fast_hot); and the cause
+       under it, an OTA holding its state with a light load, crossing over at 9 MHz: 0.15 pF of
+       cap_cmim at each OTA's output (notes/stability-real-networks.md, notes/ota-compensation.md)
+     - stability bench: each OTA's loop broken inside the biquad's own network (39 loops and the two
+       reference buffers), three corners
+     - pm_min_deg 65.80 (tt), 60.31 (slow_cold, BQ3 holding in filter mode), 66.16 (fast_hot), signoff run, 2026-12-24 01:50-02:30 UTC; thin at slow_cold: the OTA's folding-node pole is the lasting fix (open)
+   * - R24
+     - comp_offset drove the comparator from an ideal source through 20 kOhm and 1 pF
+     - moderate
+     - comp_offset fed by a real analyzer (BQ3 in CDS with CA, the bank and its switches, bias,
+       clkgen, the logic's decode and drivers)
+     - comp_offset, 30 mismatch samples at tt
+     - sigma 1.24 mV over 30 samples at tt, the working-tree run (signoff run, 2026-12-24 01:50-02:28 UTC) (1.91 mV before the OTAs' compensation, signoff sim 2026-12-24 00:35-01:10 UTC)
+   * - R26
+     - opening CA's switch on p1e did not put it before A's channel (a 1.7 ns decode path against two gates)
+     - serious
+     - the order follows from the clock (R21): a lead apart; the flow's bound on t_cn1's delay comes with the OpenROAD flow
+     - analyzer bench (t_cn1_to_channel_ns, the least over the run clocks)
+     - CA's switch opens 4.5 (tt), 8.6 (slow_cold), 2.4 ns (fast_hot) before A's channel, the working-tree run (signoff run, 2026-12-24 01:50-02:28 UTC); the flow's bound: not yet (signoff/pending, flow_*)
+   * - R27
+     - a wider CA switch moves delta; the plan listed the wrong switches as delta's sources
+     - serious
+     - cn1 sized for margin and delta together (tables of delta against its width at tt and slow_cold,
+       and of A's margin against its width at three corners: notes/analyzer-charge-per-clock.md,
+       notes/stability-cn1-table.md); CB's and the bank's switches are static within a mode
+     - analyzer bench and stability bench on the one netlist
+     - as R21 and R23
+   * - R28
+     - the OTAs' iterates run away inside long steps (osc3 at tt stopped at 4.25 us)
+     - serious
+     - estimated wire loads on every internal node of the OTA, bias, clock generator, comparator and
+       limiter (notes/ota-internal-node-runaway.md); 40 fF and 10 fF on the Schmitt triggers
+       (notes/clkgen-schmitt-newton.md); the phase benches without forced breakpoints
+     - osc3 at tt; a 40-clock segment of phase 2 at tt, its cost and points a clock
+     - osc3 at tt ran to its end with the wire loads (141.63 mV, 0.294 %, signoff sim 2026-12-23 23:14-23:22 UTC); with the OTAs' output compensation it stopped at 500 ns at 4.26 us (the working-tree run (signoff run, 2026-12-24 01:50-02:28 UTC)), so the oscillator benches take 100 ns (notes/ota-compensation.md); the CI run: @CIOSC@; the segment at 50 ns without breakpoints: 3.81 CPU s a clock (267 points, 4.56 iterations a point), 100 and 250 ns cost more and 500 ns stops (notes/sim-cost-per-clock.md)
+   * - R29
+     - CA's switch had two owners with opposite aims
+     - serious
+     - one netlist: cn1's widths are the biquads' parameters wcn1n and wcn1p, judged by both benches
+     - analyzer bench and stability bench on the same tree
+     - both ran on one tree in the same signoff run (R21, R23)
+   * - R32
+     - the cost aim lies below every measured route
+     - serious
+     - inverters counted in the device budget; the segment's cost and a convergence check against reltol 1e-5
+     - the 40-clock segment at reltol 1e-3 and 1e-5; CI's CPU total
+     - best 3.81 CPU s a clock at reltol 1e-3 against the 3 s aim, missed after four recorded attempts; A's hold step agrees with the 1e-5 run, the trip's end does not (four clocks, 1.8 mV: notes/sim-cost-per-clock.md); CI: @CI@

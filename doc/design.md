@@ -319,6 +319,15 @@ against the input current (gm_in / I_sink as large as the budget allows) and the
 the corners (bench ota_ac, signoff sim at each corner, 2026-12-22); input offset 1.7 mV sigma at tt
 over 30 samples of the kit's mismatch models (one op run, 2026-12-22).
 
+Compensation: the dominant pole is at the output, and 0.15 pF of cap_cmim from the output to vss
+sets it. Without it an OTA holding its state (feedback factor near 1, only wire and junctions on its
+output) crossed over near 9 MHz, where the folding node's pole (the NMOS cascode's 12u x 3u gate and
+the sink's drain) had taken most of the margin: 26-44 deg. With it every loop of the IP has at least
+60.3 deg (stability bench at three corners, the working-tree run of 2026-12-24). The capacitor
+lengthens the OTA's slew, and in slew the tail's 0.5 uA exceeds each 0.4 uA sink, so one folding
+branch's cascode cuts off; that end of the slew is where ngspice's iterates ran away at long steps
+(notes/ota-compensation.md). Every internal node carries a 3 fF wire load (cparasitic).
+
 ### References and biases (bias)
 
 The bias block takes 200 nA into iref and has no self-biased loop. Its current units are an NMOS of
