@@ -2,14 +2,14 @@
 """PNG of a phase bench's waveforms: G.v1, T's outputs and A.v1 against vag, done and sdo.
 
 Usage: plot_phase.py PHASE_TXT OUT_PNG. Reads the phase bench's wrdata file (benches/phase.py names
-its columns: clk sdo done vag vpre t_rp1 of G, G.v1 T.v1 T.v2 A.v1)."""
+its columns: clk sdo done vag vpre t_rp1 of G, G.v1 T.v1 T.v2 A.v1, t_lax of A)."""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-NAMES = ["clk", "sdo", "done", "vag", "vpre", "rp1_G", "G.v1", "T.v1", "T.v2", "A.v1"]
+NAMES = ["clk", "sdo", "done", "vag", "vpre", "rp1_G", "G.v1", "T.v1", "T.v2", "A.v1", "lax_A"]
 
 
 def main(argv):

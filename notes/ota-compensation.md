@@ -21,7 +21,11 @@ capacitor and with 0.15 pF ran osc3 at tt to its end (141.27 mV, 0.212 %; and to
 after the first clock edge of reset, while the OTAs slew: the output cap lengthens the slew, and in
 slew the tail's 0.5 uA exceeds each 0.4 uA sink, so one folding branch's cascode cuts off and the
 folding node and the tail node are left with almost no conductance and a few fF.
-0.15 pF leaves 0.4 deg over the row at slow_cold: thin. The lasting fix is in the OTA: sinks above
+In the working tree's whole run (signoff run, 2026-12-24 01:50-02:28 UTC) 0.15 pF still stopped osc1 at
+fast_hot and osc2 and osc3 at tt the same way at 500 ns (4.20-4.26 us); copies of those three runs at
+a 100 ns maximum step ran to 4.7 ms (scratch, 2026-12-24 02:24-02:36 UTC), so the oscillator benches
+take 100 ns. 0.15 pF leaves 0.3 deg over the row at slow_cold: thin. It also moved the analyzer's own
+step out of its budget (notes/analyzer-charge-per-clock.md's figures were made without it). The lasting fix is in the OTA: sinks above
 the tail (no cascode cut-off in slew) and a smaller NMOS cascode gate on the folding node, which
 raise the non-dominant pole and let the output cap go; that needs the OTA's gain, swing, supply and
 settling at three corners again. Open.
