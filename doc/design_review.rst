@@ -1,8 +1,8 @@
 fumefilter: design-review table
 ===============================
 
-One row per finding of the design reviews (R1-R24, R26-R29 and R32: "fumefilter: design review of the
-architecture", four rounds; R25, R30, R31 and R33 come with the test phases' counts) and per case of the review of the first cut's plan (C1, C2). Each row
+One row per finding of the design reviews (R1-R29 and R32: "fumefilter: design review of the
+architecture", four rounds; R30, R31 and R33 come with the test phases' counts) and per case of the review of the first cut's plan (C1, C2). Each row
 gives the failing case, its severity, the fix in the design (or the reason for none), and the test
 or run that covers it with its result now. Runs named "signoff run" are
 ``signoff run signoff/fumefilter.toml`` in this repository; "signoff sim BENCH at CORNER" is one
@@ -206,6 +206,12 @@ comes from the model, which is not built yet. "Not yet" says why.
        clkgen, the logic's decode and drivers)
      - comp_offset, 30 mismatch samples at tt
      - sigma 1.24 mV over 30 samples at tt, the working-tree run (signoff run, 2026-12-24 01:50-02:28 UTC) (1.91 mV before the OTAs' compensation, signoff sim 2026-12-24 00:35-01:10 UTC)
+   * - R25
+     - the stored typical counts come from the steady-sine formula, which leaves out the trip residual, the debounce, the late sign, the generator's own waveform, delta and the settle length
+     - serious
+     - the typical counts computed over the whole sequence (a script until the model takes over), never copied from a transistor run
+     - the phase benches print the computed count beside the measured one (not built yet)
+     - not yet; the first valid count since the analyzer's repairs: phase 2 at tt counts 86 against the stored 96 (signoff sim phase2, 2026-12-24 02:16-02:45 UTC)
    * - R26
      - opening CA's switch on p1e did not put it before A's channel (a 1.7 ns decode path against two gates)
      - serious
