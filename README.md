@@ -54,7 +54,7 @@ is a single ngspice run made while designing, not a bench of this tree.
 | comparator offset sigma, 30 samples, tt, fed by a real analyzer (BQ3 in CDS), A sampled at p1's fall | 1.24 mV | ≤ 2 mV | the working-tree run |
 | analyzer's own step a clock as a share of the typical count it moves, BQ1 / BQ2 / BQ3 as analyzer | 7.3 / 10.4 / 8.9 % (tt), 3.5 / 6.2 / 8.1 % (slow_cold), 20.4 / 32.2 / 32.3 % (fast_hot); CA's switch opens 4.5 / 8.6 / 2.4 ns before A's channel; a held A moves 0.005-0.076 mV a clock | ≤ 5 % (architecture's budget; signoff/pending) | the working-tree run; before the OTAs' output compensation 1.7 / 3.7 / 8.4 % at tt (signoff sim analyzer, 2026-12-24 00:11-00:18 UTC; notes/analyzer-charge-per-clock.md) |
 | oscillator peak (half-peak farthest from 150 mV), drift | 140.29 mV, 0.134 % (osc1, tt); 127.04 / 126.89 / 127.69 mV at slow_cold; 155.72 / 156.53 mV at fast_hot (osc2, osc3); drift at most 0.673 % | 100-200 mV, < 3 % | the working-tree run at a 500 ns maximum step, where osc1 at fast_hot and osc2 and osc3 at tt stopped; the benches now take 100 ns (notes/ota-compensation.md); the CI run below has all nine |
-| phase counts | none valid yet (signoff/pending) | 32-224 at tt, ±10 % | |
+| phase counts | phase 2 at tt: 86 (done at clock 328; stored typical 96, -10.4 %: the typical counts are not yet computed over the whole sequence); phases 1 and 3 and the other corners: the CI run below | 32-224 at tt, ±10 % of the typical count | signoff sim phase2 at tt, 2026-12-24 02:16-02:45 UTC, 4.69 CPU s a clock (signoff/pending) |
 | integrated output noise (estimate from .noise) | 438 / 522 / 421 uV rms (tt / slow_cold / fast_hot) | ≤ 400 (stretch) | the working-tree run |
 | clock generator gap / lead | 9.66 / 6.02 ns at tt; 6.60 / 4.01 at fast_hot; 15.08 / 9.68 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, tt 2026-12-24 01:34 UTC, fast_hot and slow_cold 2026-12-23 (before the comparator's clock moved to p1's fall; the phases did not move) |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |

@@ -2,8 +2,11 @@
 
 Every figure is schematic (no block is drawn yet) and names its run. The whole-circuit figures
 (gain and swing at three corners, supply current at tt, the oscillators at the corners where their
-runs end) are in the README's results table with their runs; the test phases do not end yet
-(signoff/pending says why). Corners: tt
+runs end) are in the README's results table with their runs; no test phase's count is valid yet
+(signoff/pending says why). The block sections below name older runs: the clock generator's Schmitt
+caps (now 40 and 10 fF), the comparator's timing (A sampled at p1's fall), the OTA's 0.15 pF output
+compensation and the stability bench on the biquads' own networks came after them, and the README's
+table has those figures. Corners: tt
 (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C).
 
 ## Filter (design values)
