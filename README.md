@@ -53,8 +53,8 @@ is a single ngspice run made while designing, not a bench of this tree.
 | least phase margin: every OTA loop broken inside its biquad's own network (39 loops: integrating, unity-gain and holding), the two reference buffers | 65.80 deg (tt), 60.31 (slow_cold: BQ3's first OTA holding in filter mode), 66.16 (fast_hot) | ≥ 60 deg | the working-tree run |
 | comparator offset sigma, 30 samples, tt, fed by a real analyzer (BQ3 in CDS), A sampled at p1's fall | 1.24 mV | ≤ 2 mV | the working-tree run |
 | analyzer's own step a clock as a share of the typical count it moves, BQ1 / BQ2 / BQ3 as analyzer | 7.3 / 10.4 / 8.9 % (tt), 3.5 / 6.2 / 8.1 % (slow_cold), 20.4 / 32.2 / 32.3 % (fast_hot); CA's switch opens 4.5 / 8.6 / 2.4 ns before A's channel; a held A moves 0.005-0.076 mV a clock | ≤ 5 % (architecture's budget; signoff/pending) | the working-tree run; before the OTAs' output compensation 1.7 / 3.7 / 8.4 % at tt (signoff sim analyzer, 2026-12-24 00:11-00:18 UTC; notes/analyzer-charge-per-clock.md) |
-| oscillator peak (half-peak farthest from 150 mV), drift | 140.29 mV, 0.134 % (osc1, tt); 127.04 / 126.89 / 127.69 mV at slow_cold; 155.72 / 156.53 mV at fast_hot (osc2, osc3); drift at most 0.673 % | 100-200 mV, < 3 % | the working-tree run at a 500 ns maximum step, where osc1 at fast_hot and osc2 and osc3 at tt stopped; the benches now take 100 ns (notes/ota-compensation.md); the CI run below has all nine |
-| phase counts | phase 2 at tt: 86 (done at clock 328; stored typical 96, -10.4 %: the typical counts are not yet computed over the whole sequence); phases 1 and 3 and the other corners: the CI run below | 32-224 at tt, ±10 % of the typical count | signoff sim phase2 at tt, 2026-12-24 02:16-02:45 UTC, 4.69 CPU s a clock (signoff/pending) |
+| oscillator peak (half-peak farthest from 150 mV), drift | 140.31 / 140.11 / 141.08 mV at tt (osc1 / 2 / 3), 126.90-127.68 at slow_cold, 155.74-156.54 at fast_hot; drift at most 0.674 % | 100-200 mV, < 3 % | the CI run below (100 ns maximum step) |
+| phase counts (typical stored: 38 / 96 / 49) | at tt 35 / 86 / 51 (phases 1 / 2 / 3; done at clocks 277, 328, 294); phase 2 79 at slow_cold, 91 at fast_hot; phases 1 (slow_cold, fast_hot) and 3 (fast_hot) stop with 'timestep too small' | 32-224 at tt (met), ±10 % of the typical count (signoff/pending) | the CI run below; 5.0-5.5 CPU s a clock |
 | integrated output noise (estimate from .noise) | 438 / 522 / 421 uV rms (tt / slow_cold / fast_hot) | ≤ 400 (stretch) | the working-tree run |
 | clock generator gap / lead | 9.66 / 6.02 ns at tt; 6.60 / 4.01 at fast_hot; 15.08 / 9.68 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, tt 2026-12-24 01:34 UTC, fast_hot and slow_cold 2026-12-23 (before the comparator's clock moved to p1's fall; the phases did not move) |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
@@ -102,5 +102,8 @@ the pending list; it is not a sign-off).
   notes/sim-cost-per-clock.md (outside CI).
 
 `.ci/run` installs what the project uses into a venv of its own and runs `make test`. Its wall time
-is printed at its end; the last clean-clone run (commit 6846d18) took 27 minutes on 8 cores (SIGNOFF OPEN, 10 of 28 spec
-items passed).
+is printed at its end. The last clean-clone run (commit b6ffaa2; the later commits change text and the
+demo's plot script only; 8 cores, empty HOME, 2026-12-24 02:30-03:38 UTC) took 4,056 s (68 minutes), rc 0, SIGNOFF
+OPEN, 15 of 31 spec items passed. Its CPU total was not measured; from the machine's load (all 8
+cores busy for most of the run) it is about 480 CPU minutes, so on 2 cores it would take about four
+hours, past the 120 minutes: the nine phase runs (25-40 CPU minutes each) are most of it.
