@@ -87,9 +87,9 @@ the pending list; it is not a sign-off).
 
 - `make demo` — the main job: the filter at typical (gain at 1 kHz) and one test phase's count,
   with a PNG of the phase's waveforms (G.v1, T.v2, A.v1, done and the count's bits on sdo) in
-  build/demo/. Its gain run ends (about 10 minutes at 2.1 CPU s a clock); its phase run (phase 1, up to
-  420 clocks at about 4 CPU s a clock) has not been run with this tree, and no phase count is valid
-  yet (signoff/pending): where the phase run stops, the demo stops with its error and no PNG.
+  build/demo/. Its gain run takes about 10 minutes (2.1 CPU s a clock); its phase run, phase 1 at tt,
+  ended in CI's run with count 35 at clock 277 (about 23 CPU minutes at 5 s a clock). The demo
+  itself was not run with this tree.
 - `make test` — everything CI checks, and what `.ci/run` calls: the logic built from source, the unit
   tests of the project's measurement and design code, then `signoff run`, whole, on each
   configuration in `signoff/`, and the pending list printed. SIGNOFF FAIL or ERROR fails it.
