@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import anameas  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
+from gen_logic_io import spice_list  # noqa: E402
 import ngrun  # noqa: E402
 from ngrun import TCLK  # noqa: E402
 
@@ -88,9 +89,9 @@ def deck(k, vdd):
         f"vs0 sel0_src 0 dc {'{vdd}' if sel0 else 0}"]
     for n in ("rst_n", "m1", "m0", "run", "sel1", "sel0"):
         lines.append(f"xb{n} {n} {n}_src vdd 0 sg13g2_buf_1")
-    lines += ngrun_list(["xlog vdd 0 rst_n p1 p2 p1e p2e m1 m0 run sel1 sel0"] + NETS + MUX + ["ana_logic"])
+    lines += spice_list(["xlog vdd 0 rst_n p1 p2 p1e p2e m1 m0 run sel1 sel0"] + NETS + MUX + ["ana_logic"])
     params = " ".join(f"{n}={v * 1e15:.2f}f" for n, v in caps.items())
-    lines += ngrun_list([f"xbq vdd 0 vag vag va1 va2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn"] + NETS
+    lines += spice_list([f"xbq vdd 0 vag vag va1 va2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn"] + NETS
                         + [cell] + (params.split() if cell == "biquad_lq" else []))
     ins = {k: "va1", gen: "vpre"}
     third = ({1, 2, 3} - {k, gen}).pop()
@@ -112,16 +113,6 @@ def deck(k, vdd):
               f"wrdata ana{k}.txt {saves}", ".endc"]
     return lines
 
-
-def ngrun_list(words, width=96):
-    lines, cur = [], words[0]
-    for w in words[1:]:
-        if len(cur) + len(w) + 1 > width:
-            lines.append(cur)
-            cur = "+ " + w
-        else:
-            cur += " " + w
-    return lines + [cur]
 
 
 def measure_one(k, vdd):
