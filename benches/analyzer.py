@@ -129,7 +129,7 @@ def measure_one(k, vdd):
     windows = [(rise(first + j) + TCLK / 4, rise(first + j) + TCLK / 2 + 60e-9) for j in range(1, RUN)]
     leads = anameas.lead_times(times, cn1, chan, vdd / 2, windows)
     _, caps = netlist.biquad_caps(ngrun.ROOT, k)
-    r = anameas.ramp_step(caps["cu"], caps["ca"], caps["cbk"], PEAK)
+    r = anameas.ramp_step(caps["kr"] * caps["cu"], caps["ca"], caps["cbk"], PEAK)
     clocks = (times[-1] - TCLK0) / TCLK
     return {"delta_mv_per_clock": delta * 1e3, "ramp_mv_per_clock": r * 1e3,
             "delta_over_ramp_pct": 100 * delta / r, "budget_pct": anameas.budget_pct(typical(PHASE_OF[k])),

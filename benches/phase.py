@@ -6,6 +6,7 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import bistcount  # noqa: E402
 import measure  # noqa: E402
 import ngrun  # noqa: E402
 from ngrun import TCLK  # noqa: E402
@@ -15,7 +16,8 @@ PHASES = {1: (1, 2, 3), 2: (2, 3, 1), 3: (3, 1, 2)}
 MODE = {"G": 0b01, "T": 0b00, "A": 0b10}
 SHIFT_AT = 4          # first clock rise that shifts a configuration bit in
 START_AT = 13         # clock rise that sees start rise
-LAST = 420            # the run's bound in clocks: done must rise before it
+LAST = 640            # the run's bound in clocks: the controller ends every phase before it (settle,
+                      # integrate and the ramp's 255 are each bounded); done must rise before it
 
 
 def config(phase):
@@ -25,14 +27,41 @@ def config(phase):
 
 
 def typical(phase):
-    """The typical count stored with the controller's band."""
-    path = os.path.join(ngrun.ROOT, "rtl", "bist_bands.svh")
-    with open(path) as handle:
-        text = handle.read()
-    found = re.search(rf"\bTYP_P{phase}\s*=\s*8'd(\d+)", text)
-    if not found:
-        raise ngrun.RunError(f"{path} holds no TYP_P{phase}")
-    return int(found.group(1))
+    """The typical count stored with the controller's band, and the phase's settle length."""
+    try:
+        counts, settles = bistcount.read_bands(os.path.join(ngrun.ROOT, "rtl", "bist_bands.svh"))
+    except bistcount.CountError as err:
+        raise ngrun.RunError(str(err)) from err
+    return counts[phase], settles[phase]
+
+
+def mid_phi1_states(times, values, vag, first, last):
+    """values - vag at the middle of phi1 of each clock from rise `first` to rise `last`: where the
+    SC circuit defines T's outputs and A.v1 (A holds its state on v1 only in phi1), clear of the
+    edges' spikes."""
+    mids = [rise(k) + TCLK / 4 for k in range(first, last + 1)]
+    return [x - g for x, g in zip(measure.sample_at(times, values, mids), measure.sample_at(times, vag, mids))]
+
+
+def clock_of(t):
+    """The clock (counted from TCLK0's rise 0) in which time t lies."""
+    return int((t - TCLK0) // TCLK)
+
+
+def analyzer_steps(times, col, a, vdd, t_rel, t_done):
+    """The clocks at which A's trip ends (its ramp input lax toggles for the last time before its
+    input switch lin first toggles) and integrate starts (lin's first toggle): lax toggles only in
+    the trip and the ramp, lin only in integrate."""
+    lin = [t for t in measure.crossings(times, col[f"xdut.c{a}_t_lin"], vdd / 2)
+           + measure.crossings(times, col[f"xdut.c{a}_t_lin"], vdd / 2, False) if t_rel < t < t_done]
+    if not lin:
+        raise measure.MeasureError("A's input switch never toggled: no integrate")
+    t_int = min(lin)
+    lax = [t for t in measure.crossings(times, col[f"xdut.c{a}_t_lax"], vdd / 2)
+           + measure.crossings(times, col[f"xdut.c{a}_t_lax"], vdd / 2, False) if t_rel < t < t_int]
+    if not lax:
+        raise measure.MeasureError("A's ramp input never toggled before integrate: no trip")
+    return clock_of(max(lax)) + 1, clock_of(t_int)
 
 
 def pwl(name, node, edges):
@@ -199,7 +228,7 @@ def main(argv):
         raise ngrun.RunError(f"no phase {phase}")
     g, t, a = PHASES[phase]
     nodes = ["clk", "sdo", "done", "vag", "xdut.vpre", f"xdut.c{g}_t_rp1",
-             node_v1(g), node_v1(t), node_v2(t), node_v1(a), f"xdut.c{a}_t_lax"]
+             node_v1(g), node_v1(t), node_v2(t), node_v1(a), f"xdut.c{a}_t_lax", f"xdut.c{a}_t_lin"]
     saves = " ".join(f"v({n})" for n in nodes)
     vdd = float(ngrun.env("SIGNOFF_VDD"))
     lines = ngrun.preamble(f"phase{phase}: G = BQ{g}, T = BQ{t}, A = BQ{a}", TCLK0) + stimulus(phase)
@@ -239,17 +268,37 @@ def main(argv):
     vpre = measure.sample_at(times, col["xdut.vpre"], [t_mid])[0] - vag_at
     clocks = (times[-1] - TCLK0) / TCLK
 
-    def peak(name):
-        window = [v - c for x, v, c in zip(times, col[name], col["vag"]) if t_rel <= x <= t_done]
-        return measure.excursion(window, 0.0)
+    # states at mid-phi1 of every clock from the release to done
+    c_rel, c_done = clock_of(t_rel) + 1, clock_of(t_done)
+    states = {name: mid_phi1_states(times, col[name], col["vag"], c_rel, c_done)
+              for name in (node_v1(a), node_v1(t), node_v2(t), node_v1(g))}
+    c_hold, c_int = analyzer_steps(times, col, a, vdd, t_rel, t_done)
+    trip_level = states[node_v1(a)][c_hold - c_rel]
+    a_start = states[node_v1(a)][c_int - 1 - c_rel] - trip_level
+    typ, settle = typical(phase)
+    corner = ngrun.env("SIGNOFF_CORNER")
+    try:
+        model = bistcount.evaluate(phase, corner, settle)
+    except bistcount.CountError as err:
+        raise ngrun.RunError(f"the computed count: {err}") from err
 
     print(f"count = {count}")
-    print(f"count_dev_pct = {measure.deviation_pct(count, typical(phase)):.2f}")
+    print(f"count_computed = {model['count']}")
+    print(f"count_diff = {count - model['count']}")
+    print(f"count_dev_pct = {measure.deviation_pct(count, typ):.2f}")
+    print(f"settle_periods = {settle}")
     print(f"done_clock = {(t_done - TCLK0) / TCLK:.1f}")
-    print(f"a_peak_mv = {peak(node_v1(a)) * 1e3:.2f}")
-    print(f"t_v1_peak_mv = {peak(node_v1(t)) * 1e3:.2f}")
-    print(f"t_v2_peak_mv = {peak(node_v2(t)) * 1e3:.2f}")
-    print(f"g_peak_mv = {peak(node_v1(g)) * 1e3:.2f}")
+    print(f"integrate_clock = {c_int - START_AT}")
+    print(f"integrate_clock_computed = {model['integrate_clock']}")
+    print(f"trip_level_mv = {trip_level * 1e3:.3f}")
+    print(f"a_start_mv = {a_start * 1e3:.3f}")
+    print(f"a_start_computed_mv = {model['a_start_mv']:.3f}")
+    print(f"delta_share_pct = {model['delta_share_pct']:.2f}")
+    print(f"startup_pct = {model['startup_pct']:.2f}")
+    print(f"a_peak_mv = {max(abs(x) for x in states[node_v1(a)]) * 1e3:.2f}")
+    print(f"t_v1_peak_mv = {max(abs(x) for x in states[node_v1(t)]) * 1e3:.2f}")
+    print(f"t_v2_peak_mv = {max(abs(x) for x in states[node_v2(t)]) * 1e3:.2f}")
+    print(f"g_peak_mv = {max(abs(x) for x in states[node_v1(g)]) * 1e3:.2f}")
     print(f"g_release_mv = {g_rel * 1e3:.2f}")
     print(f"vpre_mv = {vpre * 1e3:.2f}")
     print(f"a_release_mv = {a_rel * 1e3:.2f}")

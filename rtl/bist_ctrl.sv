@@ -29,7 +29,7 @@ module bist_ctrl (
   localparam int TRIP_AWAY_MAX   = 64;   // bound of the away ramp
   localparam int TRIP_TOWARD_MAX = 256;  // bound of the ramp back to the threshold
   localparam int SETTLE_WAIT_MAX = 256;  // bound of the wait for the first rising sign change
-  localparam int S           = 0;    // whole G periods of settling after the first rising sign change (run length: doc/design.md)
+  `include "bist_bands.svh"      // typical counts and the settle lengths S_P1..S_P3 (scripts/bistcount.py)
   localparam int PER_MIN     = 115;  // shortest accepted G period: 128 - 13 clocks (-10%)
   localparam int PER_MAX     = 141;  // longest accepted G period: 128 + 13 clocks (+10%)
   localparam int CNT_MAX     = 255;  // the counter saturates here; a phase ends with 255
@@ -63,12 +63,21 @@ module bist_ctrl (
   logic per_ok;     // the period ending at this rise lies within PER_MIN..PER_MAX
   logic per_long;   // the running period has passed PER_MAX without a rise
   logic [8:0] sc_inc;
+  logic [1:0] settle;   // whole G periods of settling after the first rising sign change, by phase
+  logic [7:0] typ;      // the typical count of the running phase
+  logic       pass_d;   // the count lies in the band [0.9, 1.1] x typ
   logic fail;       // a period or a step bound was violated at this clock
 
   always_comb begin
     // Debounced sign: two equal readings that differ from it.
     dsign_d  = (sgn == sgn_q) ? sgn : dsign_q;
     rise     = dsign_d & ~dsign_q;
+    case (cfg_q[7:6])
+      2'b01:   begin settle = 2'(S_P1); typ = TYP_P1; end
+      2'b10:   begin settle = 2'(S_P2); typ = TYP_P2; end
+      2'b11:   begin settle = 2'(S_P3); typ = TYP_P3; end
+      default: begin settle = 2'd0;     typ = 8'd0;   end
+    endcase
     sc_inc   = sc_q + 9'd1;                        // clocks of this step, this one included
     per_ok   = (sc_inc >= 9'(PER_MIN)) && (sc_inc <= 9'(PER_MAX));
     per_long = (sc_inc > 9'(PER_MAX));
@@ -81,6 +90,7 @@ module bist_ctrl (
     cnt_d   = cnt_q;
     cfg_d   = cfg_q;
     done_d  = done;
+    pass_d  = pass;
     sr_d    = sen ? {sr_q[6:0], sdi} : sr_q;
     fail    = 1'b0;
 
@@ -92,6 +102,7 @@ module bist_ctrl (
           sc_d   = '0;
           cfg_d  = sr_q;
           done_d = 1'b0;
+          pass_d = 1'b0;
         end
       end
 
@@ -130,7 +141,7 @@ module bist_ctrl (
           if (rise) begin
             armed_d = 1'b1;
             sc_d    = '0;
-            if (S == 0) step_d = INTEGRATE;
+            if (settle == 2'd0) step_d = INTEGRATE;
           end else if (sc_inc == 9'(SETTLE_WAIT_MAX)) begin
             fail = 1'b1;
           end
@@ -139,7 +150,7 @@ module bist_ctrl (
         end else if (rise) begin
           sc_d = '0;
           np_d = np_q + 2'd1;
-          if (np_d == 2'(S)) step_d = INTEGRATE;
+          if (np_d == settle) step_d = INTEGRATE;
         end
       end
 
@@ -160,6 +171,9 @@ module bist_ctrl (
           step_d = IDLE;
           done_d = 1'b1;
           sr_d   = cnt_d;
+          // in band: 10 count >= 9 typ and 10 count <= 11 typ (no count of 0 or 255 lies in a band)
+          pass_d = (12'(cnt_d) * 12'd10 >= 12'(typ) * 12'd9) && (12'(cnt_d) * 12'd10 <= 12'(typ) * 12'd11)
+                   && (cnt_d != 8'(CNT_MAX));
         end
       end
 
@@ -172,6 +186,7 @@ module bist_ctrl (
       step_d = IDLE;
       cnt_d  = CNT_FAIL;
       done_d = 1'b1;
+      pass_d = 1'b0;
       sr_d   = CNT_FAIL;
     end
 
@@ -276,7 +291,7 @@ module bist_ctrl (
       cen  <= cen_d;
       sdo  <= sr_d[7];
       done <= done_d;
-      pass <= 1'b0;      // band compare not built yet
+      pass <= pass_d;    // this phase's count in its band; three phases a start come with the sequencer
     end
   end
 

@@ -27,13 +27,13 @@ build() {   # build TOP SOURCES...: one library, named after the wrapper
     local top=$1; shift
     local srcs=("$@")
     # Lint first: vlnggen reports a Verilator error only in its log, never in its exit status.
-    verilator --lint-only -Wall --top-module "$top" "${srcs[@]}"
+    verilator --lint-only -Wall -I"$root/rtl" --top-module "$top" "${srcs[@]}"
     local dir="$out/$top"
     mkdir -p "$dir"
     local log="$dir/vlnggen.log"
     # vlnggen names the library after the first *.v argument and passes every argument to
     # Verilator. No -march flag is given: the default flags of the Verilator build.
-    if ! (cd "$dir" && ngspice vlnggen -- --top-module "$top" -Wall "${srcs[@]}") >"$log" 2>&1; then
+    if ! (cd "$dir" && ngspice vlnggen -- --top-module "$top" -Wall -I"$root/rtl" "${srcs[@]}") >"$log" 2>&1; then
         cat "$log" >&2; echo "build_logic: vlnggen failed for $top" >&2; exit 1
     fi
     if grep -qE '^%(Error|Warning)|[Ee]rror:|Can not find|No such file' "$log"; then

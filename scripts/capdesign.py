@@ -29,6 +29,7 @@ QS = {"bq1": 1 / (2 * math.cos(math.radians(15))),
 RHO = {"bq1": 2.2, "bq2": 2.57, "bq3": 1.2}   # |v1/v2| at f0 (doc/design.md, Scaling)
 QNEG = 5.0          # net negative Q in oscillator mode (architecture: about -5 to -10)
 BANK = {"bq1": 7.0, "bq2": 5.0, "bq3": 2.0}   # analyzer bank, in units of CA
+RAMP_SHARE = {"bq1": 0.90, "bq2": 0.59, "bq3": 0.43}   # the ramp's share of the sampling cap Cin as analyzer (scripts/bistcount.py)
 
 
 def coefficients(q, rho, fc=FC, fclk=FCLK):

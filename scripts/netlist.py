@@ -53,9 +53,9 @@ def param_value(params, key):
 
 
 def biquad_caps(root, k):
-    """(cell, {ca, cb, cq, cbk, cu} in farads) of BQk: BQ1 and BQ2 are biquad_lq instances of the top
+    """(cell, {ca, cb, cq, cbk, cu in farads, kr the ramp's share of Cin}) of BQk: BQ1 and BQ2 are biquad_lq instances of the top
     level with their own values, BQ3 is biquad_hq with its parameter defaults."""
-    keys = ("ca", "cb", "cq", "cbk", "cu")
+    keys = ("ca", "cb", "cq", "cbk", "cu", "kr")
     if k == 3:
         with open(os.path.join(root, "spice", "biquad_hq.spice")) as handle:
             params = subckt(handle.read(), "biquad_hq")[1]

@@ -2,7 +2,7 @@
 .subckt biquad_lq vdd vss in aux v1 v2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn n_ug1 n_ug1b t_cn1 t_cn1b
 + t_rv1 t_rv1b t_rp1 t_rp1b n_r1v n_r1s t_lin t_linb t_lax t_laxb t_lvg t_lvgb t_fv2 t_fv2b t_fvg
 + t_fvgb t_qv1 t_qv1b t_qvg t_qvgb t_nv1 t_nv1b t_nvg t_nvgb t_lim t_limb t_bk t_bkb t_cn2 t_cn2b
-+ t_rv2 t_rv2b n_r2v n_r2s ca=220.74f cb=1120.45f cq=21.96f cn=2.3f cbk=1545.18f cu=25f cx=460f
++ t_rv2 t_rv2b n_r2v n_r2s ca=220.74f cb=1120.45f cq=21.96f cn=2.3f cbk=1545.18f cu=25f cx=460f kr=0.9
 + wcn1n=0.6u wcn1p=0.75u
 * ---- integrator 1 ----
 xo1 vdd vss vcm s1 v1 vbp vbn vcp vcn ota ; OTA1, non-inverting input at vcm
@@ -14,10 +14,13 @@ xrv1 a1 vag t_rv1 t_rv1b vdd vss tgate ; reset: CA charged between s1 (vcm) and 
 xrp1 a1 vpre t_rp1 t_rp1b vdd vss tgate ; reset of the generator: CA charged to vpre, v1 starts near the amplitude
 xr1v r1 n_r1v vcm vss sg13_lv_nmos w=0.3u l=0.13u ; shared right plate of the integrator-1 branches to vcm (early phase)
 xr1s r1 n_r1s s1 vss sg13_lv_nmos w=0.3u l=0.13u ; shared right plate to the summing node (early phase); always on in analyzer (CDS)
-xcin r1 l_in cap_cmim w={(sqrt(0.0256+6e15*cu)-0.16)/3e6} l={(sqrt(0.0256+6e15*cu)-0.16)/3e6} ; Cin = C12: DC gain 1; also the analyzer's sampling cap
+xcin r1 l_in cap_cmim w={(sqrt(0.0256+6e15*kr*cu)-0.16)/3e6} l={(sqrt(0.0256+6e15*kr*cu)-0.16)/3e6} ; Cin's ramp share kr: with xcini, Cin = C12 (DC gain 1) and the analyzer's integrate; alone, its ramp, kr from the count equation (scripts/bistcount.py) so that the count sits near 96
+xcini r1 l_ini cap_cmim w={(sqrt(0.0256+6e15*(1-kr)*cu)-0.16)/3e6} l={(sqrt(0.0256+6e15*(1-kr)*cu)-0.16)/3e6} ; Cin's integrate-only share 1 - kr
 xlin l_in in t_lin t_linb vdd vss tgate ; input: previous biquad's v2
 xlax l_in aux t_lax t_laxb vdd vss tgate ; analyzer ramp input: next biquad's v1
 xlvg l_in vag t_lvg t_lvgb vdd vss tgate ; input plate to signal ground
+xlini l_ini in t_lin t_linb vdd vss tgate ; integrate-only share to the input with xlin
+xlvgi l_ini vag t_linb t_lin vdd vss tgate ; integrate-only share at vag whenever xlini is open (its gates swapped): still through the ramp and every other mode
 xc12 r1 l_fb cap_cmim w={(sqrt(0.0256+6e15*cu)-0.16)/3e6} l={(sqrt(0.0256+6e15*cu)-0.16)/3e6} ; C12: loop feedback from v2, unit cap
 xfv2 l_fb v2 t_fv2 t_fv2b vdd vss tgate ; C12 to v2 in phi1 (inverting)
 xfvg l_fb vag t_fvg t_fvgb vdd vss tgate ; C12 to vag in phi2 or when parked

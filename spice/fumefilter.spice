@@ -21,13 +21,13 @@ xbq1 vdd vss bq1in v1_2 v1_1 v2_1 vag vcm vpre vlimp vlimn vbp vbn vcp vcn c1_n_
 + c1_t_laxb c1_t_lvg c1_t_lvgb c1_t_fv2 c1_t_fv2b c1_t_fvg c1_t_fvgb c1_t_qv1 c1_t_qv1b c1_t_qvg
 + c1_t_qvgb c1_t_nv1 c1_t_nv1b c1_t_nvg c1_t_nvgb c1_t_lim c1_t_limb c1_t_bk c1_t_bkb c1_t_cn2
 + c1_t_cn2b c1_t_rv2 c1_t_rv2b c1_n_r2v c1_n_r2s biquad_lq ca=220.74f cb=1120.45f cq=21.96f
-+ cn=2.3f cbk=1545.18f cu=25f cx=460f
++ cn=2.3f cbk=1545.18f cu=25f cx=460f kr=0.9
 xbq2 vdd vss v2_1 v1_3 v1_2 v2_2 vag vcm vpre vlimp vlimn vbp vbn vcp vcn c2_n_ug1 c2_n_ug1b c2_t_cn1 ; BQ2, Q = 0.71, rho = 2.57 (scripts/capdesign.py)
 + c2_t_cn1b c2_t_rv1 c2_t_rv1b c2_t_rp1 c2_t_rp1b c2_n_r1v c2_n_r1s c2_t_lin c2_t_linb c2_t_lax
 + c2_t_laxb c2_t_lvg c2_t_lvgb c2_t_fv2 c2_t_fv2b c2_t_fvg c2_t_fvgb c2_t_qv1 c2_t_qv1b c2_t_qvg
 + c2_t_qvgb c2_t_nv1 c2_t_nv1b c2_t_nvg c2_t_nvgb c2_t_lim c2_t_limb c2_t_bk c2_t_bkb c2_t_cn2
 + c2_t_cn2b c2_t_rv2 c2_t_rv2b c2_n_r2v c2_n_r2s biquad_lq ca=191.41f cb=1308.89f cq=13.76f
-+ cn=2.3f cbk=957.05f cu=25f cx=460f
++ cn=2.3f cbk=957.05f cu=25f cx=460f kr=0.59
 xbq3 vdd vss v2_2 v1_1 v1_3 out vag vcm vpre vlimp vlimn vbp vbn vcp vcn c3_n_ug1 c3_n_ug1b c3_t_cn1 ; BQ3, Q = 1.93, rho = 1.2: the drawn cell
 + c3_t_cn1b c3_t_rv1 c3_t_rv1b c3_t_rp1 c3_t_rp1b c3_n_r1v c3_n_r1s c3_t_lin c3_t_linb c3_t_lax
 + c3_t_laxb c3_t_lvg c3_t_lvgb c3_t_fv2 c3_t_fv2b c3_t_fvg c3_t_fvgb c3_t_qv1 c3_t_qv1b c3_t_qvg

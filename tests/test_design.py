@@ -68,6 +68,23 @@ def test_other_caps_are_legal_squares():
                 assert (math.sqrt(0.0256 + 6 * c) - 0.16) / 3 >= 1.14, f"{path}: {key} = {c} fF"
 
 
+def test_split_sampling_cap_is_legal_and_as_designed():
+    # Cin = kr cu + (1 - kr) cu: both parts legal squares; each kr is capdesign.RAMP_SHARE's
+    import re
+    import capdesign
+
+    def kr(path):
+        with open(os.path.join(os.path.dirname(__file__), "..", path)) as handle:
+            return [float(v) for v in re.findall(r"\bkr=([0-9.]+)\s", handle.read())]
+    top, lq, hq = kr("spice/fumefilter.spice"), kr("spice/biquad_lq.spice"), kr("spice/biquad_hq.spice")
+    assert len(top) == 2 and lq == [top[0]] and len(hq) == 1
+    shares = {"bq1": top[0], "bq2": top[1], "bq3": hq[0]}
+    assert shares == pytest.approx(capdesign.RAMP_SHARE)
+    for kr in shares.values():
+        for c in (kr * 25, (1 - kr) * 25):
+            assert (math.sqrt(0.0256 + 6 * c) - 0.16) / 3 >= 1.14, f"kr = {kr}: {c} fF"
+
+
 def test_generated_logic_boundary_is_up_to_date():
     import subprocess
     script = os.path.join(os.path.dirname(__file__), "..", "scripts", "gen_logic_io.py")
