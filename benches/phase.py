@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """phase1..3: the whole IP with its logic (d_cosim) running one test phase."""
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))

@@ -24,28 +24,28 @@ xccn vcn vss cap_cmim w=25.8u l=25.8u ; 1 pF
 * ---- resistor string, 24 units of 250 kOhm (rhigh w=0.5u l=77u), ~0.18 uA at 1.2 V ----
 xr1 vdd s1 vss rhigh w=0.5u l=77u ; top 9 units
 xr2 s1 s2 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr3 s2 s3 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr4 s3 s4 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr5 s4 s5 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr6 s5 s6 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr7 s6 s7 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr8 s7 s8 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr9 s8 vpre vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr3 s2 s3 vss rhigh w=0.5u l=77u ; as xr2
+xr4 s3 s4 vss rhigh w=0.5u l=77u ; as xr2
+xr5 s4 s5 vss rhigh w=0.5u l=77u ; as xr2
+xr6 s5 s6 vss rhigh w=0.5u l=77u ; as xr2
+xr7 s6 s7 vss rhigh w=0.5u l=77u ; as xr2
+xr8 s7 s8 vss rhigh w=0.5u l=77u ; as xr2
+xr9 s8 vpre vss rhigh w=0.5u l=77u ; as xr2
 xr10 vpre s10 vss rhigh w=0.5u l=77u ; Vlim: 3 units
-xr11 s10 s11 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr12 s11 vag_t vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr11 s10 s11 vss rhigh w=0.5u l=77u ; as xr2
+xr12 s11 vag_t vss rhigh w=0.5u l=77u ; as xr2
 xr13 vag_t s13 vss rhigh w=0.5u l=77u ; -Vlim: 3 units
-xr14 s13 s14 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr15 s14 vneg vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr14 s13 s14 vss rhigh w=0.5u l=77u ; as xr2
+xr15 s14 vneg vss rhigh w=0.5u l=77u ; as xr2
 xr16 vneg s16 vss rhigh w=0.5u l=77u ; vneg to vcm_t: 2 units
-xr17 s16 vcm_t vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr17 s16 vcm_t vss rhigh w=0.5u l=77u ; as xr2
 xr18 vcm_t s18 vss rhigh w=0.5u l=77u ; bottom 7 units
-xr19 s18 s19 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr20 s19 s20 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr21 s20 s21 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr22 s21 s22 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr23 s22 s23 vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
-xr24 s23 vss vss rhigh w=0.5u l=77u ; string unit r = 250 kohm (77 um of rhigh): one resistor type sets every level by ratio
+xr19 s18 s19 vss rhigh w=0.5u l=77u ; as xr2
+xr20 s19 s20 vss rhigh w=0.5u l=77u ; as xr2
+xr21 s20 s21 vss rhigh w=0.5u l=77u ; as xr2
+xr22 s21 s22 vss rhigh w=0.5u l=77u ; as xr2
+xr23 s22 s23 vss rhigh w=0.5u l=77u ; as xr2
+xr24 s23 vss vss rhigh w=0.5u l=77u ; as xr2
 * tap filters: 1.5 MOhm taps; 2 pF bounds their kT/C noise to 45 uV rms (corner 53 kHz)
 xcft1 vag_t vss cap_cmim w=36.5u l=36.5u ; 2 pF
 xcft2 vcm_t vss cap_cmim w=36.5u l=36.5u ; 2 pF
@@ -104,41 +104,41 @@ xwvcmt vcm_t vss cparasitic c=3f ; the string's vcm tap to its filter cap and th
 xwvneg vneg vss cparasitic c=3f ; the string tap to the NMOS replica's source, ~25 um
 xwrnd rnd vss cparasitic c=2f ; the replica's drain to the I0 source and the follower's gate, ~15 um
 xws1 s1 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws2 s2 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws3 s3 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws4 s4 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws5 s5 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws6 s6 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws7 s7 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws8 s8 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws10 s10 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws11 s11 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws13 s13 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws14 s14 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws16 s16 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws18 s18 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws19 s19 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws20 s20 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws21 s21 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws22 s22 vss cparasitic c=1f ; joint between two string resistors, ~8 um
-xws23 s23 vss cparasitic c=1f ; joint between two string resistors, ~8 um
+xws2 s2 vss cparasitic c=1f ; as xws1
+xws3 s3 vss cparasitic c=1f ; as xws1
+xws4 s4 vss cparasitic c=1f ; as xws1
+xws5 s5 vss cparasitic c=1f ; as xws1
+xws6 s6 vss cparasitic c=1f ; as xws1
+xws7 s7 vss cparasitic c=1f ; as xws1
+xws8 s8 vss cparasitic c=1f ; as xws1
+xws10 s10 vss cparasitic c=1f ; as xws1
+xws11 s11 vss cparasitic c=1f ; as xws1
+xws13 s13 vss cparasitic c=1f ; as xws1
+xws14 s14 vss cparasitic c=1f ; as xws1
+xws16 s16 vss cparasitic c=1f ; as xws1
+xws18 s18 vss cparasitic c=1f ; as xws1
+xws19 s19 vss cparasitic c=1f ; as xws1
+xws20 s20 vss cparasitic c=1f ; as xws1
+xws21 s21 vss cparasitic c=1f ; as xws1
+xws22 s22 vss cparasitic c=1f ; as xws1
+xws23 s23 vss cparasitic c=1f ; as xws1
 xwi0n1 i0n1 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
-xwi0n2 i0n2 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
-xwi0n3 i0n3 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
-xwi0n4 i0n4 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
-xwi0n5 i0n5 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
-xwi0n6 i0n6 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
-xwi0n7 i0n7 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
+xwi0n2 i0n2 vss cparasitic c=1f ; as xwi0n1
+xwi0n3 i0n3 vss cparasitic c=1f ; as xwi0n1
+xwi0n4 i0n4 vss cparasitic c=1f ; as xwi0n1
+xwi0n5 i0n5 vss cparasitic c=1f ; as xwi0n1
+xwi0n6 i0n6 vss cparasitic c=1f ; as xwi0n1
+xwi0n7 i0n7 vss cparasitic c=1f ; as xwi0n1
 xwi0p1 i0p1 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
-xwi0p2 i0p2 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
-xwi0p3 i0p3 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
-xwi0p4 i0p4 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
-xwi0p5 i0p5 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
-xwi0p6 i0p6 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
-xwi0p7 i0p7 vss cparasitic c=1f ; joint between two stacked source units, ~8 um
-xwmfs1 mfs1 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
-xwmfs2 mfs2 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
-xwmfs3 mfs3 vss cparasitic c=1f ; joint between two stacked sink units, ~8 um
+xwi0p2 i0p2 vss cparasitic c=1f ; as xwi0p1
+xwi0p3 i0p3 vss cparasitic c=1f ; as xwi0p1
+xwi0p4 i0p4 vss cparasitic c=1f ; as xwi0p1
+xwi0p5 i0p5 vss cparasitic c=1f ; as xwi0p1
+xwi0p6 i0p6 vss cparasitic c=1f ; as xwi0p1
+xwi0p7 i0p7 vss cparasitic c=1f ; as xwi0p1
+xwmfs1 mfs1 vss cparasitic c=1f ; as xwi0n1
+xwmfs2 mfs2 vss cparasitic c=1f ; as xwi0n1
+xwmfs3 mfs3 vss cparasitic c=1f ; as xwi0n1
 .ends bias
 
 * bias_vagbuf: unity-gain buffer for vag (input near vdd/2), decoupling inside.
@@ -158,8 +158,8 @@ xmo out g vdd vdd sg13_lv_pmos w=6u l=2u ng=6 ; output, 6x md: 0.3 uA; pulls up 
 xmq out vbn vss vss sg13_lv_nmos w=4.5u l=12u ng=3 ; output sink 0.3 uA, 3 NMOS units: the pull-down limit
 xc1 out vss cap_cmim w=51.7u l=51.7u ; 4 x 4.0 pF = 16 pF decoupling: 20x the 0.8 pF switched onto vag
 xc2 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
-xc3 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
-xc4 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
+xc3 out vss cap_cmim w=51.7u l=51.7u ; as xc2
+xc4 out vss cap_cmim w=51.7u l=51.7u ; as xc2
 xwtl tl vss cparasitic c=3f ; tail net: the tail's drain to both input sources, ~25 um
 xwg g vss cparasitic c=3f ; first stage's output: mirror, diode and the output device's gate, ~25 um
 xwm m vss cparasitic c=3f ; mirror gate net, ~25 um
@@ -177,9 +177,9 @@ xmd g g vss vss sg13_lv_nmos w=1u l=2u ng=1 ; 0.05 uA diode: first-stage gain ~4
 xmo out g vss vss sg13_lv_nmos w=6u l=2u ng=6 ; output, 6x md: 0.3 uA; pulls down without limit
 xmq out vbp vdd vdd sg13_lv_pmos w=3u l=4u ng=3 ; output source 0.3 uA, 3 PMOS units: the pull-up limit
 xc1 out vss cap_cmim w=51.7u l=51.7u ; 16 pF decoupling as for vag
-xc2 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
-xc3 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
-xc4 out vss cap_cmim w=51.7u l=51.7u ; 4.0 pF more of the 16 pF decoupling
+xc2 out vss cap_cmim w=51.7u l=51.7u ; as xc2
+xc3 out vss cap_cmim w=51.7u l=51.7u ; as xc2
+xc4 out vss cap_cmim w=51.7u l=51.7u ; as xc2
 xwtl tl vss cparasitic c=3f ; tail net: the tail's drain to both input sources, ~25 um
 xwg g vss cparasitic c=3f ; first stage's output: mirror, diode and the output device's gate, ~25 um
 xwm m vss cparasitic c=3f ; mirror gate net, ~25 um

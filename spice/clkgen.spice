@@ -63,10 +63,10 @@ xcmp2 cmpclk p2e cmx vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; series pair
 * joined only by off devices (PSP adds no gmin) and its junctions, well under 1 fF; without these
 * loads KLU runs at fast_hot stopped at a gap edge (notes/clkgen-timestep-stall.md)
 xwp1x p1x vss cparasitic c=1f ; wiring estimate on a stack node
-xwp2x p2x vss cparasitic c=1f ; wiring estimate on a stack node
-xwe1x e1x vss cparasitic c=1f ; wiring estimate on a stack node
-xwe2x e2x vss cparasitic c=1f ; wiring estimate on a stack node
-xwcmx cmx vss cparasitic c=1f ; wiring estimate on a stack node
+xwp2x p2x vss cparasitic c=1f ; as xwp1x
+xwe1x e1x vss cparasitic c=1f ; as xwp1x
+xwe2x e2x vss cparasitic c=1f ; as xwp1x
+xwcmx cmx vss cparasitic c=1f ; as xwp1x
 * --- wire loads on the inner nets between stages (each drives a resistor or two gates a few um away)
 xwclkb clkb vss cparasitic c=5f ; wiring estimate
 xwd1b d1b vss cparasitic c=5f ; wiring estimate
@@ -78,9 +78,9 @@ xwx2 x2 vss cparasitic c=2f ; r2's end to c2 and the four input gates of s2, ~15
 xwd1 d1 vss cparasitic c=3f ; s1's output to its feedback gates, d1b's inverter and p2's NOR, ~25 um
 xwd2 d2 vss cparasitic c=3f ; s2's output to its feedback gates, d2b, p2's and p2e's gates, ~25 um
 xws1n s1n vss cparasitic c=1f ; Schmitt stack joint, ~8 um
-xws1p s1p vss cparasitic c=1f ; Schmitt stack joint, ~8 um
-xws2n s2n vss cparasitic c=1f ; Schmitt stack joint, ~8 um
-xws2p s2p vss cparasitic c=1f ; Schmitt stack joint, ~8 um
+xws1p s1p vss cparasitic c=1f ; as xws1n
+xws2n s2n vss cparasitic c=1f ; as xws1n
+xws2p s2p vss cparasitic c=1f ; as xws1n
 * The outputs' runs to the logic's input pins and to the comparator are nets between blocks: their
 * wire loads (10 fF each) sit at the parent level, and a bench of this block adds the same.
 .ends clkgen

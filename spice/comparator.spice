@@ -11,8 +11,8 @@ xd4p ckd ck3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; minimum inverter: ckd is
 xd4n ckd ck3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum inverter
 xwck1 ck1 vss cparasitic c=5f ; wiring estimate and the delay's load (ck1 also drives inn's switch)
 xwck2 ck2 vss cparasitic c=5f ; wiring estimate and the delay's load
-xwck3 ck3 vss cparasitic c=5f ; wiring estimate and the delay's load
-xwckd ckd vss cparasitic c=5f ; wiring estimate and the delay's load
+xwck3 ck3 vss cparasitic c=5f ; as xwck2
+xwckd ckd vss cparasitic c=5f ; as xwck2
 * ---- clock gate: ckb = NAND(ckd, cen), low while evaluating
 xgn1 ckb ckd gx vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; series pair at 2x: pulls ckb (the tail and 2 reset gates, about 6 fF) low in well under 1 ns
 xgn2 gx cen vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; series pair, cen side

@@ -42,18 +42,18 @@ xmux vdd vss v1_1 v1_2 v1_3 en1 en1b en2 en2b en3 en3b cmpclk cmp_in mux3 ; 3:1 
 xcmp vdd vss cmp_in vag cmpclk cen q qb comparator ; StrongARM and SR latch; the logic captures q
 * estimated wire loads of the nets between blocks (kit cparasitic, follows the cap corner)
 xw_v1_1 v1_1 vss cparasitic c=10f ; ~100 um of wire between blocks
-xw_v1_2 v1_2 vss cparasitic c=10f ; ~100 um of wire between blocks
-xw_v1_3 v1_3 vss cparasitic c=10f ; ~100 um of wire between blocks
-xw_v2_1 v2_1 vss cparasitic c=10f ; ~100 um of wire between blocks
-xw_v2_2 v2_2 vss cparasitic c=10f ; ~100 um of wire between blocks
-xw_v2_3 out vss cparasitic c=10f ; ~100 um of wire between blocks
-xw_bq1in bq1in vss cparasitic c=10f ; ~100 um of wire between blocks
-xw_cmp_in cmp_in vss cparasitic c=10f ; ~100 um of wire between blocks
-xw_vag vag vss cparasitic c=10f ; ~100 um of wire between blocks
-xw_vcm vcm vss cparasitic c=10f ; ~100 um of wire between blocks
+xw_v1_2 v1_2 vss cparasitic c=10f ; as xw_v1_1
+xw_v1_3 v1_3 vss cparasitic c=10f ; as xw_v1_1
+xw_v2_1 v2_1 vss cparasitic c=10f ; as xw_v1_1
+xw_v2_2 v2_2 vss cparasitic c=10f ; as xw_v1_1
+xw_v2_3 out vss cparasitic c=10f ; as xw_v1_1
+xw_bq1in bq1in vss cparasitic c=10f ; as xw_v1_1
+xw_cmp_in cmp_in vss cparasitic c=10f ; as xw_v1_1
+xw_vag vag vss cparasitic c=10f ; as xw_v1_1
+xw_vcm vcm vss cparasitic c=10f ; as xw_v1_1
 xw_p1 p1 vss cparasitic c=10f ; clkgen to the logic's input pins
-xw_p2 p2 vss cparasitic c=10f ; clkgen to the logic's input pins
-xw_p1e p1e vss cparasitic c=10f ; clkgen to the logic's input pins
-xw_p2e p2e vss cparasitic c=10f ; clkgen to the logic's input pins
+xw_p2 p2 vss cparasitic c=10f ; as xw_p1
+xw_p1e p1e vss cparasitic c=10f ; as xw_p1
+xw_p2e p2e vss cparasitic c=10f ; as xw_p1
 xw_cmpclk cmpclk vss cparasitic c=10f ; clkgen to the comparator
 .ends fumefilter

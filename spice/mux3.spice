@@ -13,10 +13,10 @@ xt3 v13 cmp_in g3 g3b vdd vss tgate ; BQ3.v1 onto cmp_in; as xt1
 * wiring estimates on the local gate nets: 5 fF, as on the clock generator's small logic nodes; with
 * 2 fF the iterates at a cmpclk edge ran away to -6 V at ckn (notes/clkgen-schmitt-newton.md)
 xwck ckn vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
-xwg1 g1 vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
-xwg1b g1b vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
-xwg2 g2 vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
-xwg2b g2b vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
-xwg3 g3 vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
-xwg3b g3b vss cparasitic c=5f ; wiring estimate: a few um and the gates it drives
+xwg1 g1 vss cparasitic c=5f ; as xwck
+xwg1b g1b vss cparasitic c=5f ; as xwck
+xwg2 g2 vss cparasitic c=5f ; as xwck
+xwg2b g2b vss cparasitic c=5f ; as xwck
+xwg3 g3 vss cparasitic c=5f ; as xwck
+xwg3b g3b vss cparasitic c=5f ; as xwck
 .ends mux3

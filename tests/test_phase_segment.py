@@ -108,3 +108,27 @@ def test_breakpoint_setting():
         phase.breakpoint_setting("x")
     with pytest.raises(ngrun.RunError):
         phase.breakpoint_setting("-1")
+
+
+def test_analyzer_steps_and_mid_phi1_states():
+    # lax toggles each half clock for clocks 20-29 (the trip), nothing for 30-39 (hold), then lin
+    # toggles from clock 40 (integrate): the trip's last toggle lies in clock 29, so the hold starts
+    # at clock 30 and integrate at clock 40
+    times, lax, lin, a, vag = [], [], [], [], []
+    for k in range(15, 45):
+        for half in range(2):
+            t = phase.rise(k) + half * ngrun.TCLK / 2
+            for dt, level in ((0.0, 0.0), (1e-9, 1.0), (ngrun.TCLK / 2 - 2e-9, 1.0), (ngrun.TCLK / 2 - 1e-9, 0.0)):
+                times.append(t + dt)
+                lax.append(level * VDD if 20 <= k < 30 else 0.0)
+                lin.append(level * VDD if k >= 40 else 0.0)
+                a.append(0.6 + 1e-3 * k)
+                vag.append(0.6)
+    col = {"xdut.c3_t_lax": lax, "xdut.c3_t_lin": lin}
+    hold, integ = phase.analyzer_steps(times, col, 3, VDD, phase.rise(16), phase.rise(44))
+    assert (hold, integ) == (30, 40)
+    states = phase.mid_phi1_states(times, a, vag, 30, 31)
+    assert states == pytest.approx([30e-3, 31e-3])
+    with pytest.raises(measure.MeasureError):
+        phase.analyzer_steps(times, {"xdut.c3_t_lax": lax, "xdut.c3_t_lin": [0.0] * len(lin)}, 3, VDD,
+                             phase.rise(16), phase.rise(44))

@@ -97,8 +97,15 @@ C = 1.5 fF/um² · w · l + 0.04 fF/um · 2 (w + l), the kit model's area and ed
 nodes that swing about vag are transmission gates (tgate); those on nodes at vcm are single NMOS.
 
 Branches of integrator 1. Their right plates share node r1, switched to vcm (r1v) or to s1 (r1s):
-- Cin, left plate l_in: from `in` (previous biquad's v2), `aux` (next biquad's v1, the ramp) or vag.
-  Filter mode: non-inverting, delayed (samples `in` in φ2, vag in φ1).
+- Cin, split in two: its ramp share kr·Cin (xcin, left plate l_in: from `in`, the previous biquad's v2;
+  `aux`, the next biquad's v1, the ramp; or vag) and the rest (1 − kr)·Cin (xcini, left plate l_ini:
+  from `in` through xlini with xlin, else vag through xlvgi, whose gates are xlini's swapped). Both
+  sample `in` together, so in filter mode and in the analyzer's integrate they are one Cin
+  (non-inverting, delayed: `in` in φ2, vag in φ1); in the ramp only kr·Cin samples `aux` and the rest
+  stays at vag. kr is each analyzer's ramp share (0.90 BQ1, 0.59 BQ2, 0.43 BQ3;
+  scripts/capdesign.py RAMP_SHARE, chosen by scripts/bistcount.py so that each typical count sits near
+  96). xlvgi closes in the gaps as well as in φ1; by then the right plate r1 is open, so the charge
+  that r1's island takes is the same.
 - C12, left l_fb: from v2 in φ1, vag in φ2 (inverting feedback, filter and oscillator modes).
 - CQ (damping), left l_q: from v1 in φ1, vag in φ2 (filter mode only).
 - Cn (negative resistor, φ1/φ2 swapped), left l_n: from v1 in φ2, vag in φ1 (oscillator only).
@@ -280,8 +287,8 @@ next) → ramp (aux = 1, counter +1 each clock until thr reads 1, saturating at 
 counts after two equal decisions; every G period in settle and integrate must be 128 ± 13 clocks,
 and each step has a clock bound; a violation stores the reserved count 0. When the phase ends done
 rises and the count is loaded into the shift register, which shifts it out on sdo (MSB first) while
-sen is high; sdo shows the MSB before the first shift. The band compare and pass come with the full
-sequencer; until then pass stays low.
+sen is high; sdo shows the MSB before the first shift. pass shows whether the count lies in its band
+(below); the full sequencer's pass over three phases comes with the sequencer.
 
 The controller (rtl/bist_ctrl.sv) has one clock domain, the rising edge of lclk; rst_n resets every
 register asynchronously. Every output is a register, so it changes inside the gap before p1. A
@@ -290,18 +297,61 @@ rising edge on start begins a phase. Besides the modes, reset sets tin = 1, lb =
 ramp keeps run = 1 with dpol = the debounced sign. When the phase ends all modes return to 00 with
 tin = lb = run = cen = 0, and done stays 1 until the next start.
 
-S = 0: the integration starts at the first rising sign change after the trip, about 0.75 ms after
-the release of reset (G starts at its positive peak). The DUT (Q up to 1.93, envelope time
-constant 2Q/ω0 = 0.61 ms) has then not settled fully, but it starts from the same reset state at
-every run, so its transient is part of the count's signature; S = 0 keeps a phase run near 300
-clocks, which the simulation budget needs (notes/sim-cost-per-clock.md). The model, when built,
-chooses S as the shortest that keeps the counts' corner spread within ±5%.
+The settle length S (whole G periods after the first rising sign change, before integrate) and the
+typical count of each phase are in rtl/bist_bands.svh, which scripts/bistcount.py writes (Typical
+counts, below): S = 0 in phases 1 and 3, S = 1 in phase 2. At the end of the ramp pass is set where
+the count lies in its band [0.9, 1.1] × typical (10·count ≥ 9·typical and 10·count ≤ 11·typical, and
+not the saturated 255); a violation or a new start clears it. One start runs one phase.
 
 Rule for the full sequencer (not built yet): one start runs all three phases in the order 1, 2, 3;
 pass is high only if all three counts lie in their bands; sdo then returns the three counts, phase 1
 first, each MSB first. A part whose fault shows in phase 1 alone (BQ2's damping capacitor 50% high:
 BQ2 is generator and analyzer in phases 2 and 3, with its damping off) must read pass low; the
 logic's bench holds that case.
+
+## Typical counts (scripts/bistcount.py)
+
+The count of a test phase is not the steady-sine formula's (architecture, A test phase): that leaves
+out the trip's residual, the debounce and the one-clock-late sign, the generator's own period and
+amplitude, the analyzer's own step δ, the OTAs' finite gain and T's start-up. scripts/bistcount.py
+runs the charge equations clock by clock over the whole sequence instead:
+- G in oscillator mode from its release, (v1, v2) from (peak, 0), its loop set to the period that the
+  osc bench measures and its amplitude to the osc bench's peak (the limiter is not modelled further);
+- T in filter mode from rest, fed with G.v2, each integrator with its OTA's finite DC gain A0 (the
+  summing node's caps over the integrating cap, over A0);
+- A: per clock, for each input plate (kr·Cin and the rest), the change of its level from φ2 of the
+  last clock to φ1 of this one, over CA and the bank (so the clock at which dpol changes moves A by
+  the difference only), plus δ while it runs and its held drift while it holds, with A0's leak;
+- the comparator: thr = A above its trip level after φ1, the sign of G.v1 after φ2;
+- the controller: rtl/bist_ctrl.sv's steps, read at the end of each clock with this clock's thr and
+  the last clock's sign, a sign change after two equal readings, outputs acting a clock later.
+Its inputs are bench figures at each corner: osc1..3 peak and frequency, the analyzer bench's δ and
+held drift for each biquad, benches/ota_ac.sp's DC gain; the script names their runs. It prints
+each phase's count at each corner, the start-up's share of the integrated response (T from rest
+against T driven by the same G for 40 periods), δ's share of the count (against a run without δ),
+and the count's slope (% of count per % of response, from ±5 %), and chooses:
+- S per phase: the shortest whose start-up share is under 2 % and whose counts over the corners stay
+  within ±5 %; where no S keeps the spread (today, since δ differs by corner: signoff/pending), the
+  shortest with the start-up under 2 %: S = 0, 1, 0 (start-up +1.4 %, −1.9 %, −0.8 %);
+- each analyzer's ramp share kr, in steps of 0.01 with both parts of Cin at least 2.3 fF, whose count
+  at tt lies nearest 96: 0.43 (BQ3, phase 1), 0.90 (BQ1, phase 2), 0.59 (BQ2, phase 3).
+`--write` writes the typical counts at tt and S into rtl/bist_bands.svh; `--check` (a unit test)
+fails where that file or RAMP_SHARE differ from what the equations give. The phase benches print the
+computed count at their corner beside the measured one. The counts at tt are never copied from a
+transistor run; the tt runs check them.
+
+With the figures of the CI run of commit b6ffaa2 (`python3 scripts/bistcount.py`):
+
+| phase | kr | S | count tt / slow_cold / fast_hot | start-up | δ's share at tt | slope |
+|---|---|---|---|---|---|---|
+| 1 (A = BQ3) | 0.43 | 0 | 96 / 84 / 143 | +1.4 % | +8.5 % | 0.64 |
+| 2 (A = BQ1) | 0.90 | 1 | 102 / 95 / 137 | −1.9 % | +5.9 % | 0.73 |
+| 3 (A = BQ2) | 0.59 | 0 | 97 / 86 / 135 | −0.8 % | +7.6 % | 0.63 |
+
+Without δ and the held drift the counts are 88.3 / 95.6 / 89.4 at tt and move by at most 1.1 % over the
+corners: the spread is δ's, which is over its budget (signoff/pending; notes/analyzer-charge-per-clock.md).
+Before the split (kr = 1, S = 0) the script gave 36 / 87 / 49 at tt, where the transistor runs of the
+same CI read 35 / 86 / 51.
 
 ## Blocks
 
