@@ -4,8 +4,9 @@ PY      ?= python3
 SIGNOFF ?= signoff
 CFG     := signoff/fumefilter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV    := build/venv
 
-.PHONY: all logic demo unit test signoff trap clean
+.PHONY: all logic venv demo unit test signoff trap clean
 
 all: logic
 
@@ -13,11 +14,17 @@ all: logic
 logic:
 	bash scripts/build_logic.sh
 
+# The project's Python packages (pytest, matplotlib) in a venv of its own; .ci/run makes the same.
+venv: $(VENV)/bin/python3
+$(VENV)/bin/python3:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest matplotlib
+
 # The main job: the filter at typical (gain at 1 kHz) and one test phase's count, with a PNG of
-# the phase's waveforms in build/demo/.
-demo: logic
-	$(SIGNOFF) sim $(CFG) gain phase1 --corner tt -j 2 --out build/demo/sim
-	$(PY) scripts/plot_phase.py build/demo/sim/spec/phase1/tt/phase.txt build/demo/phase1_tt.png
+# the phase's waveforms, its count in the title, in build/demo/.
+demo: logic venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CFG) gain phase1 --corner tt -j 2 --out build/demo/sim
+	$(VENV)/bin/python3 scripts/plot_phase.py build/demo/sim/spec/phase1/tt/phase.txt build/demo/phase1_tt.png
 
 # Short tests of the project's own measurement and design code.
 unit:
