@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""cpu_s_per_clock of a plain deck's run: the analysis time that ngspice's `rusage all` printed in
-run.log (in $SIGNOFF_DIR), over the number of simulated clocks given as the argument.
-
-Usage: cost_post.py CLOCKS
-"""
+"""cost_post.py CLOCKS: cpu_s_per_clock of a plain deck's run from its run.log (doc/design.md, idd)."""
 import os
 import sys
 

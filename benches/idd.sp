@@ -1,6 +1,4 @@
 * idd: whole IP in filter mode with an idle input (at vag), supply current averaged over whole clock
-* periods of a transient, the reference current included (architecture, idd). benches/cost_post.py
-* prints cpu_s_per_clock from the transient's analysis time over its 38.1 clocks.
 .param tclk0 = 4u
 .include ../spice/fumefilter.spice
 .include ../spice/biquad_lq.spice

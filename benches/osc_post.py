@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of an osc bench (benches/osc1..3.sp) from the files its deck wrote in $SIGNOFF_DIR.
-
-osc.txt      wrdata of v(v1) v(vag) v(vpre)         (benches/osc_common.inc)
-osc_lim.txt  wrdata of v(xbq.x) v(xbq.sx)           (the limiter's node x and Cx's s1 plate)
-osc_caps.txt "CN CX" in farads                      (the deck's Cn and Cx)
-osc_cpu.txt  "cpu_seconds S": the CPU time of the ngspice process at the end of its control
-             block, written by this script run as `--cpu FILE` from the deck (`shell`); ngspice's own
-             "Transient analysis time" read twice the process's CPU time in decks with d_cosim
-
-v1 is read where the SC circuit defines it: once a clock, settled at the end of phi2 (SAMPLE_AT after
-each clock rise; integrator 1 transfers in phi1 and holds through phi2), so the switching transients
-at the phase edges, which cross vag many times near a zero crossing, neither split a period nor
-count as a peak.
-
-The half-peaks are those of every complete half-cycle (vag crossing to the next) from 0.5 ms after
-reset; the run must hold at least MIN_HALVES of them, as any four periods do, or it fails.
-
-Prints peak_mv (the half-peak of v1 about vag farthest from 150 mV), peak_min_mv and peak_max_mv,
-n_halves, drift_pct (the largest change between consecutive half-peaks of one side, in % of the
-earlier), freq_hz (from the first to the last crossing), release_mv (v1 - vag in the
-middle of the first phi1 after reset) and vpre_mv (vpre - vag there), the clamp charge of the last
-whole period's positive and negative halves (q_clamp_top_fc, q_clamp_bot_fc and their mean
-q_clamp_fc: Cx times the change of v(x) - v(sx) across each half) against the negative resistor's
-feed (q_feed_fc: Cn fclk times the integral of |v1 - vag| over each half, averaged), and
-cpu_s_per_clock. Any file missing or garbled, or no oscillation, fails the run.
-"""
+"""Figures of an osc bench (benches/osc1..3.sp) from the files its deck wrote (doc/design.md, osc1..3)."""
 import os
 import re
 import sys

@@ -466,6 +466,13 @@ from the clock that sees start (reset, then the trip) and prints that segment's 
 FUMEFILTER_BKPTS=K[:S] puts K forced breakpoints S ns apart after each clock edge instead of none
 (S defaults to 3).
 
+### idd
+
+benches/idd.sp: the whole IP in filter mode with its input at vag, the supply current averaged over
+whole clock periods of a transient, the reference current included (architecture, idd).
+benches/cost_post.py prints cpu_s_per_clock from the analysis time that ngspice's `rusage all` wrote
+in run.log, over the deck's 38.1 clocks.
+
 ### noise
 
 An estimate of the rms noise at out (BQ3.v2) in filter mode, 0 to fs/2 = 64 kHz, with the input at
@@ -622,6 +629,15 @@ logic registers them when p2 falls, in the gap before p1. The integrators are pr
 since an SC integrator has no DC path (notes/whole-ip-operating-point.md), and the decks use KLU and
 a 1 TOhm shunt on every node, as every whole-IP bench (notes/whole-ip-timestep-rshunt.md).
 
+benches/osc_post.py reads the files that the deck writes in its run folder: osc.txt (wrdata of v1,
+vag and vpre), osc_lim.txt (the limiter's node x and Cx's s1 plate), osc_caps.txt (the deck's Cn and
+Cx) and osc_cpu.txt (the ngspice process's CPU time at the end of its control block, written by the
+script itself from the deck: ngspice's own analysis time read twice the process's in decks with
+d_cosim). It reads v1 once a clock, settled at the end of φ2 (integrator 1 transfers in φ1 and holds
+through φ2), so that the switching transients, which cross vag many times near a zero crossing,
+neither split a period nor count as a peak; the half-peaks are those of every complete half-cycle
+from 0.5 ms after reset, at least seven of them, or the run fails, as it does on a missing or garbled
+file or no oscillation.
 benches/osc_post.py prints peak_mv (the half-peak of v1 about vag farthest from 150 mV, over every
 period from 0.5 ms after reset), drift_pct (the largest change of a half-peak between consecutive
 periods), freq_hz, release_mv (v1 − vag in the first φ1 after reset) against vpre_mv, the clamp
