@@ -20,7 +20,8 @@ xlin l_in in t_lin t_linb vdd vss tgate ; input: previous biquad's v2
 xlax l_in aux t_lax t_laxb vdd vss tgate ; analyzer ramp input: next biquad's v1
 xlvg l_in vag t_lvg t_lvgb vdd vss tgate ; input plate to signal ground
 xlini l_ini in t_lin t_linb vdd vss tgate ; integrate-only share to the input with xlin
-xlvgi l_ini vag t_linb t_lin vdd vss tgate ; integrate-only share at vag whenever xlini is open (its gates swapped): still through the ramp and every other mode
+xlvgi l_ini vag t_lvg t_lvgb vdd vss tgate ; integrate-only share to vag with xlvg: the same plate timing as xcin's, so it moves only while r1's island is driven
+xlaxi l_ini vag t_lax t_laxb vdd vss tgate ; integrate-only share held at vag while xcin samples the ramp input: no charge from it in the ramp
 xc12 r1 l_fb cap_cmim w={(sqrt(0.0256+6e15*cu)-0.16)/3e6} l={(sqrt(0.0256+6e15*cu)-0.16)/3e6} ; C12: loop feedback from v2, unit cap
 xfv2 l_fb v2 t_fv2 t_fv2b vdd vss tgate ; C12 to v2 in phi1 (inverting)
 xfvg l_fb vag t_fvg t_fvgb vdd vss tgate ; C12 to vag in phi2 or when parked

@@ -99,13 +99,13 @@ nodes that swing about vag are transmission gates (tgate); those on nodes at vcm
 Branches of integrator 1. Their right plates share node r1, switched to vcm (r1v) or to s1 (r1s):
 - Cin, split in two: its ramp share kr·Cin (xcin, left plate l_in: from `in`, the previous biquad's v2;
   `aux`, the next biquad's v1, the ramp; or vag) and the rest (1 − kr)·Cin (xcini, left plate l_ini:
-  from `in` through xlini with xlin, else vag through xlvgi, whose gates are xlini's swapped). Both
-  sample `in` together, so in filter mode and in the analyzer's integrate they are one Cin
-  (non-inverting, delayed: `in` in φ2, vag in φ1); in the ramp only kr·Cin samples `aux` and the rest
-  stays at vag. kr is each analyzer's ramp share (0.90 BQ1, 0.59 BQ2, 0.43 BQ3;
-  scripts/capdesign.py RAMP_SHARE, chosen by scripts/bistcount.py so that each typical count sits near
-  96). xlvgi closes in the gaps as well as in φ1; by then the right plate r1 is open, so the charge
-  that r1's island takes is the same.
+  from `in` through xlini with xlin, from vag through xlvgi with xlvg, and from vag through xlaxi
+  while xcin samples `aux`). Both plates move at the same instants, so in filter mode and in the
+  analyzer's integrate they are one Cin (non-inverting, delayed: `in` in φ2, vag in φ1); in the ramp
+  only kr·Cin samples `aux` and the rest stays at vag. kr is each analyzer's ramp share (0.90 BQ1,
+  0.59 BQ2, 0.43 BQ3; scripts/capdesign.py RAMP_SHARE, chosen by scripts/bistcount.py so that each
+  typical count sits near 96). A plate must not move in the gaps: in analyzer mode r1 stays on s1,
+  whose island floats there with OTA1 open loop (notes/split-cap-plate-in-gap.md).
 - C12, left l_fb: from v2 in φ1, vag in φ2 (inverting feedback, filter and oscillator modes).
 - CQ (damping), left l_q: from v1 in φ1, vag in φ2 (filter mode only).
 - Cn (negative resistor, φ1/φ2 swapped), left l_n: from v1 in φ2, vag in φ1 (oscillator only).
