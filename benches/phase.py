@@ -90,10 +90,10 @@ def stimulus(phase):
             pwl("vsta", "start_src", [(rise(START_AT) - TCLK / 2, 1), (rise(START_AT + 1) + TCLK / 2, 0)])]
 
 
-# Forced breakpoints after each clock edge (how many, how far apart): none. With the clock generator's
-# Schmitt triggers bounded (notes/clkgen-schmitt-newton.md) a 40-clock segment of phase 2 ran without
-# them, at 3.81 CPU s a clock against 4.13 with 10 at 3 ns (notes/sim-cost-per-clock.md).
-BKPTS = (0, 3e-9)
+# Forced breakpoints after each clock edge (how many, how far apart): ten, 3 ns apart. Without them
+# the StrongARM's and its clock delay's iterates ran away at a comparator edge within a long step
+# (notes/test-mode-edge-breakpoints.md).
+BKPTS = (10, 3e-9)
 
 
 def breakpoint_setting(text):

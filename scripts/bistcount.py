@@ -229,7 +229,8 @@ def run_phase(phase, corner="tt", settle=0, ramp_share=None, response=1.0, fig=N
               delta_on=True):
     """One test phase, clock by clock from the start. Returns a dict: count; count_frac (the ramp's
     crossing interpolated within its last clock); failed (None or the bound that ended the phase);
-    startup_pct; a_start_mv (A against its trip level as integrate starts); integrate_clock and
+    startup_pct; trip_residual_mv (A above its trip level as it starts to hold); a_start_mv (A at the
+    start of integrate against its level at the start of the hold: the held drift); integrate_clock and
     done_clock (clocks from the start); ramp_mv (the ramp's mean step a clock, 2/pi of G's peak
     through the ramp's share)."""
     fig = fig or figures(corner)
@@ -262,7 +263,7 @@ def run_phase(phase, corner="tt", settle=0, ramp_share=None, response=1.0, fig=N
     s_prev = 1                       # G sits at its precharge in reset: the sign reads 1
     g_started = False
     integ = integ_ss = 0.0
-    y_start = None
+    y_start = y_hold = None
     frac = None
     n = 0
     while ctl.count is None:
@@ -294,6 +295,8 @@ def run_phase(phase, corner="tt", settle=0, ramp_share=None, response=1.0, fig=N
         elif step not in ("RESET", "IDLE"):
             y += hold
         thr = 1 if y > 0 else 0
+        if step == "SETTLE" and y_hold is None:
+            y_hold = y                 # after the first held clock's phi1, as the bench reads it
         if step == "RAMP" and thr and frac is None:
             frac = ctl.cnt + (0 - y_before) / (y - y_before)
         # phi2: the plates sample where dpol = 1; G's sign is decided after phi2
@@ -307,7 +310,8 @@ def run_phase(phase, corner="tt", settle=0, ramp_share=None, response=1.0, fig=N
     return {"count": ctl.count, "count_frac": frac if frac is not None else float(ctl.count),
             "failed": ctl.failed, "done_clock": n, "integrate_clock": ctl.integrate_clock,
             "startup_pct": 100 * (integ - integ_ss) / integ_ss if integ_ss else float("nan"),
-            "a_start_mv": (y_start if y_start is not None else float("nan")) * 1e3,
+            "a_start_mv": (y_start - y_hold) * 1e3 if None not in (y_start, y_hold) else float("nan"),
+            "trip_residual_mv": y_hold * 1e3 if y_hold is not None else float("nan"),
             "ramp_mv": r * 1e3, "delta_mv": delta * 1e3}
 
 
@@ -438,7 +442,8 @@ def main(argv):
             if c == "tt":
                 counts[p] = r["count"]
             print(f"  {c:9s} count {r['count']:3d} ({r['count_frac']:.2f}), done at clock {r['done_clock']}, "
-                  f"integrate from clock {r['integrate_clock']}, start level {r['a_start_mv']:+.3f} mV, "
+                  f"integrate from clock {r['integrate_clock']}, trip residual {r['trip_residual_mv']:+.3f} mV, "
+                  f"held drift {r['a_start_mv']:+.3f} mV, "
                   f"start-up {r['startup_pct']:+.2f} %, delta {r['delta_share_pct']:+.2f} % "
                   f"(estimate {r['delta_counts']:+.2f} counts), slope {r['slope']:.2f}")
     if write:
