@@ -9,14 +9,16 @@ All three phase runs at tt then stopped with 'timestep too small' at a clock edg
 phase 2 at 2.496 ms; clocks 196, 201 and 306 of 324, 327 and 459). The analyzer bench, whose input
 sits at vag, saw nothing: there the plate moves from vag to vag.
 
-## Cause
+## Cause (by analysis: these stops were not traced)
 
 The swapped gate moves l_ini at the fall of its sampling phase, in the gap, where xcin's plate waits
 for the next phase. In analyzer mode r1 stays on s1, and in that gap s1's island floats with OTA1
 open loop (cn1 open, ug1 not yet closed): the plate's step (up to the integrate-only share times
 T.v2, 14 fF times 100-200 mV) moves s1 by tens of mV and drives the open-loop output toward a rail.
 The state survives (CA's bottom plate floats too), but the output's swing into the rail and its
-recovery are the stiff event at which the runs stopped, and the recovery eats φ1's settling.
+recovery are a stiff event at the edges where the runs stopped, and the recovery eats φ1's settling.
+Whether it caused these stops is not shown: the next runs, with the fix, stopped too, at a comparator
+edge (notes/test-mode-edge-breakpoints.md).
 
 ## Fix
 

@@ -41,3 +41,13 @@ triggers 40 fF (notes/clkgen-schmitt-newton.md). A 40-clock segment of phase 2 a
 a 50 ns maximum step without the forced breakpoints, and a 120-clock segment too, at 3.81 CPU s a
 clock against 4.13 with them; the phase benches set none now (notes/sim-cost-per-clock.md). Phases 1
 and 3 have not been run without them.
+
+## Again without breakpoints (2026-12-24, split sampling cap)
+
+With the split sampling cap in place, phases 1 and 2 at tt stopped with 'timestep too small' at
+0.461 and 0.535 ms, while A held (signoff sim phase1..3 at tt, 05:17-05:27 UTC; phase 3 ended and
+counted 97). osdi_trap on phase 1's deck (TRAP_LIMIT 20, no cap on the records): in every clock the
+iterates at cmpclk's rise reached 20-80 V on cmpclk and on the kit NOR gates' stack nodes in mux3,
+and recovered; at 461.046 us, a comparator edge, the StrongARM's latch nodes and its clock delay went
+to hundreds and thousands of volts and every device of the IP followed. The forced breakpoints are
+back: ten, 3 ns apart, after each clock edge (benches/phase.py, BKPTS).
