@@ -131,3 +131,15 @@ The comparator's offset bench keeps reltol 1e-4 itself: at 1e-3 its offset moved
 beyond -12 mV (notes/comparator-reltol.md). osc1 at tt at 100 and 500 ns (reltol 1e-3): peak
 140.09 and 140.08 mV, drift 0.141 % both: the oscillator benches take 500 ns. The whole-IP filter
 figures (gain, swing, idd) have not been run at reltol 1e-4 nor at a second maximum step.
+
+## Where a whole phase's points go (histogram, 2026-12-24)
+
+../shared/tools/points-per-clock on the wrdata of phase 3 at tt without forced breakpoints (signoff
+sim, 2026-12-24 05:17-05:46 UTC, split sampling cap; it ran to its end, count 97, 4.88 CPU s a
+clock): 272 accepted points a clock (230-289). 110 of them lie within 30 ns after the two clock
+edges (largest 2 ns bins: 15.5 points at the clock's rise, 11.0 at its fall, then 5-8 each at 8,
+18, 20 ns and 6-20 ns after the fall: the phases' edges, the logic's outputs, the comparator's
+regeneration); 162 lie between the edges, where the 50 ns maximum step alone sets 154. So the
+maximum step, not an edge cluster, is the largest share; the recorded attempts at a longer step
+cost more iterations a point or stopped (above). The next cluster, the 15.5 points in the 2 ns at
+the clock's rise, is where p2 falls, the logic's registers change and p1 rises; not mended yet.
