@@ -85,15 +85,18 @@ The project needs ngspice 45 with the kit's OSDI models, Verilator, the IHP SG13
 judges, and only a last line **SIGNOFF PASS** is signed off (SIGNOFF OPEN means every failure is on
 the pending list; it is not a sign-off).
 
-- `make demo` — the main job: the filter at typical (gain at 1 kHz) and one test phase's count,
-  with a PNG of the phase's waveforms (G.v1, T.v2, A.v1, done and the count's bits on sdo) in
-  build/demo/. Its gain run takes about 10 minutes (2.1 CPU s a clock); its phase run, phase 1 at tt,
-  ended in CI's run with count 35 at clock 277 (about 23 CPU minutes at 5 s a clock). The demo
-  itself was not run with this tree.
+- `make demo` — the main job: the filter at typical (gain at 1 kHz) and test phase 1's count at tt,
+  with a PNG of the phase's waveforms (G.v1, T.v2, A.v1, done and the count's bits on sdo), its count
+  and the computed count in the title, in build/demo/. It makes the project's venv (pytest,
+  matplotlib) first. Its time: the gain run about 38 clocks ... see "Demo time" below.
 - `make test` — everything CI checks, and what `.ci/run` calls: the logic built from source, the unit
   tests of the project's measurement and design code, then `signoff run`, whole, on each
   configuration in `signoff/`, and the pending list printed. SIGNOFF FAIL or ERROR fails it.
 - `make logic` — the Verilator libraries of the logic for d_cosim (build/logic/).
+- `make venv` — the project's Python packages (pytest, matplotlib) in build/venv, as `.ci/run` makes them.
+- `python3 scripts/bistcount.py` — the typical counts of the three phases from the charge equations
+  over the whole sequence, at each corner, with the start-up's share, δ's share and each count's
+  slope; `--write` writes rtl/bist_bands.svh, `--check` (a unit test) fails where it is out of date.
 - `make trap` — a development aid outside CI: build/osdi_trap.so, preloaded into ngspice
   (`LD_PRELOAD=build/osdi_trap.so TRAP_LIMIT=20 ngspice -b run.sp`), prints every Newton iterate in
   which a kit MOS or poly resistor sees a terminal beyond the limit; it found the cause of the
