@@ -1,8 +1,8 @@
 fumefilter: design-review table
 ===============================
 
-One row per finding of the design reviews (R1-R29 and R32: "fumefilter: design review of the
-architecture", four rounds; R30, R31 and R33 come with the test phases' counts) and per case of the review of the first cut's plan (C1, C2). Each row
+One row per finding of the design reviews (R1-R33: "fumefilter: design review of the
+architecture", four rounds) and per case of the review of the first cut's plan (C1, C2). Each row
 gives the failing case, its severity, the fix in the design (or the reason for none), and the test
 or run that covers it with its result now. Runs named "signoff run" are
 ``signoff run signoff/fumefilter.toml`` in this repository; "signoff sim BENCH at CORNER" is one
@@ -209,9 +209,9 @@ comes from the model, which is not built yet. "Not yet" says why.
    * - R25
      - the stored typical counts come from the steady-sine formula, which leaves out the trip residual, the debounce, the late sign, the generator's own waveform, delta and the settle length
      - serious
-     - the typical counts computed over the whole sequence (a script until the model takes over), never copied from a transistor run
-     - the phase benches print the computed count beside the measured one (not built yet)
-     - not yet; the first valid count since the analyzer's repairs: phase 2 at tt counts 86 against the stored 96 (signoff sim phase2, 2026-12-24 02:16-02:45 UTC)
+     - the typical counts computed by scripts/bistcount.py, the charge equations clock by clock over the whole sequence with the controller's own steps and the benches' figures (a script until the model takes over), never copied from a transistor run; written into rtl/bist_bands.svh
+     - each phase bench prints its count beside the computed one at its corner (count_computed, count_diff); the script's unit tests (tests/test_bistcount.py)
+     - with the sampling cap whole and S = 0 the script gives 36 / 87 / 49 where the transistors read 35 / 86 / 51 (CI run of b6ffaa2). With the split cap and S: phase 1 counts 91 against the computed 96 (-5.2 %), phase 3 97 against 97 (signoff sim phase1..3 at tt, 2026-12-24 05:45-06:19 UTC, ten breakpoints after each edge); phase 2 100 against 102 (-2.0 %, signoff sim phase2 at tt, 05:45-06:30 UTC)
    * - R26
      - opening CA's switch on p1e did not put it before A's channel (a 1.7 ns decode path against two gates)
      - serious
@@ -240,9 +240,27 @@ comes from the model, which is not built yet. "Not yet" says why.
      - one netlist: cn1's widths are the biquads' parameters wcn1n and wcn1p, judged by both benches
      - analyzer bench and stability bench on the same tree
      - both ran on one tree in the same signoff run (R21, R23)
+   * - R30
+     - three definitions of the typical count (the model's at tt, the counts measured at tt, a script without delta)
+     - serious
+     - one definition: computed with delta, the held drift and the OTAs' finite gain from their benches at the same corner (scripts/bistcount.py, FIGURES names the runs), never from a transistor run; the transistors' tt counts check them
+     - phase benches print count_computed and count_diff at every corner; bistcount --check in the unit tests fails where rtl/bist_bands.svh differs from the equations
+     - at tt phase 1 -5 counts, phase 2 -2, phase 3 0 (the runs of R25); delta is 8.5 / 5.9 / 7.6 % of the counts at tt (phases 1 / 2 / 3), so without it the computed counts would be 88 / 96 / 89 and phase 3 would read +9 %
+   * - R31
+     - phase 2's device under test (BQ3, tau 79 clocks) has not settled when integrate starts at S = 0
+     - serious
+     - settle length S per phase from the script, the shortest with the start-up's share under 2 % (and the corner spread within 5 % where any S gives it): S = 1 in phase 2, 0 in phases 1 and 3 (rtl/bist_bands.svh; the controller reads S by phase)
+     - the script prints the start-up's share for S = 0..3; tests/test_bistcount.py checks phase 2's share at S = 0 and 1
+     - start-up share -12.2 % (S = 0), -1.9 % (S = 1), -0.2 % (S = 2) in phase 2; +1.4 % and -0.8 % at S = 0 in phases 1 and 3. No S keeps the spread over corners within 5 %: the spread is delta's (R33's row and signoff/pending). The three phases take 324 + 459 + 327 = 1,110 clocks from their starts
    * - R32
      - the cost aim lies below every measured route
      - serious
      - inverters counted in the device budget; the segment's cost and a convergence check against reltol 1e-5
      - the 40-clock segment at reltol 1e-3 and 1e-5; CI's CPU total
      - best 3.81 CPU s a clock at reltol 1e-3 against the 3 s aim, missed after four recorded attempts; A's hold step agrees with the 1e-5 run, the trip's end does not (four clocks, 1.8 mV: notes/sim-cost-per-clock.md); CI: @CI@
+   * - R33
+     - a 2:1 ramp split does not double the count: the ratio scales sum abs(sin), not N
+     - serious
+     - Cin split into the ramp's share kr (xcin) and the rest (xcini, with xlini, xlvgi, xlaxi); kr from the whole-sequence equations so that each count at tt sits nearest 96: 0.43 (BQ3), 0.90 (BQ1; the largest share that leaves a legal cap), 0.59 (BQ2)
+     - the script prints each count's slope and the share it chose; a unit test checks the netlists' kr against capdesign.RAMP_SHARE and the equations
+     - computed counts 96 / 102 / 97 at tt, slopes 0.64 / 0.73 / 0.63 % of count per % of response; measured at tt 91 / 100 / 97 (runs of R25). The smaller ramp step raises delta's share (analyzer rows 7.7 / 10.9 / 11.2 % at tt, signoff sim analyzer 2026-12-24 04:50-04:57 UTC), and the computed counts at fast_hot are 135-143, past the stall at 128: open (signoff/pending)
