@@ -52,9 +52,9 @@ is a single ngspice run made while designing, not a bench of this tree.
 | filter-mode supply current, tt | 6.63 uA | ≤ 12 uA | the working-tree run |
 | least phase margin: every OTA loop broken inside its biquad's own network (39 loops: integrating, unity-gain and holding), the two reference buffers | 65.80 deg (tt), 60.31 (slow_cold: BQ3's first OTA holding in filter mode), 66.16 (fast_hot) | ≥ 60 deg | the working-tree run |
 | comparator offset sigma, 30 samples, tt, fed by a real analyzer (BQ3 in CDS), A sampled at p1's fall | 1.24 mV | ≤ 2 mV | the working-tree run |
-| analyzer's own step a clock as a share of the typical count it moves, BQ1 / BQ2 / BQ3 as analyzer | 7.3 / 10.4 / 8.9 % (tt), 3.5 / 6.2 / 8.1 % (slow_cold), 20.4 / 32.2 / 32.3 % (fast_hot); CA's switch opens 4.5 / 8.6 / 2.4 ns before A's channel; a held A moves 0.005-0.076 mV a clock | ≤ 5 % (architecture's budget; signoff/pending) | the working-tree run; before the OTAs' output compensation 1.7 / 3.7 / 8.4 % at tt (signoff sim analyzer, 2026-12-24 00:11-00:18 UTC; notes/analyzer-charge-per-clock.md) |
+| analyzer's own step a clock as a share of the typical count it moves, BQ1 / BQ2 / BQ3 as analyzer (the ramp through its share of the sampling cap) | 7.7 / 10.9 / 11.2 % (tt), 3.5 / 6.5 / 9.9 % (slow_cold), 21.5 / 34.1 / 38.6 % (fast_hot) | ≤ 5 % (architecture's budget; signoff/pending) | signoff sim analyzer, three corners, 2026-12-24 04:50-04:58 UTC; before the OTAs' output compensation and the split 1.7 / 3.7 / 8.4 % at tt (notes/analyzer-charge-per-clock.md) |
 | oscillator peak (half-peak farthest from 150 mV), drift | 140.31 / 140.11 / 141.08 mV at tt (osc1 / 2 / 3), 126.90-127.68 at slow_cold, 155.74-156.54 at fast_hot; drift at most 0.674 % | 100-200 mV, < 3 % | the CI run below (100 ns maximum step) |
-| phase counts (typical stored: 38 / 96 / 49) | at tt 35 / 86 / 51 (phases 1 / 2 / 3; done at clocks 277, 328, 294); phase 2 79 at slow_cold, 91 at fast_hot; phases 1 (slow_cold, fast_hot) and 3 (fast_hot) stop with 'timestep too small' | 32-224 at tt (met), ±10 % of the typical count (signoff/pending) | the CI run below; 5.0-5.5 CPU s a clock |
+| phase counts against the computed typical counts 96 / 102 / 97 (scripts/bistcount.py) | at tt 91 / 100 / 97 (phases 1 / 2 / 3; done at clocks 332, 471, 341); the computed counts at slow_cold 84 / 95 / 86 and at fast_hot 143 / 137 / 135 | 32-224 at tt (met), ±10 % of the typical count (met at tt; the corners in signoff/pending) | signoff sim phase1..3 at tt, 2026-12-24 05:45-06:30 UTC, 5.1-5.5 CPU s a clock; the corners' runs in the CI run below |
 | integrated output noise (estimate from .noise) | 438 / 522 / 421 uV rms (tt / slow_cold / fast_hot) | ≤ 400 (stretch) | the working-tree run |
 | clock generator gap / lead | 9.66 / 6.02 ns at tt; 6.60 / 4.01 at fast_hot; 15.08 / 9.68 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, tt 2026-12-24 01:34 UTC, fast_hot and slow_cold 2026-12-23 (before the comparator's clock moved to p1's fall; the phases did not move) |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
@@ -73,9 +73,14 @@ costs 1.9-2.4 s a clock. The OTAs' output compensation, which the phase-margin r
 (notes/stability-real-networks.md), lengthens their slew in reset and stopped three oscillator runs
 at 500 ns, so the oscillator benches take 100 ns (notes/ota-compensation.md); it also moved the
 analyzer's own step out of its budget. The lasting fix for both is in the OTA (a higher
-folding-node pole), open.
+folding-node pole), open. A whole phase run at tt costs 5.1-5.5 CPU s a clock
+with ten forced breakpoints after each clock edge (which the comparator's edges need:
+notes/test-mode-edge-breakpoints.md); the three phases take 1,110 clocks from their starts (341,
+481 and 351 clocks a run). A histogram of a phase run's accepted points: 272 a clock, 110 of them in
+the 30 ns after the two clock edges, 162 between them, where the 50 ns maximum step sets 154
+(notes/sim-cost-per-clock.md).
 
-doc/design_review.rst is the project's design-review table (R1-R20, C1, C2); doc/datasheet.md the
+doc/design_review.rst is the project's design-review table (R1-R33, C1, C2); doc/datasheet.md the
 block figures; notes/ the design failures met, each with its cause and fix.
 
 ## Tools and commands
