@@ -351,7 +351,8 @@ With the figures of the CI run of commit b6ffaa2 (`python3 scripts/bistcount.py`
 Without δ and the held drift the counts are 88.3 / 95.6 / 89.4 at tt and move by at most 1.1 % over the
 corners: the spread is δ's, which is over its budget (signoff/pending; notes/analyzer-charge-per-clock.md).
 Before the split (kr = 1, S = 0) the script gave 36 / 87 / 49 at tt, where the transistor runs of the
-same CI read 35 / 86 / 51.
+same CI read 35 / 86 / 51. With the split and S, the phase runs at tt read 91 / 100 / 97 against the
+computed 96 / 102 / 97 (signoff sim phase1..3 at tt, 2026-12-24 05:45-06:30 UTC).
 
 ## Blocks
 
@@ -455,16 +456,29 @@ d_cosim. The tester's side is plain sources through kit buffers: reset released,
 configuration shifted in on sdi while sen is high, a start pulse, and sen high again from the start
 on, so that the count, loaded into the shift register when done rises, leaves on sdo in the eight
 clocks from there (MSB first). The run stops ten clocks after done rises (ngspice's stop when), or at
-the bound LAST clocks, which fails. It prints count; count_dev_pct, against the typical count stored
-with the controller's band (rtl/bist_bands.svh); done_clock; the peaks that show that the analyzer
-and the device under test stay linear (a_peak_mv: A.v1 from vag, from the release of reset to done;
-t_v1_peak_mv, t_v2_peak_mv: T's outputs over the same time); the state at the release of reset
-(g_release_mv: G.v1 − vag, against vpre_mv = vpre − vag; a_release_mv: A.v1 − vag); and
-cpu_s_per_clock. Two environment variables serve the cost and convergence study only
-(notes/sim-cost-per-clock.md) and are set by no signoff bench: FUMEFILTER_SEGMENT=N runs N clocks
-from the clock that sees start (reset, then the trip) and prints that segment's figures instead;
-FUMEFILTER_BKPTS=K[:S] puts K forced breakpoints S ns apart after each clock edge instead of none
-(S defaults to 3).
+the bound LAST (640 clocks, past the end of any phase that the controller's own bounds allow),
+which fails. A source on a node of its own puts ten breakpoints 3 ns apart after each clock edge,
+so that the comparator's regeneration is taken in short steps (notes/test-mode-edge-breakpoints.md).
+It prints:
+- count; count_computed, the count that scripts/bistcount.py computes at the bench's corner with the
+  phase's settle length, and count_diff (measured minus computed); count_dev_pct against the typical
+  count stored with the band (rtl/bist_bands.svh); settle_periods;
+- done_clock (from the first clock rise), integrate_clock (from the start: A's input switch's first
+  toggle) beside integrate_clock_computed;
+- trip_level_mv (A.v1 − vag at mid-φ1 of the first clock that A holds after the trip) and
+  a_start_mv (A at the last held clock before integrate, against that level: its drift while it holds)
+  beside a_start_computed_mv;
+- delta_share_pct and startup_pct, the script's δ's share of the count and T's start-up share at the
+  bench's corner;
+- the peaks at mid-φ1 of each clock from the release of reset to done, clear of the edges' spikes, that
+  show the analyzer and the device under test linear: a_peak_mv (A.v1), t_v1_peak_mv and t_v2_peak_mv
+  (T), g_peak_mv (G.v1);
+- the state at the release of reset (g_release_mv: G.v1 − vag, against vpre_mv = vpre − vag;
+  a_release_mv: A.v1 − vag), and cpu_s_per_clock.
+Two environment variables serve the cost and convergence study only (notes/sim-cost-per-clock.md)
+and are set by no signoff bench: FUMEFILTER_SEGMENT=N runs N clocks from the clock that sees start
+(reset, then the trip) and prints that segment's figures instead; FUMEFILTER_BKPTS=K[:S] puts K
+forced breakpoints S ns apart after each clock edge instead of the bench's ten (S defaults to 3).
 
 ### idd
 
