@@ -29,3 +29,11 @@ the script gives 36 / 87 / 49 where the transistors read 35 / 86 / 51, and done 
 The spread over corners: without δ and the held drift the counts move by at most 1.1 % over the
 three corners; with them, fast_hot reads 35-49 % high (δ there is three to four times tt's, and of
 the sign that lengthens the ramp). No settle length helps; δ must come down (signoff/pending).
+
+## Check at tt with the split ramp and S
+
+signoff sim phase1..3 at tt (2026-12-24 05:45-06:30 UTC, ten breakpoints after each clock edge):
+91 / 100 / 97 against the computed 96 / 102 / 97, integrate from clocks 102 / 230 / 104 against
+103 / 231 / 104. A second run with twenty breakpoints 2 ns apart read 92 / 99 / 96. Phase 1's -5 counts (-5.2 %) is the largest difference and is not explained
+yet; the G peak at mid-φ1 in the phase runs is 145 mV against the osc bench's 140 mV that the
+script takes, which moves δ's share by a few tenths of a count, not five.
