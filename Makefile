@@ -21,10 +21,14 @@ $(VENV)/bin/python3:
 	$(VENV)/bin/pip install -q --disable-pip-version-check pytest matplotlib
 
 # The main job: the filter at typical (gain at 1 kHz) and one test phase's count, with a PNG of
-# the phase's waveforms, its count in the title, in build/demo/.
+# the phase's waveforms, its count and the gain in the title, in build/demo/. signoff sim judges the
+# rows and exits non-zero while one has no value (phase1_agree needs the model: signoff/pending);
+# the demo goes on to the PNG, which fails where a run left no count or no gain.
 demo: logic venv
-	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CFG) gain phase1 --corner tt -j 2 --out build/demo/sim
-	$(VENV)/bin/python3 scripts/plot_phase.py build/demo/sim/spec/phase1/tt/phase.txt build/demo/phase1_tt.png
+	-PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(SIGNOFF) sim $(CFG) gain phase1 --corner tt -j 2 --out build/demo/sim
+	$(VENV)/bin/python3 scripts/plot_phase.py build/demo/sim/spec/phase1/tt/phase.txt build/demo/phase1_tt.png \
+	  build/demo/sim/spec/gain/tt/command.log
+	@echo "demo: build/demo/phase1_tt.png"
 
 # Short tests of the project's own measurement and design code.
 unit:
