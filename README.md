@@ -94,7 +94,7 @@ the pending list; it is not a sign-off).
   with a PNG in build/demo/: each clock's G.v1, T.v2 and A.v1 at mid-φ1, done and the count's bits on
   sdo, and the count, the computed count and the gain in its title. It makes the project's venv
   (pytest, matplotlib) first. Its time is the phase run's: 342 clocks at about 5.5 CPU s a clock,
-  about 31 minutes, with the gain run (about 6 CPU minutes) beside it on a second core. signoff sim
+  about 31 minutes, with the gain run (about 13 CPU minutes) beside it on a second core. signoff sim
   exits non-zero there because phase1_agree has no value until the model exists (signoff/pending);
   the demo goes on to the PNG, and fails where a run left no count or no gain. Run 2026-12-24
   06:19-06:55 UTC (beside CI): 35 minutes, count 91 against the computed 96, gain -3.134 dB; its PNG
