@@ -92,10 +92,9 @@ comes from the model, which is not built yet. "Not yet" says why.
    * - R11
      - CI's wall time does not close by itself
      - serious
-     - one decoder output per control net, settle chosen for cost (S = 0, doc/design.md), bounded
-       command benches, cpu_s_per_clock printed by every whole-IP bench
+     - one decoder output per control net, the shortest settle per phase that the counts allow (S = 0, 1, 0: R31), command benches bounded above their length, cpu_s_per_clock printed by every whole-IP bench
      - .ci/run's wall time; cpu_s_per_clock
-     - cpu_s_per_clock printed by the gain (2.49 at tt), idd (3.80) and oscillator benches (0.66-0.92, one biquad, against its 0.5), signoff sim on a loaded machine, 2026-12-23 08:34-10:05 UTC; the phase benches are bounded at 3 minutes in CI because a phase does not end (R1); CI's wall time: README
+     - cpu_s_per_clock printed by the gain (2.49 at tt), idd (3.80) and oscillator benches (0.66-0.92, one biquad, against its 0.5), signoff sim on a loaded machine, 2026-12-23 08:34-10:05 UTC; the phase runs at tt cost 5.1-5.5 CPU s a clock and end (signoff sim, 2026-12-24 05:45-06:30 UTC); CI's wall time and CPU total: README
    * - R12
      - the limiter's coupling cap cannot pass the charge it must return (Cx = 50 fF)
      - serious
