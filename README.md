@@ -96,9 +96,10 @@ the pending list; it is not a sign-off).
   (pytest, matplotlib) first. Its time is the phase run's: 342 clocks at about 5.5 CPU s a clock,
   about 31 minutes, with the gain run (about 13 CPU minutes) beside it on a second core. signoff sim
   exits non-zero there because phase1_agree has no value until the model exists (signoff/pending);
-  the demo goes on to the PNG, and fails where a run left no count or no gain. Run 2026-12-24
-  06:19-06:55 UTC (beside CI): 35 minutes, count 91 against the computed 96, gain -3.134 dB; its PNG
-  is doc/phase1_tt.png (scripts/plot_phase.py).
+  the demo goes on to the PNG (make prints "Error 1 (ignored)" for that step), and fails where a run
+  left no count or no gain. Run of this tree's demo on a clean clone, 2026-12-24 07:00-07:33 UTC
+  (beside CI): rc 0, 34 minutes, 40 CPU minutes, count 91 against the computed 96, gain -3.134 dB; the
+  PNG of the same figures from the run before it is doc/phase1_tt.png (scripts/plot_phase.py).
 - `make test` — everything CI checks, and what `.ci/run` calls: the logic built from source, the unit
   tests of the project's measurement and design code, then `signoff run`, whole, on each
   configuration in `signoff/`, and the pending list printed. SIGNOFF FAIL or ERROR fails it.
