@@ -256,7 +256,7 @@ comes from the model, which is not built yet. "Not yet" says why.
      - serious
      - inverters counted in the device budget; the segment's cost and a convergence check against reltol 1e-5
      - the 40-clock segment at reltol 1e-3 and 1e-5; CI's CPU total
-     - best 3.81 CPU s a clock at reltol 1e-3 against the 3 s aim, missed after four recorded attempts; A's hold step agrees with the 1e-5 run, the trip's end does not (four clocks, 1.8 mV: notes/sim-cost-per-clock.md); CI: @CI@
+     - best 3.81 CPU s a clock at reltol 1e-3 against the 3 s aim, missed after four recorded attempts; A's hold step agrees with the 1e-5 run, the trip's end does not (four clocks, 1.8 mV: notes/sim-cost-per-clock.md); CI on a clean clone of ed537fc: 5,819 s wall on 8 cores, 552 CPU minutes, at least 276 minutes on 2 (README)
    * - R33
      - a 2:1 ramp split does not double the count: the ratio scales sum abs(sin), not N
      - serious

@@ -47,24 +47,25 @@ is a single ngspice run made while designing, not a bench of this tree.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| gain at 1 kHz, relative to DC | -3.132 dB (tt), -3.071 (slow_cold), -3.018 (fast_hot) | -3.0 ± 0.6 dB (BQ3 extracted: not drawn yet, so schematic) | signoff run, 2026-12-24 01:50-02:28 UTC ("the working-tree run" below) |
-| largest OTA output excursion, 150 mV in | 176.33-176.44 mV over the three corners | ≤ 200 mV | the working-tree run |
-| filter-mode supply current, tt | 6.63 uA | ≤ 12 uA | the working-tree run |
-| least phase margin: every OTA loop broken inside its biquad's own network (39 loops: integrating, unity-gain and holding), the two reference buffers | 65.80 deg (tt), 60.31 (slow_cold: BQ3's first OTA holding in filter mode), 66.16 (fast_hot) | ≥ 60 deg | the working-tree run |
-| comparator offset sigma, 30 samples, tt, fed by a real analyzer (BQ3 in CDS), A sampled at p1's fall | 1.24 mV | ≤ 2 mV | the working-tree run |
-| analyzer's own step a clock as a share of the typical count it moves, BQ1 / BQ2 / BQ3 as analyzer (the ramp through its share of the sampling cap) | 7.7 / 10.9 / 11.2 % (tt), 3.5 / 6.5 / 9.9 % (slow_cold), 21.5 / 34.1 / 38.6 % (fast_hot) | ≤ 5 % (architecture's budget; signoff/pending) | signoff sim analyzer, three corners, 2026-12-24 04:50-04:58 UTC; before the OTAs' output compensation and the split 1.7 / 3.7 / 8.4 % at tt (notes/analyzer-charge-per-clock.md) |
-| oscillator peak (half-peak farthest from 150 mV), drift | 140.31 / 140.11 / 141.08 mV at tt (osc1 / 2 / 3), 126.90-127.68 at slow_cold, 155.74-156.54 at fast_hot; drift at most 0.674 % | 100-200 mV, < 3 % | the CI run below (100 ns maximum step) |
-| phase counts against the computed typical counts 96 / 102 / 97 (scripts/bistcount.py) | at tt 91 / 100 / 97 (phases 1 / 2 / 3; done at clocks 332, 471, 341); the computed counts at slow_cold 84 / 95 / 86 and at fast_hot 143 / 137 / 135 | 32-224 at tt (met), ±10 % of the typical count (met at tt; the corners in signoff/pending) | signoff sim phase1..3 at tt, 2026-12-24 05:45-06:30 UTC, 5.1-5.5 CPU s a clock; the corners' runs in the CI run below |
-| integrated output noise (estimate from .noise) | 438 / 522 / 421 uV rms (tt / slow_cold / fast_hot) | ≤ 400 (stretch) | the working-tree run |
+| gain at 1 kHz, relative to DC | -3.134 dB (tt), -3.083 (slow_cold), -3.003 (fast_hot) | -3.0 ± 0.6 dB (BQ3 extracted: not drawn yet, so schematic) | the CI run below |
+| largest OTA output excursion, 150 mV in | 176.40-176.66 mV over the three corners | ≤ 200 mV | the CI run below |
+| filter-mode supply current, tt | 6.63 uA | ≤ 12 uA | the CI run below |
+| least phase margin: every OTA loop broken inside its biquad's own network (39 loops: integrating, unity-gain and holding), the two reference buffers | 65.80 deg (tt), 60.31 (slow_cold: BQ3's first OTA holding in filter mode), 66.16 (fast_hot) | ≥ 60 deg | the CI run below |
+| comparator offset sigma, 30 samples, tt, fed by a real analyzer (BQ3 in CDS), A sampled at p1's fall | 1.18 mV | ≤ 2 mV | the CI run below |
+| analyzer's own step a clock as a share of the typical count it moves, BQ1 / BQ2 / BQ3 as analyzer (the ramp through its share of the sampling cap) | 7.3 / 10.4 / 9.7 % (tt), 3.2 / 6.6 / 9.7 % (slow_cold), 21.5 / 34.1 / 38.2 % (fast_hot) | ≤ 5 % (architecture's budget; signoff/pending) | the CI run below; before the OTAs' output compensation and the split 1.7 / 3.7 / 8.4 % at tt (notes/analyzer-charge-per-clock.md) |
+| oscillator peak (half-peak farthest from 150 mV), drift | 140.31 / 140.11 / 141.08 mV at tt (osc1 / 2 / 3), 126.90-127.70 at slow_cold, 155.74-156.55 at fast_hot | 100-200 mV, < 3 % | the CI run below (100 ns maximum step) |
+| phase counts against the computed typical counts 96 / 102 / 97 (scripts/bistcount.py) | at tt 91 / 100 / 97 (phases 1 / 2 / 3; done at clocks 332, 471, 341); slow_cold 77 / 92 / 84 (computed 84 / 95 / 86); fast_hot 112 / stopped ('timestep too small' at 2.000 ms) / 109 (computed 143 / 137 / 135) | 32-224 at tt (met), ±10 % of the typical count (met at tt; the corners miss: signoff/pending) | the CI run below, 4.5-8.1 CPU s a clock |
+| integrated output noise (estimate from .noise) | 435 / 516 / 420 uV rms (tt / slow_cold / fast_hot) | ≤ 400 (stretch) | the CI run below |
 | clock generator gap / lead | 9.66 / 6.02 ns at tt; 6.60 / 4.01 at fast_hot; 15.08 / 9.68 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, tt 2026-12-24 01:34 UTC, fast_hot and slow_cold 2026-12-23 (before the comparator's clock moved to p1's fall; the phases did not move) |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
 
-"The working-tree run" is `signoff run signoff/fumefilter.toml` on this tree before its last
-changes (the oscillator benches' maximum step, the phase benches' bounds), 2026-12-24 01:50-02:28 UTC.
+"The CI run below" is `.ci/run` on a clean clone of commit ed537fc (2026-12-24 06:34-08:11 UTC);
+the later commits change text, the demo's plot script and Makefile target, and the review table.
 
-**Simulation cost.** Filter mode: the gain bench costs 2.14 / 2.12 / 2.18 CPU s a simulated clock
-(tt / slow_cold / fast_hot), against the 2 s budget; one biquad in oscillator mode 0.67-0.79 s
-against 0.5 (the working-tree run, at 500 ns). Test mode: a 40-clock segment of phase 2 at tt costs
+**Simulation cost.** Filter mode: the gain bench costs 2.84 / 2.93 / 2.92 CPU s a simulated clock
+(tt / slow_cold / fast_hot) in the CI run below, with all eight cores busy (2.12-2.18 in a quieter
+signoff run of 2026-12-24 01:50-02:28 UTC), against the 2 s budget; one biquad in oscillator mode
+1.0-1.2 s at 100 ns (the CI run below) against 0.5. Test mode: a 40-clock segment of phase 2 at tt costs
 3.81 CPU s a clock at best (267 accepted points a clock, 50 ns maximum step, no forced
 breakpoints), against the 3 s aim: missed after four recorded attempts; longer steps cost more
 iterations a point, and 500 ns stops (notes/sim-cost-per-clock.md). The analyzer's held step agrees
@@ -116,8 +117,10 @@ the pending list; it is not a sign-off).
   notes/sim-cost-per-clock.md (outside CI).
 
 `.ci/run` installs what the project uses into a venv of its own and runs `make test`. Its wall time
-is printed at its end. The last clean-clone run (commit b6ffaa2; the later commits change text and the
-demo's plot script only; 8 cores, empty HOME, 2026-12-24 02:30-03:38 UTC) took 4,056 s (68 minutes), rc 0, SIGNOFF
-OPEN, 15 of 31 spec items passed. Its CPU total was not measured; from the machine's load (all 8
-cores busy for most of the run) it is about 480 CPU minutes, so on 2 cores it would take about four
-hours, past the 120 minutes: the nine phase runs (25-40 CPU minutes each) are most of it.
+is printed at its end. The last clean-clone run (commit ed537fc; 8 cores, empty HOME, 2026-12-24
+06:34-08:11 UTC, with the demo running beside it for 34 of its minutes) took 5,819 s (97 minutes),
+rc 0, SIGNOFF OPEN, 15 of 31 spec items passed, 96 unit tests passed. Its CPU total (user and system
+time of all its processes, /usr/bin/time) was 33,123 s, 552 CPU minutes; on 2 cores it would take at
+least 276 minutes, past the 120 minutes (estimate, not run). The nine phase runs (342-481 clocks at
+4.5-8.1 CPU s a clock, 25-50 CPU minutes each) are most of it; the architecture's CI budget of 200
+CPU minutes is missed by the cost a clock (notes/sim-cost-per-clock.md).

@@ -352,7 +352,10 @@ Without δ and the held drift the counts are 88.3 / 95.6 / 89.4 at tt and move b
 corners: the spread is δ's, which is over its budget (signoff/pending; notes/analyzer-charge-per-clock.md).
 Before the split (kr = 1, S = 0) the script gave 36 / 87 / 49 at tt, where the transistor runs of the
 same CI read 35 / 86 / 51. With the split and S, the phase runs at tt read 91 / 100 / 97 against the
-computed 96 / 102 / 97 (signoff sim phase1..3 at tt, 2026-12-24 05:45-06:30 UTC).
+computed 96 / 102 / 97 (signoff sim phase1..3 at tt, 2026-12-24 05:45-06:30 UTC; the same in the
+CI run of ed537fc). At slow_cold they read 77 / 92 / 84 against the computed 84 / 95 / 86, at fast_hot
+112 / (stopped) / 109 against 143 / 137 / 135: the script overstates δ's effect at fast_hot, where
+the analyzer bench's δ is three to four times tt's; why is not found yet.
 
 ## Blocks
 

@@ -143,3 +143,12 @@ regeneration); 162 lie between the edges, where the 50 ns maximum step alone set
 maximum step, not an edge cluster, is the largest share; the recorded attempts at a longer step
 cost more iterations a point or stopped (above). The next cluster, the 15.5 points in the 2 ns at
 the clock's rise, is where p2 falls, the logic's registers change and p1 rises; not mended yet.
+
+## CI with the three phases run to their ends (2026-12-24)
+
+.ci/run on a clean clone of commit ed537fc, 8 cores, empty HOME, 06:34-08:11 UTC (the demo ran beside
+it for 34 minutes): 5,819 s wall, 33,123 CPU s (552 CPU minutes, /usr/bin/time over all its
+processes), rc 0. On 2 cores at least 276 minutes (552 / 2; an estimate, not run), past the 120
+minutes. The nine phase runs cost 4.5-8.1 CPU s a clock over 342-481 clocks (fast_hot the costliest:
+6.9 and 8.1 s a clock in phases 1 and 3), 25-50 CPU minutes each; the architecture's CI budget of 200
+CPU minutes needs about 2 s a clock in test mode.
