@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """analyzer: each biquad as the analyzer, alone, with its real neighbours."""
 import os
-import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import anameas  # noqa: E402
+import bistcount  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
 from gen_logic_io import spice_list  # noqa: E402
@@ -35,12 +35,11 @@ def rise(n):
 
 
 def typical(phase):
-    path = os.path.join(ngrun.ROOT, "rtl", "bist_bands.svh")
-    with open(path) as handle:
-        found = re.search(rf"\bTYP_P{phase}\s*=\s*8'd(\d+)", handle.read())
-    if not found:
-        raise ngrun.RunError(f"{path} holds no TYP_P{phase}")
-    return int(found.group(1))
+    """The typical count stored with the controller's band (rtl/bist_bands.svh)."""
+    try:
+        return bistcount.read_bands(os.path.join(ngrun.ROOT, "rtl", "bist_bands.svh"))[0][phase]
+    except bistcount.CountError as err:
+        raise ngrun.RunError(str(err)) from err
 
 
 def edge_breakpoints(last):

@@ -301,7 +301,8 @@ The settle length S (whole G periods after the first rising sign change, before 
 typical count of each phase are in rtl/bist_bands.svh, which scripts/bistcount.py writes (Typical
 counts, below): S = 0 in phases 1 and 3, S = 1 in phase 2. At the end of the ramp pass is set where
 the count lies in its band [0.9, 1.1] × typical (10·count ≥ 9·typical and 10·count ≤ 11·typical, and
-not the saturated 255); a violation or a new start clears it. One start runs one phase.
+not the saturated 255); a violation or a new start clears it. One start runs one phase. No bench
+reads pass yet (the logic's self-checking bench comes with the sequencer).
 
 Rule for the full sequencer (not built yet): one start runs all three phases in the order 1, 2, 3;
 pass is high only if all three counts lie in their bands; sdo then returns the three counts, phase 1
