@@ -11,8 +11,8 @@ sixth-order Butterworth poles s_k (1.00 kHz, T = 1/128 kHz).  The DC gain is c/a
 and |v1/v2| at f0 is rho = w0 T / b (dynamic-range scaling).  In oscillator mode the damping CQ is
 off and the negative resistor Cn (= n CA) adds +n v1[n-1] to integrator 1.
 
-Run it to print the table that spice/biquad_lq.spice and spice/biquad_hq.spice carry; `--check`
-compares those netlists' capacitor sizes with it.
+Run it to print the table that spice/biquad_lq.spice and spice/biquad_hq.spice carry;
+tests/test_design.py compares those netlists' capacitor values with it.
 """
 import cmath
 import math

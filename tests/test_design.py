@@ -68,6 +68,18 @@ def test_other_caps_are_legal_squares():
                 assert (math.sqrt(0.0256 + 6 * c) - 0.16) / 3 >= 1.14, f"{path}: {key} = {c} fF"
 
 
+def test_netlist_caps_are_capdesigns():
+    # the netlists' CA, CB, CQ and bank are capdesign's ratios, to the 0.01 fF that they carry
+    import netlist
+    root = os.path.join(os.path.dirname(__file__), "..")
+    for k, name in ((1, "bq1"), (2, "bq2"), (3, "bq3")):
+        caps = netlist.biquad_caps(root, k)[1]
+        ref = capdesign.capacitors(name)
+        for key in ("ca", "cb", "cq", "cbk"):
+            assert caps[key] == pytest.approx(ref[key], abs=0.006e-15), f"{name} {key}"
+        assert caps["cu"] == pytest.approx(ref["cin"], abs=0.006e-15), f"{name} cu"
+
+
 def test_split_sampling_cap_is_legal_and_as_designed():
     # Cin = kr cu + (1 - kr) cu: both parts legal squares; each kr is capdesign.RAMP_SHARE's
     import re
