@@ -11,7 +11,7 @@ xmp3 e1 d1 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ; mirror input: small gate area
 xmp4 e2 d1 vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ; mirror output
 xmp5 d1 vcp e1 vdd sg13_lv_pmos w=4u l=1u ng=1 ; PMOS cascode, diode side
 xmp6 out vcp e2 vdd sg13_lv_pmos w=4u l=1u ng=1 ; PMOS cascode, output side: gm*ro ~ 500, the PMOS side is not the gain limit
-xcc out vss cap_cmim w=10u l=10u ; 0.15 pF compensation: the folded cascode's dominant pole sits at its output; an OTA holding its state (feedback factor near 1, only wire and junctions on out) crossed over at 9 MHz with 26-44 deg; 0.15 pF gives every loop at least 60.4 deg, 0.2 pF 65 deg but stops osc3 at tt (notes/ota-compensation.md)
+* compensation: 0.15 pF at the output, in the biquad netlists (xcc1 switched off in analyzer mode, xcc2)
 * estimated wire loads (kit cparasitic, about 0.12 fF/um of Metal1/Metal2 over field) on every internal
 * node; they also bound the solver's iterates there within a long time step (the kit's PSP has no
 * voltage limiting in Newton: notes/ota-internal-node-runaway.md)
