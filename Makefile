@@ -6,7 +6,7 @@ CFG     := signoff/fumefilter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV    := build/venv
 
-.PHONY: all logic venv demo unit test signoff trap clean
+.PHONY: all logic venv demo unit test signoff trap crossings clean
 
 all: logic
 
@@ -55,6 +55,30 @@ signoff:
 # (scripts/osdi_trap.c).
 trap:
 	mkdir -p build && gcc -O1 -shared -fPIC -o build/osdi_trap.so scripts/osdi_trap.c -ldl -lm
+
+# Not called by CI: each block's shortest bench at the four corner crossings of
+# benches/crossings.toml, one signoff sim run (its own folder) a crossing, then doc/crossings.md
+# from their spec/values.csv and spec/table.md. The logic's libraries must be built (make logic);
+# this target does not rebuild them under other runs. Each run's start, end, exit status, commit,
+# uncommitted changes and the netlists' checksums go to build/crossings/CROSSING.run. A miss does not
+# stop the next crossing. --samples 0 leaves out the mismatch row (comp_offset_sigma, 30 samples,
+# drawn at typical); comp_offset still runs once at each crossing for its own row.
+CROSS_CFG     := benches/crossings.toml
+CROSSINGS     := x1_ss_cold_rctyp x2_ff_hot_lowv x3_ss_cold_rcfast x4_ff_hot_rcslow
+CROSS_BENCHES := osc1 osc2 osc3 stability comp_offset clkgen bias_ref limiter_iv tgate_ron
+crossings:
+	@for so in osc_wrap ana_wrap; do [ -s build/logic/$$so.so ] || { echo "crossings: build/logic/$$so.so is missing: make logic"; exit 1; }; done
+	mkdir -p build/crossings
+	@for c in $(CROSSINGS); do \
+	  f=build/crossings/$$c.run; \
+	  { echo "start $$(date -u +%Y-%m-%dT%H:%M:%SZ)"; echo "commit $$(git rev-parse HEAD)"; \
+	    git diff --stat | sed 's/^/diff /'; md5sum spice/*.spice | sed 's/^/md5 /'; } > $$f; \
+	  echo "== signoff sim $(CROSS_CFG) $(CROSS_BENCHES) --corner $$c --samples 0 -j 3 --out build/crossings/$$c"; \
+	  $(SIGNOFF) sim $(CROSS_CFG) $(CROSS_BENCHES) --corner $$c --samples 0 -j 3 --out build/crossings/$$c \
+	    > build/crossings/$$c.log 2>&1; \
+	  echo "rc $$?" >> $$f; echo "end $$(date -u +%Y-%m-%dT%H:%M:%SZ)" >> $$f; tail -n 3 build/crossings/$$c.log; \
+	done
+	$(PY) scripts/crossings_table.py --config $(CROSS_CFG) --runs build/crossings $(addprefix --crossing ,$(CROSSINGS)) --out doc/crossings.md
 
 clean:
 	rm -rf build
