@@ -375,7 +375,11 @@ the corners (bench ota_ac, signoff sim at each corner, 2026-12-22); input offset
 over 30 samples of the kit's mismatch models (one op run, 2026-12-22).
 
 Compensation: the dominant pole is at the output, and 0.15 pF of cap_cmim from the output to vss
-sets it. Without it an OTA holding its state (feedback factor near 1, only wire and junctions on its
+sets it. The capacitor sits in the biquad netlists, not in the OTA cell: OTA2's (xcc2) is fixed;
+OTA1's (xcc1) reaches vss through switches that are open in analyzer mode except while ug1 is on
+(xcs1 on t_bkb, xcs1u on n_ug1), because on v1 it slowed OTA1's loop as cn1 opened and left more of
+cn1's charge in A's state (notes/analyzer-output-cap.md). In analyzer φ1 OTA1's loop (ana1) needs
+no output cap; in φ2e (cds1, unity gain) it does. Without it an OTA holding its state (feedback factor near 1, only wire and junctions on its
 output) crossed over near 9 MHz, where the folding node's pole (the NMOS cascode's 12u x 3u gate and
 the sink's drain) had taken most of the margin: 26-44 deg. With it every loop of the IP has at least
 60.3 deg (stability bench at three corners, the working-tree run of 2026-12-24). The capacitor
