@@ -178,7 +178,7 @@ comes from the model, which is not built yet. "Not yet" says why.
        p1e's fall, so its charge lands on the open-loop output and not in CA; default-size channel and
        inn copy switch (doc/design.md, Comparator path)
      - analyzer bench (delta and count_shift_pct, each biquad as analyzer, three corners); comp_offset
-     - the share of a typical count that A's own step moves, BQ1 / BQ2 / BQ3: 7.3 / 10.4 / 8.9 % at tt, 3.5 / 6.2 / 8.1 % at slow_cold, 20.4 / 32.2 / 32.3 % at fast_hot, against 5 %: missed since the OTAs' 0.15 pF output compensation (R23); before it 1.7 / 3.7 / 8.4 % at tt after three recorded attempts (notes/analyzer-charge-per-clock.md); the working-tree run (signoff run, 2026-12-24 01:50-02:28 UTC); signoff/pending
+     - the share of a typical count that A's own step moves, BQ1 / BQ2 / BQ3: 7.3 / 10.4 / 8.9 % at tt, 3.5 / 6.2 / 8.1 % at slow_cold, 20.4 / 32.2 / 32.3 % at fast_hot, against 5 %: missed since the OTAs' 0.15 pF output compensation (R23); before it 1.7 / 3.7 / 8.4 % at tt after three recorded attempts (notes/analyzer-charge-per-clock.md); the working-tree run (signoff run, 2026-12-24 01:50-02:28 UTC); signoff/pending Since: OTA1's output cap is switched out of v1 while cn1 opens and the island's on-switches are the narrowest (their gate current was half the held drift at fast_hot); delta/r in scratch copies of the bench's decks, -1.4..+1.1 % (BQ1) and -2.1..+1.7 % (BQ3) over the three corners, 2026-12-24 11:50-12:00 UTC (notes/analyzer-output-cap.md, notes/analyzer-gate-current.md); the bench itself not rerun on them.
    * - R22
      - the summing-node switch's and CA's switch's charge add every clock; A drifts while it holds
      - serious
