@@ -109,6 +109,10 @@ the pending list; it is not a sign-off).
 - `python3 scripts/bistcount.py` — the typical counts of the three phases from the charge equations
   over the whole sequence, at each corner, with the start-up's share, δ's share and each count's
   slope; `--write` writes rtl/bist_bands.svh, `--check` (a unit test) fails where it is out of date.
+- `make crossings` — outside CI: each block's shortest bench (osc1..3, stability, comp_offset, clkgen,
+  bias_ref, limiter_iv, tgate_ron) at four corner crossings (benches/crossings.toml), then
+  doc/crossings.md; about 52 minutes on 3 cores. Its one run so far (2026-12-24) found misses that
+  signoff/pending lists; netlists changed under three of its four crossings.
 - `make trap` — a development aid outside CI: build/osdi_trap.so, preloaded into ngspice
   (`LD_PRELOAD=build/osdi_trap.so TRAP_LIMIT=20 ngspice -b run.sp`), prints every Newton iterate in
   which a kit MOS or poly resistor sees a terminal beyond the limit; it found the cause of the
