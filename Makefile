@@ -6,7 +6,7 @@ CFG     := signoff/fumefilter.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV    := build/venv
 
-.PHONY: all logic venv demo unit test signoff trap crossings clean
+.PHONY: all logic venv demo unit test signoff trap crossings layout clean
 
 all: logic
 
@@ -79,6 +79,13 @@ crossings:
 	  echo "rc $$?" >> $$f; echo "end $$(date -u +%Y-%m-%dT%H:%M:%SZ)" >> $$f; tail -n 3 build/crossings/$$c.log; \
 	done
 	$(PY) scripts/crossings_table.py --config $(CROSS_CFG) --runs build/crossings $(addprefix --crossing ,$(CROSSINGS)) --out doc/crossings.md
+
+# BQ3's layout from its Magic script (the kit's device generators): build/layout/biquad_hq.gds.
+layout:
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(CURDIR)/layout/biquad_hq.tcl < /dev/null > magic.log 2>&1
+	test -s build/layout/biquad_hq.gds
 
 clean:
 	rm -rf build

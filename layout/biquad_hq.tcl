@@ -25,8 +25,9 @@ array set ota {
   mp4   {0.5 2  1}
   mp5   {4   1  1}
   mp6   {4   1  1}
-  cc    {10 10  1}
 }
+# the OTAs' output compensation, now in the biquad's netlist (xcc1 switched to vss, xcc2), w l
+set cc {10 10}
 
 # ---- capacitors (spice/biquad_hq.spice defaults, fF) and their unit counts ----
 set ca 419.13 ; set cb 611.15 ; set cq 10.79 ; set cn 2.3 ; set cbk 838.26
@@ -145,9 +146,10 @@ proc ota_pair {o inp inn} {
 # ---- the rows' contents ----
 # NMOS row, integrator 1's switches next to OTA1, integrator 2's after OTA2
 set n_int1 [list \
-  [list nmos v1 n_ug1 s1 0.5 0.13] [list nmos s1 n_ug1b s1 0.15 0.13] \
+  [list nmos c1 t_bkb vss 0.3 0.13] [list nmos c1 n_ug1 vss 0.3 0.13] \
+  [list nmos v1 n_ug1 s1 0.47 0.13] [list nmos s1 n_ug1b s1 0.15 0.13] \
   [tgn a1 v1 t_cn1 0.6] [tgn a1 vag t_rv1] [tgn a1 vpre t_rp1] \
-  [list nmos r1 n_r1v vcm 0.3 0.13] [list nmos r1 n_r1s s1 0.3 0.13] \
+  [list nmos r1 n_r1v vcm 0.3 0.13] [list nmos r1 n_r1s s1 0.15 0.13] \
   [tgn l_in in t_lin] [tgn l_in aux t_lax] [tgn l_in vag t_lvg] \
   [tgn l_ini in t_lin] [tgn l_ini vag t_lvg] [tgn l_ini vag t_lax] \
   [tgn l_fb v2 t_fv2] [tgn l_fb vag t_fvg] [tgn l_q v1 t_qv1] [tgn l_q vag t_qvg] \
@@ -155,7 +157,7 @@ set n_int1 [list \
   [list nmos sx t_lim s1 0.3 0.13] [list nmos sx t_limb vcm 0.3 0.13] \
   [tgn x vag t_limb] [list nmos x gn v1 0.3 2] \
   [tgn gp vlimp t_lim] [tgn gn vlimn t_lim] [list nmos gn t_limb vss 0.3 0.13] \
-  [list nmos sb t_bk s1 0.3 0.13] [list nmos sb t_bkb vcm 0.3 0.13] \
+  [list nmos sb t_bk s1 0.15 0.13] [list nmos sb t_bkb vcm 0.3 0.13] \
   [tgn ab a1 t_bk] [tgn ab vag t_bkb] ]
 set n_int2 [list \
   [list nmos v2 t_rv2 s2 0.3 0.13] [tgn a2 v2 t_cn2 4.8] [tgn a2 v2 t_cn2 4.8] [tgn a2 vag t_rv2] \
@@ -310,7 +312,7 @@ proc mim {kind w l cx cy ch} {
 }
 
 # array nets: their spines stand in a band between the rows and the array
-set anets {s1 a1 s2 a2 sb ab sx x r1 l_fb r2 l_21 l_in l_ini l_q l_n vss v1 v2}
+set anets {s1 a1 s2 a2 sb ab sx x r1 l_fb r2 l_21 l_in l_ini l_q l_n vss v1 v2 c1}
 set NS 64                                                           ;# spine slots in the band
 set xBand [expr {$xRows + 2.0}]
 set XA [expr {$xBand + 0.8 * [llength $anets] + 4.0}]
@@ -338,10 +340,11 @@ foreach mrow $amap {
   set ytop [expr {$cy - $lmax / 2.0 - 0.6 - 3.3 - $PT * ($T - 1) - 1.0}]
   incr r
 }
-# the OTAs' output compensation caps (xcc, out to vss) below the array, each a single device
-lassign $ota(cc) wcc lcc
+# the OTAs' output compensation caps below the array, each a single device: xcc1 from v1 to its
+# switches' node c1, xcc2 from v2 to vss
+lassign $cc wcc lcc
 set cy [expr {$ytop - $lcc / 2.0 - 0.6}]
-dict set plates O1 {v1 vss} ; dict set plates O2 {v2 vss}
+dict set plates O1 {v1 c1} ; dict set plates O2 {v2 vss}
 mim O1 $wcc $lcc [expr {$XA + $wcc / 2.0 + 1.0}] $cy acc
 mim O2 $wcc $lcc [expr {$XA + 1.5 * $wcc + 4.0}] $cy acc
 set chan(acc) [list [expr {$cy - $lcc / 2.0 - 0.6 - 3.3}] -1]
@@ -447,7 +450,6 @@ foreach p $ports {
 }
 
 select top cell
-puts "yN $yN ytapN $ytapN gN0 $gN0 yP $yP ytapP $ytapP gP0 $gP0"
 puts "biquad_hq: [llength $stubs] stubs, [array size spx] spines, bbox [box values]"
 gds write biquad_hq.gds
 quit -noprompt

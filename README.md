@@ -113,6 +113,10 @@ the pending list; it is not a sign-off).
   bias_ref, limiter_iv, tgate_ron) at four corner crossings (benches/crossings.toml), then
   doc/crossings.md; about 52 minutes on 3 cores. Its one run so far (2026-12-24) found misses that
   signoff/pending lists; netlists changed under three of its four crossings.
+- `make layout` — BQ3 (biquad_hq) drawn by layout/biquad_hq.tcl in Magic from the kit's device
+  generators: build/layout/biquad_hq.gds (about 5 s). `signoff extract layout/biquad_hq.toml biquad_hq`
+  matches it with its schematic; that configuration joins signoff/ once the osc3 bench runs on the drawn
+  cell (signoff/pending, bq3_layout).
 - `make trap` — a development aid outside CI: build/osdi_trap.so, preloaded into ngspice
   (`LD_PRELOAD=build/osdi_trap.so TRAP_LIMIT=20 ngspice -b run.sp`), prints every Newton iterate in
   which a kit MOS or poly resistor sees a terminal beyond the limit; it found the cause of the
