@@ -48,3 +48,7 @@ cds1 (OTA1 in unity gain, analyzer φ2e) 52.2-60.0 deg, every other loop above 6
 (signoff sim 11:50-12:10 UTC): pm_min_deg 66.1 at tt and 66.4 at fast_hot; slow_cold did not finish
 within the bench's 20 minutes in that run (the machine was loaded with three helpers' runs); rerun
 below if it landed.
+
+Filter and oscillator at tt on the netlists as committed (signoff sim gain osc3, 2026-12-24
+14:38-14:50 UTC): gain_1k -3.207 dB, swing 180.84 mV, osc3 141.4 mV with 0.27 % drift; the
+gain bench cost 2.41 CPU s a clock.
