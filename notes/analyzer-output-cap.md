@@ -52,3 +52,7 @@ below if it landed.
 Filter and oscillator at tt on the netlists as committed (signoff sim gain osc3, 2026-12-24
 14:38-14:50 UTC): gain_1k -3.207 dB, swing 180.84 mV, osc3 141.4 mV with 0.27 % drift; the
 gain bench cost 2.41 CPU s a clock.
+
+The analyzer bench itself on the netlists as committed, tt only (signoff sim, 2026-12-24
+14:52-14:59 UTC): δ -0.0006 / +0.0067 / +0.0016 mV a clock, count shift 0.13 / 1.36 / 0.48 %
+(BQ1 / BQ2 / BQ3) against 5 %. slow_cold and fast_hot not yet run.
