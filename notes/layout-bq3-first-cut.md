@@ -29,3 +29,9 @@ All runs on 2026-12-24; `signoff extract` and `signoff run --only drc` on layout
 - **LVS after the netlist changed** (14:40 UTC). OTA1's compensation moved into the biquad (xcc1 to
   c1, with xcs1 and xcs1u), and xug1, xr1s and xbks were resized. The script was updated to match.
   LVS and DRC then passed again (14:44 UTC).
+
+- **osc3 on the extraction: f0 23 % high** (signoff sim layout/biquad_hq.toml osc3 --corner tt,
+  2026-12-24 14:48-15:06 UTC): 1231 Hz against the schematic's 1002.7 Hz, peak 188.89 mV, drift
+  6.7 %. The oscillator's frequency is set by the branch-to-integrating cap ratios (C12/CA, C21/CB),
+  so the drawn units or their wiring strays do not hold those ratios. Cause not read yet (compare the
+  extracted caps of CA, CB, C12 and C21 and the strays on s1, s2, r1 and r2 with the schematic). Open.
