@@ -166,3 +166,27 @@ def analysis_seconds(log):
     if value < 0:
         raise MeasureError(f"negative analysis time {value}")
     return value
+
+
+def settle_time(times, values, target, tol, start):
+    """Time from `start` until values enter the band target ± tol for the rest of the record, the
+    entry interpolated between samples; 0 where they are inside from `start` on. Returns (seconds,
+    settled): a record that ends outside the band gives the time to its end and settled False,
+    a lower bound, not a settle."""
+    if tol <= 0:
+        raise MeasureError(f"band {tol} is no band")
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("times and values differ in length, or fewer than two samples")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError(f"start {start} outside the record {times[0]}..{times[-1]}")
+    outside = [abs(v - target) > tol for v in values]
+    if outside[-1]:
+        return times[-1] - start, False
+    last = max((k for k, out in enumerate(outside) if out), default=-1)
+    if last < 0 or times[last + 1] <= start:
+        return 0.0, True
+    # the band's edge between sample `last` (outside) and the next (inside)
+    a = abs(values[last] - target) - tol
+    b = abs(values[last + 1] - target) - tol
+    t = times[last] + (times[last + 1] - times[last]) * a / (a - b)
+    return max(t - start, 0.0), True

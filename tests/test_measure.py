@@ -140,3 +140,30 @@ def test_analysis_seconds_missing_or_doubled_fails():
 def test_analysis_seconds_garbled_fails():
     with pytest.raises(MeasureError):
         measure.analysis_seconds("Transient analysis time = fast\n")
+
+
+def test_settle_time_interpolates_the_last_band_entry():
+    # 1 V target, 10 mV band: outside at 2 (0.95), inside at 3 (0.995): entry where |v - 1| = 0.01
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 0.5, 0.95, 0.995, 1.0]
+    t, settled = measure.settle_time(times, values, 1.0, 0.01, 1.0)
+    assert settled
+    assert t == pytest.approx(2.0 + 0.04 / 0.045 - 1.0)
+
+
+def test_settle_time_counts_a_late_excursion_and_zero_when_inside_from_start():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    # inside, out (a kick), back inside: the settle is the return, not the first entry
+    t, settled = measure.settle_time(times, [1.0, 1.0, 1.2, 1.0, 1.0], 1.0, 0.01, 0.5)
+    assert settled and t > 2.0
+    # inside from the start on: no settle time
+    assert measure.settle_time(times, [0.0, 1.0, 1.0, 1.0, 1.0], 1.0, 0.01, 1.0) == (0.0, True)
+
+
+def test_settle_time_never_settled_is_a_lower_bound_and_bad_band_fails():
+    times = [0.0, 1.0, 2.0]
+    assert measure.settle_time(times, [0.0, 0.1, 0.2], 1.0, 0.01, 0.5) == (1.5, False)
+    with pytest.raises(MeasureError):
+        measure.settle_time(times, [0.0, 0.1, 0.2], 1.0, 0.0, 0.5)
+    with pytest.raises(MeasureError):
+        measure.settle_time(times, [0.0, 0.1, 0.2], 1.0, 0.01, 5.0)
