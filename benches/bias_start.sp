@@ -2,9 +2,10 @@ bias_start: the bias block's start-up from a supply ramp with no initial conditi
 .include ../spice/bias.spice
 .include ../spice/ota.spice
 * A 1 Tohm shunt on every node, as every whole-IP bench: the OTAs' nodes float between off devices
-* while the bias is still dead. reltol 1e-4: at 1e-3 the iterates on the OTAs' mirror nodes ran away
-* as their cascodes came on, and the run stopped (notes/bias-start-dead-state.md).
-.option rshunt=1e12 reltol=1e-4
+* while the bias is still dead. abstol 1e-12 and reltol 1e-4: with the configuration's 1 nA and 1e-3
+* the iterates on the OTAs' mirror nodes ran away as their cascodes came on, and the run stopped; 1 nA
+* of current error is a tenth of the replica's I0 (notes/bias-start-dead-state.md).
+.option rshunt=1e12 reltol=1e-4 abstol=1e-12
 * Two copies of the block, each with its own supply: a ramps 0 V to vdd in 1 us, b in 1 ms. iref
 * ramps with its supply. The DC values are the operating point that the settle is judged against.
 .param tra=1u trb=1m
@@ -17,20 +18,21 @@ xcira irefa 0 cap_cmim w=25.8u l=25.8u
 xcirb irefb 0 cap_cmim w=25.8u l=25.8u
 xba vdda 0 irefa vbpa vbna vcpa vcna vcma vaga vprea vlimpa vlimna bias
 xbb vddb 0 irefb vbpb vbnb vcpb vcnb vcmb vagb vpreb vlimpb vlimnb bias
-* the lines' neighbours: the IP's six OTAs (three biquads), each in unity gain at vag with 1 pF, and
+* the lines' neighbours: the IP's six OTAs (three biquads), each in unity gain at vcm (their
+* non-inverting input, as in the biquads) with 1 pF, and
 * the wire of vag and vcm to the biquads (as in spice/fumefilter.spice)
-xoa1 vdda 0 vaga oa1 oa1 vbpa vbna vcpa vcna ota
-xoa2 vdda 0 vaga oa2 oa2 vbpa vbna vcpa vcna ota
-xoa3 vdda 0 vaga oa3 oa3 vbpa vbna vcpa vcna ota
-xoa4 vdda 0 vaga oa4 oa4 vbpa vbna vcpa vcna ota
-xoa5 vdda 0 vaga oa5 oa5 vbpa vbna vcpa vcna ota
-xoa6 vdda 0 vaga oa6 oa6 vbpa vbna vcpa vcna ota
-xob1 vddb 0 vagb ob1 ob1 vbpb vbnb vcpb vcnb ota
-xob2 vddb 0 vagb ob2 ob2 vbpb vbnb vcpb vcnb ota
-xob3 vddb 0 vagb ob3 ob3 vbpb vbnb vcpb vcnb ota
-xob4 vddb 0 vagb ob4 ob4 vbpb vbnb vcpb vcnb ota
-xob5 vddb 0 vagb ob5 ob5 vbpb vbnb vcpb vcnb ota
-xob6 vddb 0 vagb ob6 ob6 vbpb vbnb vcpb vcnb ota
+xoa1 vdda 0 vcma oa1 oa1 vbpa vbna vcpa vcna ota
+xoa2 vdda 0 vcma oa2 oa2 vbpa vbna vcpa vcna ota
+xoa3 vdda 0 vcma oa3 oa3 vbpa vbna vcpa vcna ota
+xoa4 vdda 0 vcma oa4 oa4 vbpa vbna vcpa vcna ota
+xoa5 vdda 0 vcma oa5 oa5 vbpa vbna vcpa vcna ota
+xoa6 vdda 0 vcma oa6 oa6 vbpa vbna vcpa vcna ota
+xob1 vddb 0 vcmb ob1 ob1 vbpb vbnb vcpb vcnb ota
+xob2 vddb 0 vcmb ob2 ob2 vbpb vbnb vcpb vcnb ota
+xob3 vddb 0 vcmb ob3 ob3 vbpb vbnb vcpb vcnb ota
+xob4 vddb 0 vcmb ob4 ob4 vbpb vbnb vcpb vcnb ota
+xob5 vddb 0 vcmb ob5 ob5 vbpb vbnb vcpb vcnb ota
+xob6 vddb 0 vcmb ob6 ob6 vbpb vbnb vcpb vcnb ota
 xcoa1 oa1 0 cap_cmim w=25.8u l=25.8u
 xcoa2 oa2 0 cap_cmim w=25.8u l=25.8u
 xcoa3 oa3 0 cap_cmim w=25.8u l=25.8u

@@ -11,9 +11,9 @@ xmpnc vbn vcp pc1 vdd sg13_lv_pmos w=4u l=1u ng=1 ; cascode: holds xmpn's Vsd ne
 xmbn vbn vbn vss vss sg13_lv_nmos w=1.5u l=12u ng=1 ; NMOS unit diode, 0.1 uA: vbn (OTA sinks 4 units); keeps the iref pin off the OTA gates
 * cascode gates: diodes far denser than the cascodes, so that the OTA's NMOS sinks keep Vds 0.15-0.18 V
 * and its PMOS mirror Vsd ~0.18 V over corners: saturated, and the output swing of vag +-250 mV left
-xmpcn vcn vbp vdd vdd sg13_lv_pmos w=1u l=8u ng=1 ; ~50 nA into the vcn diode
-xmcn vcn vcn vss vss sg13_lv_nmos w=0.5u l=25u ng=1 ; vcn diode: Vgs(cascode) + ~0.16 V
-xmncp vcp vbn vss vss sg13_lv_nmos w=1.5u l=24u ng=1 ; ~50 nA out of the vcp diode
+xmpcn vcn vcp vdd vdd sg13_lv_pmos w=0.5u l=15u ng=1 ; the vcn diode's current: a copy of the vcp diode, so vcn follows from iref through vcp alone
+xmcn vcn vcn vss vss sg13_lv_nmos w=1.5u l=66u ng=3 ; vcn diode: Vgs(cascode) + ~0.16 V at the vcp diode's current (3 fingers of 66 um)
+xmncp vcp iref vss vss sg13_lv_nmos w=1.5u l=25u ng=1 ; ~50 nA out of the vcp diode, mirrored from iref's own diode, which the bench current always drives: no line feeds its own current
 xmcp vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=15u ng=1 ; vcp diode: Vsg(cascode) + ~0.18 V
 * bias-line decoupling: the six OTAs' tail and sink gates see their drains through Cgd
 xcbp vbp vdd cap_cmim w=25.8u l=25.8u ; 1 pF
@@ -86,9 +86,8 @@ xmfs1 vlimn vbn mfs1 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; follower sink: 4 NMOS 
 xmfs2 mfs1 vbn mfs2 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; follower sink stack, unit 2 of 4
 xmfs3 mfs2 vbn mfs3 vss sg13_lv_nmos w=1.5u l=12u ng=1 ; follower sink stack, unit 3 of 4
 xmfs4 mfs3 vbn vss vss sg13_lv_nmos w=1.5u l=12u ng=1 ; follower sink stack, unit 4 of 4
-xcrnd rnd vss cap_cmim w=25.8u l=25.8u ; 1 pF: dominant pole of the replica loop (crossover ~ gm_rep / 1 pF), the vlimn pole above it
+xcrnd rnd vss cap_cmim w=12.9u l=12.9u ; 0.25 pF: the replica loop's dominant pole (crossover gm_rep / 0.25 pF, 147-160 kHz, 75-80 deg), the vlimn pole above it; small enough that I0 slews rnd 0.6-0.95 V at power-up in under 20 us. vlimn has no cap of its own: the follower drives it
 xclp vlimp vss cap_cmim w=25.8u l=25.8u ; 1 pF: holds vlimp while the limiter gates switch onto it
-xcln vlimn vss cap_cmim w=25.8u l=25.8u ; 1 pF: same for vlimn
 
 * ---- reference buffers ----
 xbag vdd vss vag_t vag vag vbp vbn bias_vagbuf ; vag buffer in unity gain (fb tied to out)

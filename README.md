@@ -56,6 +56,7 @@ is a single ngspice run made while designing, not a bench of this tree.
 | oscillator peak (half-peak farthest from 150 mV), drift | 140.31 / 140.11 / 141.08 mV at tt (osc1 / 2 / 3), 126.90-127.70 at slow_cold, 155.74-156.55 at fast_hot | 100-200 mV, < 3 % | the CI run below (100 ns maximum step) |
 | phase counts against the computed typical counts 96 / 102 / 97 (scripts/bistcount.py) | at tt 91 / 100 / 97 (phases 1 / 2 / 3; done at clocks 332, 471, 341); slow_cold 77 / 92 / 84 (computed 84 / 95 / 86); fast_hot 112 / stopped ('timestep too small' at 2.000 ms) / 109 (computed 143 / 137 / 135) | 32-224 at tt (met), ±10 % of the typical count (met at tt; the corners miss: signoff/pending) | the CI run below, 4.5-8.1 CPU s a clock |
 | integrated output noise (estimate from .noise) | 435 / 516 / 420 uV rms (tt / slow_cold / fast_hot) | ≤ 400 (stretch) | the CI run below |
+| bias start-up: references and OTA bias lines within 1 % after a supply ramp from 0 V (1 us and 1 ms, no initial condition) | 57.0 us (tt), 83.9 (slow_cold), 34.6 (fast_hot) | ≤ 100 us | signoff sim bias_start at each corner, 2026-12-25 |
 | clock generator gap / lead | 9.66 / 6.02 ns at tt; 6.60 / 4.01 at fast_hot; 15.08 / 9.68 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, tt 2026-12-24 01:34 UTC, fast_hot and slow_cold 2026-12-23 (before the comparator's clock moved to p1's fall; the phases did not move) |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
 
@@ -81,7 +82,7 @@ notes/test-mode-edge-breakpoints.md); the three phases take 1,110 clocks from th
 the 30 ns after the two clock edges, 162 between them, where the 50 ns maximum step sets 154
 (notes/sim-cost-per-clock.md).
 
-doc/design_review.rst is the project's design-review table (R1-R33, C1, C2); doc/datasheet.md the
+doc/design_review.rst is the project's design-review table (R1-R33, C1, C2, F1); doc/datasheet.md the
 block figures; notes/ the design failures met, each with its cause and fix.
 
 ## Tools and commands

@@ -49,15 +49,16 @@ CB 0.61-1.31 pF) lie between the two integrator cases; they are not each simulat
 | vcm buffer | 86.8 | 87.6 | 87.0 |
 | least (row ota_pm, >= 60) | 74.4 | 73.6 | 75.3 |
 
-## References (benches/bias_ref.sp, signoff sim at each corner, while designing the block)
+## References (benches/bias_ref.sp and benches/bias_start.sp, signoff sim at each corner, 2026-12-25)
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| vag, mV (VDD/2 ± 15) | 599.7 | 540.25 | 659.8 |
-| vcm, mV (350 ± 50) | 352.3 | 319.3 | 384.7 |
-| vpre - vag, mV | 145.9 | 130.8 | 161.3 |
-| bias block current with iref, uA (budget 3.0) | 2.11 | 1.94 | 2.34 |
-| worst kick residue after half a clock, mV (0.1) | 0.050 | 0.044 | 0.069 |
+| vag, mV (VDD/2 ± 15) | 599.95 | 540.17 | 659.88 |
+| vcm, mV (350 ± 50) | 353.95 | 321.67 | 385.41 |
+| vpre - vag, mV | 143.98 | 127.71 | 160.47 |
+| bias block current with iref, uA (budget 3.0) | 2.15 | 1.99 | 2.38 |
+| worst kick residue after half a clock, mV (0.1) | 0.049 | 0.043 | 0.068 |
+| start-up from 0 V: references and OTA bias lines within 1 %, us after the ramp, worse of 1 us and 1 ms (row bias_start, ≤ 100) | 57.0 | 83.9 | 34.6 |
 
 ## Clock generator (spice/clkgen.spice, benches/clkgen.sp)
 

@@ -389,13 +389,26 @@ branch's cascode cuts off; that end of the slew is where ngspice's iterates ran 
 
 ### References and biases (bias)
 
-The bias block takes 200 nA into iref and has no self-biased loop. Its current units are an NMOS of
+The bias block takes 200 nA into iref and has no self-biased loop: every current follows from iref's
+own diode, which the bench current drives, in one direction. iref's diode sinks the vcp diode's
+current; a copy of the vcp diode feeds the vcn diode; iref's mirror, cascoded by vcn, feeds the vbp
+diode; vbp's mirror, cascoded by vcp, feeds the vbn diode. No branch takes its current from a line
+that its own current makes, so there is no state without current, and the block starts by itself
+from any supply ramp. Its current units are an NMOS of
 w = 1.5 um, l = 12 um and a PMOS of w = 1 um, l = 4 um, each 0.1 uA a finger. Ratios are made with
 fingers of one width, never with w alone: the kit's narrow-width effect makes a w = 6 um device
-carry 2.5 times a w = 3 um one. Supply, iref included: 2.1 uA at tt, 1.9 at slow_cold, 2.3 at
-fast_hot (bench bias_ref, signoff sim at each corner, 2026-12-22), of which iref 0.2, the mirror
-branches about 0.45, the string 0.18, the limiter replicas and their follower 0.05 and the two
+carry 2.5 times a w = 3 um one. Supply, iref included: 2.15 uA at tt, 1.99 at slow_cold, 2.38 at
+fast_hot (bench bias_ref, signoff sim at each corner, 2026-12-25), of which iref 0.2, the mirror
+branches about 0.5, the string 0.18, the limiter replicas and their follower 0.05 and the two
 buffers about 1.3.
+
+Start-up (bench bias_start): the references and the four OTA bias lines are within 1 % of their
+operating points 57.0 us after a 1 us supply ramp at tt, 83.9 us at slow_cold and 34.6 us at
+fast_hot (signoff sim, 2026-12-25); after the 1 ms ramp within 4.8, 13.3 and 0 us of its end. The
+lines come up in the chain's order (vcp, vcn, vbp, vbn) within 45 us; the rest is the limiter
+replica's loop, whose 0.25 pF dominant-pole cap I0 slews to its point, and the string settling once
+the replica returns into vneg the I0 that it draws from vpre (until then vag_t sits 13 mV low at tt
+and 18 mV at slow_cold: scratch runs of the bench's deck, 2026-12-25).
 
 Every level comes from one string of 24 rhigh units (r = 250 kOhm): vdd -9r- vpre -3r- vag_t -3r-
 vneg -2r- vcm_t -7r- vss. The limiter replica draws I0 from vpre and returns it into vneg,
@@ -724,6 +737,20 @@ level just before, in mV. Levels and supply current are taken over 10-19 us, bef
 prints vag_mv, vag_err_mv (vag − vdd/2), vcm_mv, vpre_mv (vpre − vag), vlimneg_mv (vag minus the
 NMOS replica's source), idd_bias_ua (iref included), the four kick figures, and dip_vag_mv (kick
 A's largest excursion).
+
+### bias_start
+
+The bias block's start-up: two copies of it, each with its own supply ramped from 0 V to vdd, one in
+1 us and one in 1 ms, iref ramped with its supply, 1 pF of cap_cmim on each iref pin, and on each
+copy's lines their neighbours in the IP: six OTAs (three biquads' worth), each in unity gain at vcm
+with 1 pF on its output, and 10 fF of wire on vag and vcm. The transient starts from 0 V on every
+node (uic: no operating point, no initial condition) and runs 300 us past the 1 ms ramp. The
+operating point that each line must return to is the DC solution with the supplies up. A line's
+band is 1 % of its distance from the rail it biases from (vbp and vcp from vdd; vbn, vcn, vag, vcm
+and vpre from vss). benches/bias_start_post.py prints settle_us_LINE_COPY (the last entry into the
+band after that copy's ramp ends, interpolated), unsettled (lines still outside at the run's end,
+whose figure is then a lower bound), and settle_us, the worst of the fourteen. The bench sets
+reltol 1e-4, abstol 1e-12 and a 1 Tohm shunt on every node (notes/bias-start-dead-state.md).
 
 ### limiter_iv
 

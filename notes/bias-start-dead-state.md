@@ -18,3 +18,25 @@ supply rises. Only junction and subthreshold leakage moves it out.
 the OTAs' cascodes came on: the iterates on their mirror nodes ran to 22 V. The bench sets reltol
 1e-4 (about 10 CPU s a run) and, as every whole-IP bench, a 1 Tohm shunt on every node, since the
 OTAs' nodes float between off devices while the bias is dead.
+
+**Fix.** No branch of the block takes its current from a line that its own current makes. The vcp
+diode is sunk by a mirror of iref's own diode (xmncp's gate on iref, not vbn), which the bench
+current always drives; the vcn diode is fed by a copy of the vcp diode (xmpcn's gate on vcp, not
+vbp). The chain runs one way: iref, vcp, vcn, vbp, vbn. The vcn diode became three fingers of 66 um
+and xmncp 25 um long, so that every level stays where it was: at the three corners vbp, vbn, vcn,
+vag, vcm and vpre within 1.2 mV of their values before the change, vcp within 7 mV, the supply
+current 11-27 nA higher (bias_start's operating points and bias_ref, signoff sim, 2026-12-25).
+
+With the dead state gone the bench read 94.5 us at tt and 137.2 us at slow_cold: the lines were up
+within 45 us, but the limiter replica's loop was not. Its 1 pF dominant-pole cap on rnd had to be
+slewed 0.8-0.95 V by I0 = 12.5 nA (65-75 us), and until the NMOS replica conducts, the I0 that the
+PMOS replica draws from vpre is not returned into vneg, which holds vag_t 13 mV (tt) to 18 mV
+(slow_cold) low (scratch runs of the bench's deck). The cap became 0.25 pF and vlimn's own 1 pF
+went (the follower drives vlimn, with the replica's gate on it): the loop's phase margin went from
+70-76 deg at 33-39 kHz to 75-80 deg at 147-160 kHz (scratch AC runs, loop broken at the follower's
+gate, three corners, 2026-12-25). Options not taken: splitting the tap caps between vdd and vss so
+that the string starts at its ratios (it passes supply noise to vag above the tap filters' corner),
+and the cap's foot on vpre (it couples the precharge's dips into vlimn).
+
+**Result.** bias_start 57.04 us at tt, 83.85 us at slow_cold, 34.59 us at fast_hot (signoff sim,
+2026-12-25).
