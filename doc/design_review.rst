@@ -3,13 +3,13 @@ fumefilter: design-review table
 
 One row per finding of the design reviews (R1-R33: "fumefilter: design review of the
 architecture", four rounds), per case of the review of the first cut's plan (C1, C2) and per fault
-found in the first cut itself (F1). Each row
+found in the first cut itself (F1, F2). Each row
 gives the failing case, its severity, the fix in the design (or the reason for none), and the test
 or run that covers it with its result now. Runs named "signoff run" are
 ``signoff run signoff/fumefilter.toml`` in this repository; "signoff sim BENCH at CORNER" is one
 bench at one corner while designing; "scratch" runs were single ngspice runs made while designing,
-not benches, and are named so. Every figure here is schematic: no block is drawn yet, and no figure
-comes from the model, which is not built yet. "Not yet" says why.
+not benches, and are named so. Every figure here is of the schematic: BQ3 is drawn, and none is of its
+extraction; no figure comes from the model, which is not built yet. "Not yet" says why.
 
 .. list-table::
    :header-rows: 1
@@ -263,10 +263,16 @@ comes from the model, which is not built yet. "Not yet" says why.
      - serious
      - Cin split into the ramp's share kr (xcin) and the rest (xcini, with xlini, xlvgi, xlaxi); kr from the whole-sequence equations so that each count at tt sits nearest 96: 0.43 (BQ3), 0.90 (BQ1; the largest share that leaves a legal cap), 0.59 (BQ2)
      - the script prints each count's slope and the share it chose; a unit test checks the netlists' kr against capdesign.RAMP_SHARE and the equations
-     - computed counts 96 / 102 / 97 at tt, slopes 0.64 / 0.73 / 0.63 % of count per % of response; measured at tt 91 / 100 / 97 (runs of R25). The smaller ramp step raises delta's share (analyzer rows 7.7 / 10.9 / 11.2 % at tt, signoff sim analyzer 2026-12-24 04:50-04:57 UTC), and the computed counts at fast_hot are 135-143, past the stall at 128: open (signoff/pending)
+     - computed counts 96 / 102 / 97 at tt, slopes 0.64 / 0.73 / 0.63 % of count per % of response; measured at tt 91 / 100 / 97 on the netlists of commit ed537fc (runs of R25); on the netlists as committed every phase fails its band at tt. The smaller ramp step raises delta's share (analyzer rows 7.7 / 10.9 / 11.2 % at tt, signoff sim analyzer 2026-12-24 04:50-04:57 UTC), and the computed counts at fast_hot are 135-143, past the stall at 128: open (signoff/pending)
    * - F1
      - no-current bias state, left by leakage alone
      - serious
      - cascode diodes fed from iref's diode; replica cap 0.25 pF
      - bias_start, supply ramps from 0 V
      - 57.0 / 83.9 / 34.6 us at tt / slow_cold / fast_hot (≤ 100; signoff sim, 2026-12-25)
+   * - F2
+     - documents called the drawn BQ3 undrawn and the test phases met at tt
+     - moderate
+     - documents corrected; older counts marked as commit ed537fc's
+     - none: text only
+     - they say the drawn BQ3 extracted fails the gain row, every phase its tt band

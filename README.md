@@ -31,7 +31,7 @@ control net. What is met and what is open is listed below and, row by row, in `s
 | 3 | BQ3 | BQ1 (loop-back) | BQ2 |
 
 Blocks, one file each in `spice/`: `bias`, `ota`, `tgate`, `clkgen`, `limiter`, `biquad_lq` (BQ1,
-BQ2), `biquad_hq` (BQ3, its own devices: the cell to be drawn), `mux3`, `comparator`, and the parent
+BQ2), `biquad_hq` (BQ3, its own devices: the drawn cell), `mux3`, `comparator`, and the parent
 levels `swdrv` (one kit inverter per switch net of a biquad), `bist_logic` (the logic through
 d_cosim, generated with the Verilog wrappers by `scripts/gen_logic_io.py`) and the top level
 `fumefilter`. The logic is `rtl/bist_top.sv` (capture, mux decode, input selection) around
@@ -41,27 +41,29 @@ scripts/capdesign.py gives the capacitor ratios from the charge equations.
 
 ## Results
 
-Every figure is schematic (no block is drawn yet) and names its run; none comes from the model, which
-is not built yet. "signoff sim" is one bench at one corner of `signoff/fumefilter.toml`; "scratch"
+BQ3 is drawn (`make layout`); every figure here is of its schematic and names its run. With the drawn
+BQ3 extracted, the gain at 1 kHz fails its -3.0 ± 0.6 dB at tt, slow_cold and fast_hot
+(signoff/pending, bq3_layout). No figure comes from the model, which is not built yet. "signoff sim" is one bench at one corner of `signoff/fumefilter.toml`; "scratch"
 is a single ngspice run made while designing, not a bench of this tree.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| gain at 1 kHz, relative to DC | -3.134 dB (tt), -3.083 (slow_cold), -3.003 (fast_hot) | -3.0 ± 0.6 dB (BQ3 extracted: not drawn yet, so schematic) | the CI run below |
+| gain at 1 kHz, relative to DC | -3.134 dB (tt), -3.083 (slow_cold), -3.003 (fast_hot) | -3.0 ± 0.6 dB (schematic BQ3; with the drawn BQ3 extracted the row fails at every corner: signoff/pending) | the CI run below |
 | largest OTA output excursion, 150 mV in | 176.40-176.66 mV over the three corners | ≤ 200 mV | the CI run below |
 | filter-mode supply current, tt | 6.63 uA | ≤ 12 uA | the CI run below |
 | least phase margin: every OTA loop broken inside its biquad's own network (39 loops: integrating, unity-gain and holding), the two reference buffers | 65.80 deg (tt), 60.31 (slow_cold: BQ3's first OTA holding in filter mode), 66.16 (fast_hot) | ≥ 60 deg | the CI run below |
 | comparator offset sigma, 30 samples, tt, fed by a real analyzer (BQ3 in CDS), A sampled at p1's fall | 1.18 mV | ≤ 2 mV | the CI run below |
 | analyzer's own step a clock as a share of the typical count it moves, BQ1 / BQ2 / BQ3 as analyzer (the ramp through its share of the sampling cap) | 7.3 / 10.4 / 9.7 % (tt), 3.2 / 6.6 / 9.7 % (slow_cold), 21.5 / 34.1 / 38.2 % (fast_hot) | ≤ 5 % (architecture's budget; signoff/pending) | the CI run below; before the OTAs' output compensation and the split 1.7 / 3.7 / 8.4 % at tt (notes/analyzer-charge-per-clock.md) |
 | oscillator peak (half-peak farthest from 150 mV), drift | 140.31 / 140.11 / 141.08 mV at tt (osc1 / 2 / 3), 126.90-127.70 at slow_cold, 155.74-156.55 at fast_hot | 100-200 mV, < 3 % | the CI run below (100 ns maximum step) |
-| phase counts against the computed typical counts 96 / 102 / 97 (scripts/bistcount.py) | at tt 91 / 100 / 97 (phases 1 / 2 / 3; done at clocks 332, 471, 341); slow_cold 77 / 92 / 84 (computed 84 / 95 / 86); fast_hot 112 / stopped ('timestep too small' at 2.000 ms) / 109 (computed 143 / 137 / 135) | 32-224 at tt (met), ±10 % of the typical count (met at tt; the corners miss: signoff/pending) | the CI run below, 4.5-8.1 CPU s a clock |
+| phase counts against the computed typical counts 96 / 102 / 97 (scripts/bistcount.py) | on the netlists as committed every test phase fails its ±10 % band at tt: a fault-free part has pass low. Of the netlists of commit ed537fc, not of these: at tt 91 / 100 / 97 (phases 1 / 2 / 3; done at clocks 332, 471, 341); slow_cold 77 / 92 / 84 (computed 84 / 95 / 86); fast_hot 112 / stopped ('timestep too small' at 2.000 ms) / 109 (computed 143 / 137 / 135) | 32-224 at tt, ±10 % of the typical count (missed at tt and at the corners: signoff/pending) | the CI run below (of ed537fc), 4.5-8.1 CPU s a clock |
 | integrated output noise (estimate from .noise) | 435 / 516 / 420 uV rms (tt / slow_cold / fast_hot) | ≤ 400 (stretch) | the CI run below |
 | bias start-up: references and OTA bias lines within 1 % after a supply ramp from 0 V (1 us and 1 ms, no initial condition) | 57.0 us (tt), 83.9 (slow_cold), 34.6 (fast_hot) | ≤ 100 us | signoff sim bias_start at each corner, 2026-12-25 |
 | clock generator gap / lead | 9.66 / 6.02 ns at tt; 6.60 / 4.01 at fast_hot; 15.08 / 9.68 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, tt 2026-12-24 01:34 UTC, fast_hot and slow_cold 2026-12-23 (before the comparator's clock moved to p1's fall; the phases did not move) |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
 
 "The CI run below" is `.ci/run` on a clean clone of commit ed537fc (2026-12-24 06:34-08:11 UTC);
-the later commits change text, the demo's plot script and Makefile target, and the review table.
+later commits changed the biquads' and the bias block's netlists, so its figures are of the older
+netlists (the bias start-up row excepted).
 
 **Simulation cost.** Filter mode: the gain bench costs 2.84 / 2.93 / 2.92 CPU s a simulated clock
 (tt / slow_cold / fast_hot) in the CI run below, with all eight cores busy (2.12-2.18 in a quieter
@@ -82,7 +84,7 @@ notes/test-mode-edge-breakpoints.md); the three phases take 1,110 clocks from th
 the 30 ns after the two clock edges, 162 between them, where the 50 ns maximum step sets 154
 (notes/sim-cost-per-clock.md).
 
-doc/design_review.rst is the project's design-review table (R1-R33, C1, C2, F1); doc/datasheet.md the
+doc/design_review.rst is the project's design-review table (R1-R33, C1, C2, F1, F2); doc/datasheet.md the
 block figures; notes/ the design failures met, each with its cause and fix.
 
 ## Tools and commands
@@ -99,9 +101,10 @@ the pending list; it is not a sign-off).
   about 31 minutes, with the gain run (about 13 CPU minutes) beside it on a second core. signoff sim
   exits non-zero there because phase1_agree has no value until the model exists (signoff/pending);
   the demo goes on to the PNG (make prints "Error 1 (ignored)" for that step), and fails where a run
-  left no count or no gain. Run of this tree's demo on a clean clone, 2026-12-24 07:00-07:33 UTC
-  (beside CI): rc 0, 34 minutes, 40 CPU minutes, count 91 against the computed 96, gain -3.134 dB; the
-  PNG of the same figures from the run before it is doc/phase1_tt.png (scripts/plot_phase.py).
+  left no count or no gain. Run of the demo on a clean clone of commit ed537fc, whose netlists are
+  not these, 2026-12-24 07:00-07:33 UTC (beside CI): rc 0, 34 minutes, 40 CPU minutes, count 91 against
+  the computed 96, gain -3.134 dB; the PNG of the same figures from the run before it is
+  doc/phase1_tt.png (scripts/plot_phase.py). On the netlists as committed phase 1 fails its band at tt.
 - `make test` — everything CI checks, and what `.ci/run` calls: the logic built from source, the unit
   tests of the project's measurement and design code, then `signoff run`, whole, on each
   configuration in `signoff/`, and the pending list printed. SIGNOFF FAIL or ERROR fails it.

@@ -1,6 +1,8 @@
-# fumefilter: datasheet (first cut, schematic)
+# fumefilter: datasheet (first cut; BQ3 drawn, figures of its schematic)
 
-Every figure is schematic (no block is drawn yet) and names its run. The whole-circuit figures
+BQ3 is drawn (layout/biquad_hq.tcl); every figure here is of its schematic and names its run. With the
+drawn BQ3 extracted, the gain at 1 kHz fails its -3.0 ± 0.6 dB at tt, slow_cold and fast_hot
+(signoff/pending, bq3_layout). The whole-circuit figures
 (gain and swing at three corners, supply current at tt, the oscillators at the corners where their
 runs end) are in the README's results table with their runs; no test phase's count is valid yet
 (signoff/pending says why). The block sections below name older runs: the clock generator's Schmitt

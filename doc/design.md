@@ -352,11 +352,13 @@ With the figures of the CI run of commit b6ffaa2 (`python3 scripts/bistcount.py`
 Without δ and the held drift the counts are 88.3 / 95.6 / 89.4 at tt and move by at most 1.1 % over the
 corners: the spread is δ's, which is over its budget (signoff/pending; notes/analyzer-charge-per-clock.md).
 Before the split (kr = 1, S = 0) the script gave 36 / 87 / 49 at tt, where the transistor runs of the
-same CI read 35 / 86 / 51. With the split and S, the phase runs at tt read 91 / 100 / 97 against the
-computed 96 / 102 / 97 (signoff sim phase1..3 at tt, 2026-12-24 05:45-06:30 UTC; the same in the
-CI run of ed537fc). At slow_cold they read 77 / 92 / 84 against the computed 84 / 95 / 86, at fast_hot
-112 / (stopped) / 109 against 143 / 137 / 135: the script overstates δ's effect at fast_hot, where
-the analyzer bench's δ is three to four times tt's; why is not found yet.
+same CI read 35 / 86 / 51. On the netlists of commit ed537fc, with the split and S, the phase runs at
+tt read 91 / 100 / 97 against the computed 96 / 102 / 97 (signoff sim phase1..3 at tt, 2026-12-24
+05:45-06:30 UTC; the same in the CI run of ed537fc), at slow_cold 77 / 92 / 84 against the computed
+84 / 95 / 86, at fast_hot 112 / (stopped) / 109 against 143 / 137 / 135. On the netlists as
+committed every test phase fails its ±10 % band at tt: a fault-free part has pass low. At ed537fc
+the script overstated δ's effect at fast_hot, where the analyzer bench's δ was three to four times
+tt's; why was not found.
 
 ## Blocks
 
