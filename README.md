@@ -43,44 +43,47 @@ scripts/capdesign.py gives the capacitor ratios from the charge equations.
 
 BQ3 is drawn (`make layout`); every figure here is of its schematic and names its run. With the drawn
 BQ3 extracted, the gain at 1 kHz fails its -3.0 ± 0.6 dB at tt, slow_cold and fast_hot
-(signoff/pending, bq3_layout). No figure comes from the model, which is not built yet. "signoff sim" is one bench at one corner of `signoff/fumefilter.toml`; "scratch"
-is a single ngspice run made while designing, not a bench of this tree.
+(signoff/pending, bq3_layout). No figure comes from the model, which is not built yet. "signoff
+sim" is one bench at one corner of `signoff/fumefilter.toml`; "scratch" is a single ngspice run made
+while designing, not a bench of this tree.
 
 | figure | value | limit | run |
 |---|---|---|---|
-| gain at 1 kHz, relative to DC | -3.134 dB (tt), -3.083 (slow_cold), -3.003 (fast_hot) | -3.0 ± 0.6 dB (schematic BQ3; with the drawn BQ3 extracted the row fails at every corner: signoff/pending) | the CI run below |
-| largest OTA output excursion, 150 mV in | 176.40-176.66 mV over the three corners | ≤ 200 mV | the CI run below |
-| filter-mode supply current, tt | 6.63 uA | ≤ 12 uA | the CI run below |
-| least phase margin: every OTA loop broken inside its biquad's own network (39 loops: integrating, unity-gain and holding), the two reference buffers | 65.80 deg (tt), 60.31 (slow_cold: BQ3's first OTA holding in filter mode), 66.16 (fast_hot) | ≥ 60 deg | the CI run below |
-| comparator offset sigma, 30 samples, tt, fed by a real analyzer (BQ3 in CDS), A sampled at p1's fall | 1.18 mV | ≤ 2 mV | the CI run below |
-| analyzer's own step a clock as a share of the typical count it moves, BQ1 / BQ2 / BQ3 as analyzer (the ramp through its share of the sampling cap) | 7.3 / 10.4 / 9.7 % (tt), 3.2 / 6.6 / 9.7 % (slow_cold), 21.5 / 34.1 / 38.2 % (fast_hot) | ≤ 5 % (architecture's budget; signoff/pending) | the CI run below; before the OTAs' output compensation and the split 1.7 / 3.7 / 8.4 % at tt (notes/analyzer-charge-per-clock.md) |
-| oscillator peak (half-peak farthest from 150 mV), drift | 140.31 / 140.11 / 141.08 mV at tt (osc1 / 2 / 3), 126.90-127.70 at slow_cold, 155.74-156.55 at fast_hot | 100-200 mV, < 3 % | the CI run below (100 ns maximum step) |
-| phase counts against the computed typical counts 96 / 102 / 97 (scripts/bistcount.py) | on the netlists as committed every test phase fails its ±10 % band at tt: a fault-free part has pass low. Of the netlists of commit ed537fc, not of these: at tt 91 / 100 / 97 (phases 1 / 2 / 3; done at clocks 332, 471, 341); slow_cold 77 / 92 / 84 (computed 84 / 95 / 86); fast_hot 112 / stopped ('timestep too small' at 2.000 ms) / 109 (computed 143 / 137 / 135) | 32-224 at tt, ±10 % of the typical count (missed at tt and at the corners: signoff/pending) | the CI run below (of ed537fc), 4.5-8.1 CPU s a clock |
-| integrated output noise (estimate from .noise) | 435 / 516 / 420 uV rms (tt / slow_cold / fast_hot) | ≤ 400 (stretch) | the CI run below |
-| bias start-up: references and OTA bias lines within 1 % after a supply ramp from 0 V (1 us and 1 ms, no initial condition) | 57.0 us (tt), 83.9 (slow_cold), 34.6 (fast_hot) | ≤ 100 us | signoff sim bias_start at each corner, 2026-12-25 |
+| gain at 1 kHz, relative to DC | -3.207 dB (tt), -3.129 (slow_cold), -3.120 (fast_hot) | -3.0 ± 0.6 dB (schematic BQ3; with the drawn BQ3 extracted the row fails at every corner: signoff/pending) | the CI run below |
+| largest OTA output excursion, 150 mV in | 180.85-181.15 mV over the three corners | ≤ 200 mV | the CI run below |
+| filter-mode supply current, tt | 6.65 uA | ≤ 12 uA | the CI run below |
+| least phase margin: every OTA loop broken inside its biquad's own network (39 loops: integrating, unity-gain and holding), the two reference buffers | 66.12 deg (tt), 60.83 (slow_cold), 66.38 (fast_hot) | ≥ 60 deg | the CI run below |
+| comparator offset sigma, 30 samples, tt, fed by a real analyzer (BQ3 in CDS), A sampled at p1's fall | 1.40 mV | ≤ 2 mV | the CI run below |
+| analyzer's own step a clock as a share of the typical count it moves, BQ1 / BQ2 / BQ3 as analyzer (the ramp through its share of the sampling cap) | 0.12 / 1.79 / 1.66 % (tt), 3.08 / 5.89 / 4.80 % (slow_cold), 2.55 / 3.93 / 3.95 % (fast_hot) | ≤ 5 % (architecture's budget: BQ2 at slow_cold misses, signoff/pending) | the CI run below |
+| oscillator peak (half-peak farthest from 150 mV), drift | 140.84 / 140.75 / 141.41 mV at tt (osc1 / 2 / 3), 127.38-127.95 at slow_cold, 154.89-156.14 at fast_hot; drift at most 0.655 % (osc3, fast_hot) | 100-200 mV, < 3 % | the CI run below (100 ns maximum step) |
+| phase counts against the computed typical counts 96 / 102 / 97 (scripts/bistcount.py) | every test phase fails its ±10 % band at tt, so a fault-free part has pass low: at tt 61 / 85 / 74 (phases 1 / 2 / 3; done at clocks 304, 457, 319), slow_cold 74 / 86 / 75, fast_hot 84 / 92 / 87. The stored and computed counts are still those of the netlists of commit ed537fc, whose runs read 91 / 100 / 97 at tt | 32-224 at tt (met), ±10 % of the stored typical count (missed at every corner: signoff/pending) | the CI run below, 5.4-10.3 CPU s a clock |
+| integrated output noise (estimate from .noise) | 443 / 521 / 434 uV rms (tt / slow_cold / fast_hot) | ≤ 400 (stretch) | the CI run below |
+| bias start-up: references and OTA bias lines within 1 % after a supply ramp from 0 V (1 us and 1 ms, no initial condition) | 57.0 us (tt), 83.9 (slow_cold), 34.6 (fast_hot) | ≤ 100 us | the CI run below |
 | clock generator gap / lead | 9.66 / 6.02 ns at tt; 6.60 / 4.01 at fast_hot; 15.08 / 9.68 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, tt 2026-12-24 01:34 UTC, fast_hot and slow_cold 2026-12-23 (before the comparator's clock moved to p1's fall; the phases did not move) |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
 
-"The CI run below" is `.ci/run` on a clean clone of commit ed537fc (2026-12-24 06:34-08:11 UTC);
-later commits changed the biquads' and the bias block's netlists, so its figures are of the older
-netlists (the bias start-up row excepted).
+"The CI run below" is `.ci/run` on a clean clone of commit 2595dee (2026-12-25 06:00-07:45 UTC),
+whose netlists, benches and configuration are this tree's. It ended SIGNOFF FAIL only because three
+pending rows had nothing failing under them (ota_pm, now met, and the stretch rows coverage_stretch
+and small_faults, which signoff does not take as pending rows); the pending list was corrected after it.
 
-**Simulation cost.** Filter mode: the gain bench costs 2.84 / 2.93 / 2.92 CPU s a simulated clock
+**Simulation cost.** Filter mode: the gain bench costs 3.08 / 3.03 / 3.13 CPU s a simulated clock
 (tt / slow_cold / fast_hot) in the CI run below, with all eight cores busy (2.12-2.18 in a quieter
 signoff run of 2026-12-24 01:50-02:28 UTC), against the 2 s budget; one biquad in oscillator mode
-1.0-1.2 s at 100 ns (the CI run below) against 0.5. Test mode: a 40-clock segment of phase 2 at tt costs
+1.00-1.27 s at 100 ns (the CI run below) against 0.5. Test mode: a 40-clock segment of phase 2 at tt costs
 3.81 CPU s a clock at best (267 accepted points a clock, 50 ns maximum step, no forced
 breakpoints), against the 3 s aim: missed after four recorded attempts; longer steps cost more
 iterations a point, and 500 ns stops (notes/sim-cost-per-clock.md). The analyzer's held step agrees
 between reltol 1e-3 and 1e-5; the trip's end does not (four clocks, 1.8 mV). The analyzer bench
-costs 1.9-2.4 s a clock. The OTAs' output compensation, which the phase-margin row needs
+costs 2.3-2.8 s a clock (the CI run below). The OTAs' output compensation, which the phase-margin row needs
 (notes/stability-real-networks.md), lengthens their slew in reset and stopped three oscillator runs
 at 500 ns, so the oscillator benches take 100 ns (notes/ota-compensation.md); it also moved the
-analyzer's own step out of its budget. The lasting fix for both is in the OTA (a higher
-folding-node pole), open. A whole phase run at tt costs 5.1-5.5 CPU s a clock
-with ten forced breakpoints after each clock edge (which the comparator's edges need:
-notes/test-mode-edge-breakpoints.md); the three phases take 1,110 clocks from their starts (341,
-481 and 351 clocks a run). A histogram of a phase run's accepted points: 272 a clock, 110 of them in
+analyzer's own step out of its budget until OTA1's share was switched out in analyzer mode
+(notes/analyzer-output-cap.md). The lasting fix for both is in the OTA (a higher
+folding-node pole), open. A whole phase run costs 5.7-6.0 CPU s a clock at tt and 5.4-10.3
+over the corners (the CI run below) with ten forced breakpoints after each clock edge (which the
+comparator's edges need: notes/test-mode-edge-breakpoints.md); at tt the phases end 304, 457 and
+319 clocks after their starts. A histogram of a phase run's accepted points: 272 a clock, 110 of them in
 the 30 ns after the two clock edges, 162 between them, where the 50 ns maximum step sets 154
 (notes/sim-cost-per-clock.md).
 
@@ -129,10 +132,10 @@ the pending list; it is not a sign-off).
   notes/sim-cost-per-clock.md (outside CI).
 
 `.ci/run` installs what the project uses into a venv of its own and runs `make test`. Its wall time
-is printed at its end. The last clean-clone run (commit ed537fc; 8 cores, empty HOME, 2026-12-24
-06:34-08:11 UTC, with the demo running beside it for 34 of its minutes) took 5,819 s (97 minutes),
-rc 0, SIGNOFF OPEN, 15 of 31 spec items passed, 96 unit tests passed. Its CPU total (user and system
-time of all its processes, /usr/bin/time) was 33,123 s, 552 CPU minutes; on 2 cores it would take at
-least 276 minutes, past the 120 minutes (estimate, not run). The nine phase runs (342-481 clocks at
-4.5-8.1 CPU s a clock, 25-50 CPU minutes each) are most of it; the architecture's CI budget of 200
-CPU minutes is missed by the cost a clock (notes/sim-cost-per-clock.md).
+is printed at its end. The CI run below (commit 2595dee; 8 cores, empty HOME, 2026-12-25
+06:00-07:45 UTC) took 6,302 s (105 minutes), 18 of 35 spec items passed, 120 unit tests passed, and
+ended SIGNOFF FAIL (rc 2) on the three pending rows named above. Its CPU total (user and system time
+of all its processes, /usr/bin/time) was 38,559 s, 643 CPU minutes; on 2 cores it would take at
+least 321 minutes, past the 120 minutes (estimate, not run). The nine phase runs (5.4-10.3 CPU s a
+clock) are most of it; the architecture's CI budget of 200 CPU minutes is missed by the cost a clock
+(notes/sim-cost-per-clock.md).

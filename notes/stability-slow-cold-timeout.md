@@ -12,4 +12,9 @@ floats behind 0.15 pF with only xwc1 and junctions, which at slow_cold leaves a 
 operating point may not settle. Next step: run the deck by hand with the operating point's
 iterations printed, and give c1 a defined level when both switches are off.
 
-**Fix.** Open (signoff/pending, ota_pm).
+**Fix.** After the bias block lost its state without current (notes/bias-start-dead-state.md), the
+bench finished at slow_cold with pm_min_deg 60.83 (66.12 at tt, 66.38 at fast_hot) in the CI run of
+2595dee (2026-12-25 06:00-07:45 UTC). Between the second timed-out run (on the netlists of 6a19fd9)
+and that run only the bias block changed. The likely cause is then that the decks' DC
+operating point at slow_cold landed in that state, with the OTAs unbiased, and not the floating c1
+node above; no run of the old decks' operating point was made to confirm it.
