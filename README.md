@@ -56,31 +56,33 @@ while designing, not a bench of this tree.
 | comparator offset sigma, 30 samples, tt, fed by a real analyzer (BQ3 in CDS), A sampled at p1's fall | 1.40 mV | ≤ 2 mV | the CI run below |
 | analyzer's own step a clock as a share of the typical count it moves, BQ1 / BQ2 / BQ3 as analyzer (the ramp through its share of the sampling cap) | 0.12 / 1.79 / 1.66 % (tt), 3.08 / 5.89 / 4.80 % (slow_cold), 2.55 / 3.93 / 3.95 % (fast_hot) | ≤ 5 % (architecture's budget: BQ2 at slow_cold misses, signoff/pending) | the CI run below |
 | oscillator peak (half-peak farthest from 150 mV), drift | 140.84 / 140.75 / 141.41 mV at tt (osc1 / 2 / 3), 127.38-127.95 at slow_cold, 154.89-156.14 at fast_hot; drift at most 0.655 % (osc3, fast_hot) | 100-200 mV, < 3 % | the CI run below (100 ns maximum step) |
-| phase counts against the computed typical counts 96 / 102 / 97 (scripts/bistcount.py) | every test phase fails its ±10 % band at tt, so a fault-free part has pass low: at tt 61 / 85 / 74 (phases 1 / 2 / 3; done at clocks 304, 457, 319), slow_cold 74 / 86 / 75, fast_hot 84 / 92 / 87. The stored and computed counts are still those of the netlists of commit ed537fc, whose runs read 91 / 100 / 97 at tt | 32-224 at tt (met), ±10 % of the stored typical count (missed at every corner: signoff/pending) | the CI run below, 5.4-10.3 CPU s a clock |
+| phase counts against the computed typical counts 96 / 102 / 97 (scripts/bistcount.py) | every test phase fails its ±10 % band at tt, so a fault-free part has pass low: at tt 61 / 85 / 74 (phases 1 / 2 / 3; done at clocks 304, 457, 319), slow_cold 74 / 86 / 75, fast_hot 84 / 92 / 87. The stored and computed counts are still those of the netlists of commit ed537fc, whose runs read 91 / 100 / 97 at tt | 32-224 at tt (met), ±10 % of the stored typical count (missed at every corner: signoff/pending) | the CI run below, 4.8-9.2 CPU s a clock |
 | integrated output noise (estimate from .noise) | 443 / 521 / 434 uV rms (tt / slow_cold / fast_hot) | ≤ 400 (stretch) | the CI run below |
 | bias start-up: references and OTA bias lines within 1 % after a supply ramp from 0 V (1 us and 1 ms, no initial condition) | 57.0 us (tt), 83.9 (slow_cold), 34.6 (fast_hot) | ≤ 100 us | the CI run below |
 | clock generator gap / lead | 9.66 / 6.02 ns at tt; 6.60 / 4.01 at fast_hot; 15.08 / 9.68 at slow_cold | ≥ 5 / ≥ 3 ns at fast_hot | signoff sim clkgen, tt 2026-12-24 01:34 UTC, fast_hot and slow_cold 2026-12-23 (before the comparator's clock moved to p1's fall; the phases did not move) |
 | ideal gain at 1 kHz of the designed capacitor ratios | -3.005 dB | | `python3 scripts/scmodel.py` (ideal charge equations, not transistors) |
 
-"The CI run below" is `.ci/run` on a clean clone of commit 2595dee (2026-12-25 06:00-07:45 UTC),
-whose netlists, benches and configuration are this tree's. It ended SIGNOFF FAIL only because three
-pending rows had nothing failing under them (ota_pm, now met, and the stretch rows coverage_stretch
-and small_faults, which signoff does not take as pending rows); the pending list was corrected after it.
+"The CI run below" is `.ci/run` on a clean clone of commit 0862606 (2026-12-25 07:52-09:24 UTC),
+whose netlists, benches and configuration are this tree's: rc 0, SIGNOFF OPEN (every failure is on
+the pending list). An earlier clean-clone run of 2595dee (06:00-07:45 UTC), with the same netlists
+and benches, gave the same figures and ended SIGNOFF FAIL on three pending rows with nothing failing
+under them (ota_pm, and two stretch rows that signoff does not take as pending rows), which 0862606
+corrected.
 
-**Simulation cost.** Filter mode: the gain bench costs 3.08 / 3.03 / 3.13 CPU s a simulated clock
+**Simulation cost.** Filter mode: the gain bench costs 2.54 / 2.59 / 2.56 CPU s a simulated clock
 (tt / slow_cold / fast_hot) in the CI run below, with all eight cores busy (2.12-2.18 in a quieter
 signoff run of 2026-12-24 01:50-02:28 UTC), against the 2 s budget; one biquad in oscillator mode
-1.00-1.27 s at 100 ns (the CI run below) against 0.5. Test mode: a 40-clock segment of phase 2 at tt costs
+0.87-1.04 s at 100 ns (the CI run below) against 0.5. Test mode: a 40-clock segment of phase 2 at tt costs
 3.81 CPU s a clock at best (267 accepted points a clock, 50 ns maximum step, no forced
 breakpoints), against the 3 s aim: missed after four recorded attempts; longer steps cost more
 iterations a point, and 500 ns stops (notes/sim-cost-per-clock.md). The analyzer's held step agrees
 between reltol 1e-3 and 1e-5; the trip's end does not (four clocks, 1.8 mV). The analyzer bench
-costs 2.3-2.8 s a clock (the CI run below). The OTAs' output compensation, which the phase-margin row needs
+costs 1.9-2.4 s a clock (the CI run below). The OTAs' output compensation, which the phase-margin row needs
 (notes/stability-real-networks.md), lengthens their slew in reset and stopped three oscillator runs
 at 500 ns, so the oscillator benches take 100 ns (notes/ota-compensation.md); it also moved the
 analyzer's own step out of its budget until OTA1's share was switched out in analyzer mode
 (notes/analyzer-output-cap.md). The lasting fix for both is in the OTA (a higher
-folding-node pole), open. A whole phase run costs 5.7-6.0 CPU s a clock at tt and 5.4-10.3
+folding-node pole), open. A whole phase run costs 5.1-5.2 CPU s a clock at tt and 4.8-9.2
 over the corners (the CI run below) with ten forced breakpoints after each clock edge (which the
 comparator's edges need: notes/test-mode-edge-breakpoints.md); at tt the phases end 304, 457 and
 319 clocks after their starts. A histogram of a phase run's accepted points: 272 a clock, 110 of them in
@@ -132,10 +134,10 @@ the pending list; it is not a sign-off).
   notes/sim-cost-per-clock.md (outside CI).
 
 `.ci/run` installs what the project uses into a venv of its own and runs `make test`. Its wall time
-is printed at its end. The CI run below (commit 2595dee; 8 cores, empty HOME, 2026-12-25
-06:00-07:45 UTC) took 6,302 s (105 minutes), 18 of 35 spec items passed, 120 unit tests passed, and
-ended SIGNOFF FAIL (rc 2) on the three pending rows named above. Its CPU total (user and system time
-of all its processes, /usr/bin/time) was 38,559 s, 643 CPU minutes; on 2 cores it would take at
-least 321 minutes, past the 120 minutes (estimate, not run). The nine phase runs (5.4-10.3 CPU s a
-clock) are most of it; the architecture's CI budget of 200 CPU minutes is missed by the cost a clock
+is printed at its end. The CI run below (commit 0862606; 8 cores, empty HOME, 2026-12-25
+07:52-09:24 UTC) took 5,536 s (92 minutes), rc 0, SIGNOFF OPEN, 18 of 32 spec items passed, 120
+unit tests passed. Its CPU total (user and system time of all its processes, /usr/bin/time) was
+34,046 s, 567 CPU minutes; on 2 cores it would take at least 284 minutes, past the 120 minutes
+(estimate, not run). The nine phase runs (4.8-9.2 CPU s a clock) are most of it; the
+architecture's CI budget of 200 CPU minutes is missed by the cost a clock
 (notes/sim-cost-per-clock.md).

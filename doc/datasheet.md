@@ -51,7 +51,7 @@ CB 0.61-1.31 pF) lie between the two integrator cases; they are not each simulat
 | vcm buffer | 86.8 | 87.6 | 87.0 |
 | least (row ota_pm, >= 60) | 74.4 | 73.6 | 75.3 |
 
-## References (benches/bias_ref.sp and benches/bias_start.sp, signoff sim at each corner, 2026-12-25)
+## References (benches/bias_ref.sp through benches/crossings.toml and benches/bias_start.sp, signoff sim at each corner, 2026-12-25)
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

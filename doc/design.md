@@ -356,7 +356,9 @@ same CI read 35 / 86 / 51. On the netlists of commit ed537fc, with the split and
 tt read 91 / 100 / 97 against the computed 96 / 102 / 97 (signoff sim phase1..3 at tt, 2026-12-24
 05:45-06:30 UTC; the same in the CI run of ed537fc), at slow_cold 77 / 92 / 84 against the computed
 84 / 95 / 86, at fast_hot 112 / (stopped) / 109 against 143 / 137 / 135. On the netlists as
-committed every test phase fails its ±10 % band at tt: a fault-free part has pass low. At ed537fc
+committed every test phase fails its ±10 % band at tt, so a fault-free part has pass low: 61 / 85 /
+74 at tt, 74 / 86 / 75 at slow_cold and 84 / 92 / 87 at fast_hot (the CI run of 2595dee,
+2026-12-25 06:00-07:45 UTC). At ed537fc
 the script overstated δ's effect at fast_hot, where the analyzer bench's δ was three to four times
 tt's; why was not found.
 
@@ -400,7 +402,7 @@ from any supply ramp. Its current units are an NMOS of
 w = 1.5 um, l = 12 um and a PMOS of w = 1 um, l = 4 um, each 0.1 uA a finger. Ratios are made with
 fingers of one width, never with w alone: the kit's narrow-width effect makes a w = 6 um device
 carry 2.5 times a w = 3 um one. Supply, iref included: 2.15 uA at tt, 1.99 at slow_cold, 2.38 at
-fast_hot (bench bias_ref, signoff sim at each corner, 2026-12-25), of which iref 0.2, the mirror
+fast_hot (bench bias_ref, signoff sim of benches/crossings.toml at each corner, 2026-12-25), of which iref 0.2, the mirror
 branches about 0.5, the string 0.18, the limiter replicas and their follower 0.05 and the two
 buffers about 1.3.
 
